@@ -1,0 +1,28 @@
+Lode-Warden power-up, 200 us dropout to 0.8 V and second release
+.include ../spice/lode_warden.sp
+.options method=gear reltol=1e-4
+
+* supply: 100 us ramp, 6 ms, 10 us fall to 0.8 V, 200 us, 10 us rise, 6 ms
+Vsup vin 0 pwl(0 0 100u {vdd} 6.1m {vdd} 6.11m 0.8 6.31m 0.8 6.32m {vdd} 12.32m {vdd})
+Rsup vin vdd 10
+
+* trim code 1000
+Rt3 t3 vdd 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
+
+* RESET_N load
+Cload rstn 0 1p
+XLOAD load rstn vdd 0 sg13g2_inv_1
+
+.save v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)
+.control
+tran 1u 12.32m
+set wr_singlescale
+set wr_vecnames
+wrdata por.txt v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)
+.endc
+.end

@@ -1,0 +1,28 @@
+Lode-Warden 10 ms supply ramp and release
+.include ../spice/lode_warden.sp
+.options method=gear reltol=1e-4
+
+* supply: 10 ms ramp, then 5 ms
+Vsup vin 0 pwl(0 0 10m {vdd} 15m {vdd})
+Rsup vin vdd 10
+
+* trim code 1000
+Rt3 t3 vdd 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
+
+* RESET_N load
+Cload rstn 0 1p
+XLOAD load rstn vdd 0 sg13g2_inv_1
+
+.save v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)
+.control
+tran 5u 15m
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)
+.endc
+.end

@@ -1,0 +1,180 @@
+"""Figures of the Lode-Warden benches, computed from what each deck wrote in its run folder.
+
+Usage: python3 -m lwmeas.post BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR. Prints
+'name = value' lines; exits non-zero with a message when a file or an edge is missing.
+"""
+
+import glob
+import os
+import re
+import sys
+
+from .wave import (MeasureError, average, crossings, farthest_from, first_at_or_after,
+                   logic_edges, phase_margin, read_table, value_at)
+
+VTH_RISE_MAX = 1.06
+RAMP_START_V = 0.6
+
+
+def _edges_of(table, name):
+    return logic_edges(table["time"], table[name], table["v(vdd)"])
+
+
+def _rises(edges):
+    return [t for t, kind in edges if kind == "rise"]
+
+
+def _after(times, start, what):
+    found = first_at_or_after(times, start)
+    if found is None:
+        raise MeasureError(f"no {what} after {start * 1e3:.3f} ms")
+    return found
+
+
+def por(folder):
+    table = read_table(os.path.join(folder, "por.txt"), ["time", "v(vdd)", "v(rstn)", "v(xdut.good)"])
+    time, vdd = table["time"], table["v(vdd)"]
+    good_rises = _rises(_edges_of(table, "v(xdut.good)"))
+    if not good_rises:
+        raise MeasureError("GOOD never rises")
+    vth_rise = value_at(time, vdd, good_rises[0])
+    supply_crossings = crossings(time, vdd, vth_rise, "rise")
+    if len(supply_crossings) < 2:
+        raise MeasureError(f"supply crosses {vth_rise:.3f} V upwards {len(supply_crossings)} times, not 2")
+    reset_edges = _edges_of(table, "v(rstn)")
+    releases = _rises(reset_edges)
+    first = _after(releases, supply_crossings[0], "RESET_N release")
+    second = _after(releases, supply_crossings[1], "second RESET_N release")
+    return {
+        "delay1_ms": (first - supply_crossings[0]) * 1e3,
+        "delay2_ms": (second - supply_crossings[1]) * 1e3,
+        "edges": len(reset_edges),
+        "vth_rise_seen_v": vth_rise,
+    }
+
+
+def rst_peak(time, vdd, reset, start_v=RAMP_START_V, stop_v=VTH_RISE_MAX):
+    """Highest reset/supply while the supply rises from start_v to stop_v, over every power-up."""
+    peak = None
+    for begin in crossings(time, vdd, start_v, "rise"):
+        ends = [t for t in crossings(time, vdd, stop_v, "rise") if t > begin]
+        if not ends:
+            raise MeasureError(f"supply never reaches {stop_v} V after {begin * 1e3:.3f} ms")
+        for t, v, s in zip(time, reset, vdd):
+            if begin <= t <= ends[0] and s > 0:
+                peak = v / s if peak is None else max(peak, v / s)
+    if peak is None:
+        raise MeasureError(f"supply never rises through {start_v} V")
+    return peak
+
+
+def _delays_from_good(table):
+    """Release time after each rise of GOOD that leads to a release, in ms."""
+    releases = _rises(_edges_of(table, "v(rstn)"))
+    delays = []
+    for good in _rises(_edges_of(table, "v(xdut.good)")):
+        release = first_at_or_after(releases, good)
+        if release is not None:
+            delays.append((release - good) * 1e3)
+    return delays
+
+
+def ramp(folder):
+    table = read_table(os.path.join(folder, "ramp.txt"), ["time", "v(vdd)", "v(rstn)", "v(xdut.good)"])
+    figures = {"rst_peak": rst_peak(table["time"], table["v(vdd)"], table["v(rstn)"]),
+               "edges": len(_edges_of(table, "v(rstn)"))}
+    delays = _delays_from_good(table)
+    if not delays:
+        raise MeasureError("RESET_N is never released after GOOD rises")
+    figures["delay_ms"] = delays[0]
+    if len(crossings(table["time"], table["v(vdd)"], RAMP_START_V, "rise")) > 1:
+        if len(delays) < 2:
+            raise MeasureError("RESET_N is not released again after the power loss")
+        figures["delay_loss_ms"] = delays[-1]
+    return figures
+
+
+def iq(folder):
+    table = read_table(os.path.join(folder, "iq.txt"), ["time", "v(vdd)", "v(rstn)", "v(xdut.good)", "isup"])
+    time, current = table["time"], table["isup"]
+    good = _rises(_edges_of(table, "v(xdut.good)"))
+    if not good:
+        raise MeasureError("GOOD never rises")
+    release = _after(_rises(_edges_of(table, "v(rstn)")), good[0], "RESET_N release")
+    timing = average(time, current, good[0] + 0.3e-3, release - 0.1e-3)
+    monitoring = average(time, current, release + 0.3e-3, time[-1])
+    return {"i_delay_ua": abs(timing) * 1e6, "i_monitor_ua": abs(monitoring) * 1e6,
+            "i_ua": max(abs(timing), abs(monitoring)) * 1e6}
+
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed_figures(path):
+    """'name = number' lines of an ngspice log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: file not found")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = PRINTED.match(line)
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise MeasureError(f"{path}: not a number in {line.strip()!r}") from None
+    return found
+
+
+def iref_start(folder):
+    values = printed_figures(os.path.join(folder, "run.log"))
+    names = ("i_ramp10us_na", "i_ramp10ms_na", "i_ic_na")
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise MeasureError(f"run.log lacks {', '.join(missing)}")
+    if values["i_ic_na"] <= 0:
+        raise MeasureError(f"reference current from the initial condition is {values['i_ic_na']} nA")
+    ratios = [values["i_ramp10us_na"] / values["i_ic_na"], values["i_ramp10ms_na"] / values["i_ic_na"]]
+    return {"ratio": farthest_from(ratios, 1.0)}
+
+
+def cc_loop(folder):
+    figures = {}
+    for group in (1, 2):
+        files = sorted(glob.glob(os.path.join(folder, f"loop_cc{group}_*.txt")))
+        if not files:
+            raise MeasureError(f"no loop_cc{group}_*.txt in {folder}")
+        margins = []
+        for path in files:
+            table = read_table(path)
+            names = list(table)
+            if len(names) != 3:
+                raise MeasureError(f"{path}: expected frequency, real and imaginary columns")
+            margins.append(phase_margin(*(table[n] for n in names)))
+        figures[f"pm{group}_deg"] = min(margins)
+    return figures
+
+
+BENCHES = {"por": por, "ramp": ramp, "iq": iq, "iref_start": iref_start, "cc_loop": cc_loop}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m lwmeas.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("lwmeas.post: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"lwmeas.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

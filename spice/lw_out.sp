@@ -1,0 +1,99 @@
+* lw_out: rppd trip string, starved pMOS-input comparators, NAND set-reset latches, push-pull driver
+
+* logic gates, long channel for low leakage at fast_hot
+.subckt lw_out_inv A Y VDD VSS
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.3u ; 2x nMOS width for a mid-rail trip
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.3u ; long L keeps leakage near 10 pA at ff, 70 C
+.ends
+
+.subckt lw_out_nand2 A B Y VDD VSS
+XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.3u ; as lw_out_inv
+XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.3u ; as lw_out_inv
+XMNA Y A S VSS sg13_lv_nmos w=0.6u l=0.3u ; doubled for the two-high stack
+XMNB S B VSS VSS sg13_lv_nmos w=0.6u l=0.3u ; doubled for the two-high stack
+.ends
+
+* inverting Schmitt trigger; the comparator output before it moves slowly
+.subckt lw_out_schmitt A Y VDD VSS
+XMP1 P A VDD VDD sg13_lv_pmos w=0.6u l=0.3u ; pull-up stack, as lw_out_inv
+XMP2 Y A P VDD sg13_lv_pmos w=0.6u l=0.3u ; pull-up stack, as lw_out_inv
+XMPF P Y VSS VDD sg13_lv_pmos w=0.3u l=0.3u ; feedback sets the falling trip about 100 mV down
+XMN2 Y A N VSS sg13_lv_nmos w=0.3u l=0.3u ; pull-down stack, as lw_out_inv
+XMN1 N A VSS VSS sg13_lv_nmos w=0.3u l=0.3u ; pull-down stack, as lw_out_inv
+XMNF N Y VDD VSS sg13_lv_nmos w=0.15u l=0.3u ; feedback sets the rising trip about 100 mV up
+.ends
+
+* two-stage pMOS-input comparator, OUT high when INP is above INM
+.subckt lw_out_cmp INP INM OUT PB VDD VSS
+XMT T PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA tail, long L as the bias mirror
+XM1 D1 INM T VDD sg13_lv_pmos w=4u l=2u ; large pair: offset under 5 mV against V1 - V0 = 25 mV
+XM2 D2 INP T VDD sg13_lv_pmos w=4u l=2u ; large pair: offset under 5 mV against V1 - V0 = 25 mV
+XM3 D1 D1 VSS VSS sg13_lv_nmos w=1u l=4u ; load mirror, long L for gain
+XM4 D2 D1 VSS VSS sg13_lv_nmos w=1u l=4u ; load mirror, long L for gain
+XM5 OUT D2 VSS VSS sg13_lv_nmos w=1u l=1u ; second stage gives the swing the pair cannot
+XM6 OUT PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA load, a discharged OUT stays low until biased
+.ends
+.subckt lw_out VDD VSS TMR ITRIP IB GOOD V0 DIS DONE RESET_N
+
+* trip string VSS-R_0-V0-R_s-V1-R_t-ITRIP, 508 kohm a unit (2000 squares of rppd); ITRIP is VTRIP
+XR0A VSS R01 VSS rppd w=0.5u l=1000u b=0 ; R_0, rppd like lw_iref's resistor so t_d = C_eq R_t
+XR0B R01 R02 VSS rppd w=0.5u l=1000u b=0 ; R_0, 8 units give V0 = 0.2 V at 50 nA
+XR0C R02 R03 VSS rppd w=0.5u l=1000u b=0 ; R_0
+XR0D R03 R04 VSS rppd w=0.5u l=1000u b=0 ; R_0
+XR0E R04 R05 VSS rppd w=0.5u l=1000u b=0 ; R_0
+XR0F R05 R06 VSS rppd w=0.5u l=1000u b=0 ; R_0
+XR0G R06 R07 VSS rppd w=0.5u l=1000u b=0 ; R_0
+XR0H R07 V0 VSS rppd w=0.5u l=1000u b=0 ; R_0
+XRS V0 V1 VSS rppd w=0.5u l=1000u b=0 ; R_s, V1 sits 25 mV above V0
+XRTA V1 RT1 VSS rppd w=0.5u l=1000u b=0 ; R_t, 11 units and R_s give VTRIP - V0 = 0.3 V
+XRTB RT1 RT2 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTC RT2 RT3 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTD RT3 RT4 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTE RT4 RT5 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTF RT5 RT6 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTG RT6 RT7 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTH RT7 RT8 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTI RT8 RT9 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTJ RT9 RT10 VSS rppd w=0.5u l=1000u b=0 ; R_t
+XRTK RT10 ITRIP VSS rppd w=0.5u l=1000u b=0 ; R_t
+
+* bias from IB_OUT
+XMB0 IB IB VSS VSS sg13_lv_nmos w=2u l=4u ; 10 nA diode
+XMB1 PB IB VSS VSS sg13_lv_nmos w=1u l=4u ; half copy, 5 nA
+XMPB PB PB VDD VDD sg13_lv_pmos w=1u l=4u ; pMOS bias line for the comparator tails
+
+* TRIP: TMR above VTRIP; a discharged output reads as not tripped
+XCT TMR ITRIP NTRIP PB VDD VSS lw_out_cmp
+XST NTRIP TRIPN VDD VSS lw_out_schmitt
+XIT TRIPN TRIP VDD VSS lw_out_inv
+
+* LOWOK: TMR below V1; a discharged output reads as not yet reset
+XCL V1 TMR NLOW PB VDD VSS lw_out_cmp
+XIL1 NLOW LOWN VDD VSS lw_out_inv
+XIL2 LOWN LOWOK VDD VSS lw_out_inv
+
+* DIS latch, set while GOOD is low, cleared only once GOOD is high and TMR is back below V1
+XND1 GOOD LOWOK DISRN VDD VSS lw_out_nand2
+XND2 GOOD DISB DIS VDD VSS lw_out_nand2
+XND3 DISRN DIS DISB VDD VSS lw_out_nand2
+XIDN DIS DISN VDD VSS lw_out_inv
+
+* DONE latch, set by TRIP outside DIS, cleared by DIS
+XNE1 TRIP DISN DONESN VDD VSS lw_out_nand2
+XNE2 DONESN DONEB DONE VDD VSS lw_out_nand2
+XNE3 DISN DONE DONEB VDD VSS lw_out_nand2
+
+* RESET_N = GOOD and DONE
+XNR GOOD DONE RSTB VDD VSS lw_out_nand2
+XMDP RESET_N RSTB VDD VDD sg13_lv_pmos w=1u l=0.3u ; drives 1 pF and an inv_1 in tens of ns
+XMDN RESET_N RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.3u ; holds RESET_N low down to VDD near 0.5 V
+
+* wire load estimates
+CW1 NTRIP VSS 2f
+CW2 NLOW VSS 2f
+CW3 DIS VSS 5f
+CW4 DONE VSS 5f
+CW5 V0 VSS 5f
+CW6 ITRIP VSS 5f
+CW7 RSTB VSS 2f
+.ends
