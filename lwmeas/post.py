@@ -155,7 +155,29 @@ def cc_loop(folder):
     return figures
 
 
-BENCHES = {"por": por, "ramp": ramp, "iq": iq, "iref_start": iref_start, "cc_loop": cc_loop}
+def brownout(folder):
+    values = printed_figures(os.path.join(folder, "run.log"))
+    if "vfall_v" not in values:
+        raise MeasureError("run.log lacks vfall_v")
+    level = values["vfall_v"] - 0.05
+    table = read_table(os.path.join(folder, "brownout.txt"), ["time", "v(vdd)", "v(rstn)"])
+    time, vdd = table["time"], table["v(vdd)"]
+    arrived = [t for t, v in zip(time, vdd) if v <= level + 0.5e-3]
+    if not arrived:
+        raise MeasureError(f"supply never gets to {level:.3f} V")
+    edges = _edges_of(table, "v(rstn)")
+    before = [r > 0.7 * v for t, r, v in zip(time, table["v(rstn)"], vdd) if arrived[0] - 50e-6 <= t < arrived[0] - 2e-6]
+    if not before or not all(before):
+        raise MeasureError("RESET_N was not released before the step")
+    falls = [t for t, kind in edges if kind == "fall" and t > arrived[0] - 5e-6]
+    if not falls:
+        raise MeasureError("RESET_N is not asserted after the step")
+    # an assertion before the supply has got all the way down counts as zero
+    return {"assert_us": max(0.0, falls[0] - arrived[0]) * 1e6, "vstep_v": level}
+
+
+BENCHES = {"por": por, "ramp": ramp, "iq": iq, "iref_start": iref_start, "cc_loop": cc_loop,
+           "brownout": brownout}
 
 
 def main(argv):

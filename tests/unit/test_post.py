@@ -148,3 +148,32 @@ class Main(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Brownout(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def write(self, vfall, assert_after, release=True):
+        with open(os.path.join(self.folder, "run.log"), "w") as handle:
+            handle.write(f"vfall_v = {vfall}\n")
+        level = vfall - 0.05
+        with open(os.path.join(self.folder, "brownout.txt"), "w") as handle:
+            handle.write("time v(vdd) v(rstn)\n")
+            for k in range(0, 600):
+                t = 4.9e-3 + k * 0.5e-6
+                vdd = 1.2 if t < 5e-3 else max(level, 1.2 - (1.2 - level) * (t - 5e-3) / 1e-6)
+                low = t >= 5.001e-3 + assert_after
+                rst = 0.0 if (low or not release) else vdd
+                handle.write(f"{t:.9e} {vdd:.9e} {rst:.9e}\n")
+
+    def test_known_assert_time(self):
+        self.write(0.96, 20e-6)
+        figures = post.brownout(self.folder)
+        self.assertAlmostEqual(figures["assert_us"], 20.0, delta=1.0)
+        self.assertAlmostEqual(figures["vstep_v"], 0.91)
+
+    def test_not_released_fails(self):
+        self.write(0.96, 20e-6, release=False)
+        with self.assertRaisesRegex(MeasureError, "not released"):
+            post.brownout(self.folder)

@@ -1,0 +1,38 @@
+Lode-Warden brown-out: find the falling threshold, then step 50 mV below it
+.include ../spice/lode_warden.sp
+.options method=gear reltol=1e-4
+.param vlow=0.85 tstep=200u tlow=1.2m
+
+* first run: slow fall from 200 us to 1.2 ms finds the threshold
+* second run: release, then a 1 us step at 5 ms to 50 mV below it
+Vsup vin 0 pwl(0 0 100u {vdd} {tstep} {vdd} {tstep+tlow} {vlow} {tstep+tlow+200u} {vlow})
+Rsup vin vdd 10
+
+* trim code 1000
+Rt3 t3 vdd 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
+
+* RESET_N load
+Cload rstn 0 1p
+XLOAD load rstn vdd 0 sg13g2_inv_1
+
+.save v(vdd) v(rstn) v(xdut.good)
+.control
+tran 1u 1.4m
+meas tran vfall find v(vdd) when v(xdut.good)=0.45 fall=1
+echo "vfall_v = $&vfall"
+let vstep = vfall - 0.05
+alterparam vlow = $&vstep
+alterparam tstep = 5m
+alterparam tlow = 1u
+reset
+tran 0.2u 5.2m
+set wr_singlescale
+set wr_vecnames
+wrdata brownout.txt v(vdd) v(rstn)
+.endc
+.end

@@ -1,0 +1,89 @@
+import os
+import tempfile
+import unittest
+
+from lwmeas.trim import deck, nearest_code, thresholds
+from lwmeas.wave import MeasureError
+
+
+def linear(offset, step):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return offset + step * (code - 8)
+    return measure, calls
+
+
+class NearestCode(unittest.TestCase):
+    def test_rising_with_code(self):
+        measure, _ = linear(0.930, 0.0125)
+        code, seen = nearest_code(measure, 0.960)
+        self.assertEqual(code, 10)          # 0.955 beats 0.9675
+        self.assertIn(9, seen)
+        self.assertIn(11, seen)
+
+    def test_falling_with_code(self):
+        measure, _ = linear(0.990, -0.0125)
+        self.assertEqual(nearest_code(measure, 0.960)[0], 10)
+
+    def test_nearest_not_just_below(self):
+        measure, _ = linear(0.9545, 0.0125)
+        self.assertEqual(nearest_code(measure, 0.960)[0], 8)   # 0.9545 is nearer than 0.967
+        measure, _ = linear(0.9480, 0.0125)
+        self.assertEqual(nearest_code(measure, 0.960)[0], 9)   # 0.9605 beats 0.948
+
+    def test_end_of_range(self):
+        measure, _ = linear(0.80, 0.0125)
+        self.assertEqual(nearest_code(measure, 0.960)[0], 15)
+
+    def test_flat_fails(self):
+        with self.assertRaisesRegex(MeasureError, "does not move"):
+            nearest_code(lambda code: 0.95, 0.960)
+
+    def test_run_limit(self):
+        measure, _ = linear(0.930, 0.0125)
+        with self.assertRaisesRegex(MeasureError, "runs"):
+            nearest_code(measure, 0.960, runs=3)
+
+
+class Thresholds(unittest.TestCase):
+    def test_triangle(self):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "t.txt")
+        with open(path, "w") as handle:
+            handle.write("time v(vdd) v(xdut.good)\n")
+            for k in range(0, 2001):
+                t = k * 1e-6
+                vdd = 1.15 - 0.3e3 * t if t < 1e-3 else 0.85 + 0.3e3 * (t - 1e-3)
+                if t < 1e-3:
+                    good = vdd if vdd > 0.96 else 0.0
+                else:
+                    good = vdd if vdd > 0.995 else 0.0
+                handle.write(f"{t:.6e} {vdd:.6e} {good:.6e}\n")
+        fall, rise = thresholds(path)
+        self.assertAlmostEqual(fall, 0.96, delta=0.001)
+        self.assertAlmostEqual(rise, 0.995, delta=0.001)
+
+    def test_no_fall_fails(self):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "t.txt")
+        with open(path, "w") as handle:
+            handle.write("time v(vdd) v(xdut.good)\n0 1.2 1.2\n1e-6 1.2 1.2\n2e-6 1.2 1.2\n")
+        with self.assertRaisesRegex(MeasureError, "never falls"):
+            thresholds(path)
+
+
+class Deck(unittest.TestCase):
+    def test_code_bits_on_pins(self):
+        text = deck("h.spice", "n.spice", "", 0b1010, None)
+        self.assertIn("Rt3 t3 vdd 1k", text)
+        self.assertIn("Rt2 t2 0 1k", text)
+        self.assertIn("Rt1 t1 vdd 1k", text)
+        self.assertIn("Rt0 t0 0 1k", text)
+        self.assertNotIn(".temp", text)
+        self.assertIn(".temp 27", deck("h", "n", "", 8, 27.0))
+
+
+if __name__ == "__main__":
+    unittest.main()
