@@ -176,8 +176,26 @@ def brownout(folder):
     return {"assert_us": max(0.0, falls[0] - arrived[0]) * 1e6, "vstep_v": level}
 
 
+def dip(folder):
+    """Delay after every dip that asserts RESET_N, from GOOD's return to the release."""
+    table = read_table(os.path.join(folder, "dip.txt"), ["time", "v(vdd)", "v(rstn)", "v(xdut.good)"])
+    edges = _edges_of(table, "v(rstn)")
+    releases = _rises(edges)
+    if not releases:
+        raise MeasureError("RESET_N is never released")
+    falls = [t for t, kind in edges if kind == "fall" and t > releases[0]]
+    if not falls:
+        raise MeasureError("no dip asserts RESET_N")
+    good_rises = _rises(_edges_of(table, "v(xdut.good)"))
+    delays = []
+    for fall in falls:
+        back = _after(good_rises, fall, "return of GOOD")
+        delays.append((_after(releases, back, "release after a dip") - back) * 1e3)
+    return {"delay_min_ms": min(delays), "asserted": len(falls)}
+
+
 BENCHES = {"por": por, "ramp": ramp, "iq": iq, "iref_start": iref_start, "cc_loop": cc_loop,
-           "brownout": brownout}
+           "brownout": brownout, "dip": dip}
 
 
 def main(argv):

@@ -1,0 +1,31 @@
+Lode-Warden supply dips of 2, 10 and 60 us to 0.9 V after release
+.include ../spice/lode_warden.sp
+.options method=gear reltol=1e-4
+
+* supply: 100 us ramp, dips at 4.5, 9.0 and 13.5 ms with 1 us edges, end at 18 ms
+Vsup vin 0 pwl(0 0 100u {vdd}
++ 4.5m {vdd} 4.501m 0.9 4.503m 0.9 4.504m {vdd}
++ 9.0m {vdd} 9.001m 0.9 9.011m 0.9 9.012m {vdd}
++ 13.5m {vdd} 13.501m 0.9 13.561m 0.9 13.562m {vdd} 18m {vdd})
+Rsup vin vdd 10
+
+* trim code 1000
+Rt3 t3 vdd 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
+
+* RESET_N load
+Cload rstn 0 1p
+XLOAD load rstn vdd 0 sg13g2_inv_1
+
+.save v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)
+.control
+tran 1u 18m
+set wr_singlescale
+set wr_vecnames
+wrdata dip.txt v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)
+.endc
+.end
