@@ -1,4 +1,4 @@
-* lw_out: rppd trip string, starved pMOS-input comparators, NAND set-reset latches, push-pull driver
+* lw_out: rppd trip string, starved pMOS-input comparators with hysteresis, NAND set-reset latches, push-pull driver
 
 * logic gates, long channel for low leakage at fast_hot
 .subckt lw_out_inv A Y VDD VSS
@@ -13,25 +13,25 @@ XMNA Y A S VSS sg13_lv_nmos w=0.6u l=0.3u ; doubled for the two-high stack
 XMNB S B VSS VSS sg13_lv_nmos w=0.6u l=0.3u ; doubled for the two-high stack
 .ends
 
-* inverting Schmitt trigger; the comparator output before it moves slowly
-.subckt lw_out_schmitt A Y VDD VSS
-XMP1 P A VDD VDD sg13_lv_pmos w=0.6u l=0.3u ; pull-up stack, as lw_out_inv
-XMP2 Y A P VDD sg13_lv_pmos w=0.6u l=0.3u ; pull-up stack, as lw_out_inv
-XMPF P Y VSS VDD sg13_lv_pmos w=0.3u l=0.3u ; feedback sets the falling trip about 100 mV down
-XMN2 Y A N VSS sg13_lv_nmos w=0.3u l=0.3u ; pull-down stack, as lw_out_inv
-XMN1 N A VSS VSS sg13_lv_nmos w=0.3u l=0.3u ; pull-down stack, as lw_out_inv
-XMNF N Y VDD VSS sg13_lv_nmos w=0.15u l=0.3u ; feedback sets the rising trip about 100 mV up
+* current-starved inverter, for inputs that cross mid-rail slowly
+.subckt lw_out_sinv A Y PB NB VDD VSS
+XMPS P PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA limit, so a slow input draws no crowbar current
+XMP Y A P VDD sg13_lv_pmos w=0.6u l=0.3u ; as lw_out_inv
+XMN Y A N VSS sg13_lv_nmos w=0.3u l=0.3u ; as lw_out_inv
+XMNS N NB VSS VSS sg13_lv_nmos w=1u l=4u ; 5 nA limit, half the IB_OUT diode
 .ends
 
 * two-stage pMOS-input comparator, OUT high when INP is above INM
-.subckt lw_out_cmp INP INM OUT PB VDD VSS
+.subckt lw_out_cmp INP INM OUT PB NB VDD VSS
 XMT T PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA tail, long L as the bias mirror
 XM1 D1 INM T VDD sg13_lv_pmos w=4u l=2u ; large pair: offset under 5 mV against V1 - V0 = 25 mV
 XM2 D2 INP T VDD sg13_lv_pmos w=4u l=2u ; large pair: offset under 5 mV against V1 - V0 = 25 mV
 XM3 D1 D1 VSS VSS sg13_lv_nmos w=1u l=4u ; load mirror, long L for gain
 XM4 D2 D1 VSS VSS sg13_lv_nmos w=1u l=4u ; load mirror, long L for gain
-XM5 OUT D2 VSS VSS sg13_lv_nmos w=1u l=1u ; second stage gives the swing the pair cannot
+XM5 OUT D2 VSS VSS sg13_lv_nmos w=0.5u l=2u ; second stage gives the swing the pair cannot, long L against hot leakage
 XM6 OUT PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA load, a discharged OUT stays low until biased
+XM7 D2 OUT H VSS sg13_lv_nmos w=0.3u l=1u ; positive feedback: OUT high adds a sink on D2
+XM8 H NB VSS VSS sg13_lv_nmos w=0.3u l=4u ; about 1.5 nA, 15 mV of hysteresis, so OUT snaps on a slow ramp
 .ends
 .subckt lw_out VDD VSS TMR ITRIP IB GOOD V0 DIS DONE RESET_N
 
@@ -63,13 +63,13 @@ XMB1 PB IB VSS VSS sg13_lv_nmos w=1u l=4u ; half copy, 5 nA
 XMPB PB PB VDD VDD sg13_lv_pmos w=1u l=4u ; pMOS bias line for the comparator tails
 
 * TRIP: TMR above VTRIP; a discharged output reads as not tripped
-XCT TMR ITRIP NTRIP PB VDD VSS lw_out_cmp
-XST NTRIP TRIPN VDD VSS lw_out_schmitt
+XCT TMR ITRIP NTRIP PB IB VDD VSS lw_out_cmp
+XST NTRIP TRIPN PB IB VDD VSS lw_out_sinv
 XIT TRIPN TRIP VDD VSS lw_out_inv
 
 * LOWOK: TMR below V1; a discharged output reads as not yet reset
-XCL V1 TMR NLOW PB VDD VSS lw_out_cmp
-XIL1 NLOW LOWN VDD VSS lw_out_inv
+XCL V1 TMR NLOW PB IB VDD VSS lw_out_cmp
+XIL1 NLOW LOWN PB IB VDD VSS lw_out_sinv
 XIL2 LOWN LOWOK VDD VSS lw_out_inv
 
 * DIS latch, set while GOOD is low, cleared only once GOOD is high and TMR is back below V1
@@ -91,6 +91,12 @@ XMDN RESET_N RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.3u ; holds RESET_N low down to
 * wire load estimates
 CW1 NTRIP VSS 2f
 CW2 NLOW VSS 2f
+CW8 TRIPN VSS 2f
+CW9 LOWN VSS 2f
+CW10 DISRN VSS 2f
+CW11 DISB VSS 2f
+CW12 DONESN VSS 2f
+CW13 DONEB VSS 2f
 CW3 DIS VSS 5f
 CW4 DONE VSS 5f
 CW5 V0 VSS 5f

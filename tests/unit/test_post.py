@@ -177,3 +177,37 @@ class Brownout(unittest.TestCase):
         self.write(0.96, 20e-6, release=False)
         with self.assertRaisesRegex(MeasureError, "not released"):
             post.brownout(self.folder)
+
+
+class Dip(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def write(self, delays):
+        """Release 2 ms after power-up, then a dip at 5 ms and 10 ms, each followed by its delay."""
+        dips = [5e-3, 10e-3]
+        with open(os.path.join(self.folder, "dip.txt"), "w") as handle:
+            handle.write("time v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)\n")
+            for k in range(0, 15000):
+                t = k * 1e-6
+                in_dip = any(d <= t < d + 10e-6 for d in dips)
+                vdd = 0.9 if in_dip else 1.2
+                good = 0.0 if in_dip else 1.2
+                ends = [0.0] + [d + 10e-6 for d in dips]
+                waits = [2e-3] + delays
+                last = max(i for i, e in enumerate(ends) if e <= t)
+                high = not in_dip and t >= ends[last] + waits[last]
+                handle.write(f"{t:.6e} {vdd} {vdd if high else 0.0} 0.3 {good}\n")
+
+    def test_shortest_delay(self):
+        self.write([1.5e-3, 0.8e-3])
+        figures = post.dip(self.folder)
+        self.assertAlmostEqual(figures["delay_min_ms"], 0.8, delta=0.01)
+        self.assertEqual(figures["asserted"], 2)
+        self.write([0.8e-3, 1.5e-3])
+        self.assertAlmostEqual(post.dip(self.folder)["delay_min_ms"], 0.8, delta=0.01)
+
+    def test_no_release_fails(self):
+        self.write([1.5e-3, 9e-3])
+        with self.assertRaisesRegex(MeasureError, "release"):
+            post.dip(self.folder)

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn (cases R1 to R10), and a second reading of the
+plan against the specification added C1 to C3. Each line names the failing case, how bad it is, what
+the design does about it and the run that shows it. "Run exists" means the bench is in
+signoff/lode_warden.toml; "passes" refers to the last whole run named in the README, on the
+schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 15 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - R1
+     - A delay set by ICHG against a threshold voltage or VDD spreads from 0.95 to 3.2 ms over the
+       corners, because an rhigh reference moves ICHG by 0.68x to 1.68x.
+     - fatal
+     - V0 and VTRIP are taps of an rppd string carried by ITRIP, a copy of ICHG from the same
+       mirror, and the reference resistor is rppd too, so t_d = C_eq R_t.
+     - por at three corners; delay_mismatch; crossings outside CI
+     - STATUS_R1
+   * - R2
+     - After release ICHG keeps pushing TMR up, CCII1 saturates and Z2 yanks TMR back through the
+       Schmitt's lower trip, so RESET_N toggles at a steady supply.
+     - fatal
+     - The DONE latch in lw_out steers ICHG away from TMR and turns the conveyors' and the V0
+       buffer's bias off until the next DIS.
+     - iq after release; por, 6 ms of monitoring after each release (edges = 3)
+     - STATUS_R2
+   * - R3
+     - TMR held at VSS leaves Z2 with no drain voltage, so the first 0.1 to 0.2 V run on C_TMR alone
+       and cost about 0.44 ms.
+     - serious
+     - TMR is held at the pedestal V0 while DIS. CCII1's X is a pMOS source follower, so the top of
+       C_m follows TMR down without a switch.
+     - z2_sink (Z2 current against TMR); por
+     - STATUS_R3
+   * - R4
+     - With C_TMR = 5 pF the ring's flat loop gain C_eq/C_TMR leaves 0 to 30 degrees of margin.
+     - serious
+     - C_TMR is about C_eq/10 and the follower's 1/gm with C_m is the ring's one dominant pole.
+       The lag it costs is a model term.
+     - cc_loop at three corners, three DC points
+     - STATUS_R4
+   * - R5
+     - Width-made trim steps are PTAT, so a full-scale correction drifts 14 mV over temperature, and
+       a binary search leaves a one-sided residue.
+     - serious
+     - The search takes the nearest code and measures both neighbours of it. The untrimmed spread
+       is kept small so that full-scale trim is never needed.
+     - trim at three corners with mismatch; codes 0000 and 1111 at the corner temperatures outside CI
+     - STATUS_R5
+   * - R6
+     - A self-biased stack's current grows exponentially with VDD and temperature (0.5 to 1.1 uA at
+       fast_hot for 30 nA at typical), and starves at ss, 0 C, 0.91 V.
+     - serious
+     - The stack runs at 5 to 10 nA at typical.
+     - iq at fast_hot; brownout at slow_cold
+     - STATUS_R6
+   * - R7
+     - lw_out took a bias that no block produced, so the Schmitt comparator never switched.
+     - minor
+     - lw_iref gives IB_OUT.
+     - op (every bias branch of lw_iref during the delay and while monitoring)
+     - STATUS_R7
+   * - R8
+     - An rhigh reference's current grows 68% at fast_hot and eats the stretch row's margin.
+     - minor
+     - rppd reference, conveyors off while monitoring.
+     - iq at fast_hot
+     - STATUS_R8
+   * - R9
+     - Long transients in the trim search cost about 200 CPU-minutes a run.
+     - minor
+     - The search uses 2 ms supply triangles, nearest code in five to seven runs. Each bench's CPU
+       time is in the README.
+     - CI wall time
+     - STATUS_R9
+   * - R10
+     - V0 straight from its megohm tap settles in 100 us or more after DIS, so a 200 us dropout
+       does not leave a clean start.
+     - serious
+     - TMR is held through a switch fed by a buffer of V0.
+     - por's second delay at three corners; dip
+     - STATUS_R10
+   * - C1
+     - A GOOD pulse of a few microseconds clears DONE, but DIS ends before TMR is back at V0 and the
+       Schmitt output is still high, so DONE sets again at once and RESET_N pulses for 2 us.
+     - fatal
+     - DIS is a latch in lw_out. It is set while GOOD is low and cleared only when GOOD is high and
+       a second comparator sees TMR below V1, a tap 25 mV above V0. DONE cannot set while DIS is high.
+     - dip (2, 10 and 60 us dips, row restart_after_dip)
+     - STATUS_C1
+   * - C2
+     - After a 10 us fall to 0 V, 200 us off and a 10 us ramp back, TMR keeps a few hundred
+       millivolts while VTRIP is still charging, so DONE could set within microseconds.
+     - fatal
+     - The same DIS latch holds until TMR is below V1, and both comparators read a discharged
+       output as "not yet", so neither clears DIS nor sets DONE before they are biased.
+     - ramp_10us through both releases (rows delay_after_power_loss, function_power_loss)
+     - STATUS_C2
+   * - C3
+     - A class-AB CCII1 with 1 nA of quiescent current leaves the top of C_m 120 mV high after 20 us
+       of DIS, which cuts 0.7 ms from the next delay.
+     - serious
+     - CCII1's X is a pMOS source follower whose pull-down grows exponentially with the fall of
+       its gate, so C_m's top follows TMR down in microseconds. No switch on C_m is needed.
+     - dip and por's second delay
+     - STATUS_C3
