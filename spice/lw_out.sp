@@ -18,11 +18,11 @@ XMNB S B VSS VSS sg13_lv_nmos w=0.6u l=0.3u ; doubled for the two-high stack
 XMPS P PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA limit, so a slow input draws no crowbar current
 XMP Y A P VDD sg13_lv_pmos w=0.6u l=0.3u ; as lw_out_inv
 XMN Y A N VSS sg13_lv_nmos w=0.3u l=0.3u ; as lw_out_inv
-XMNS N NB VSS VSS sg13_lv_nmos w=1u l=4u ; 5 nA limit, half the IB_OUT diode
+XMNS N NB VSS VSS sg13_lv_nmos w=1u l=10u ; 5 nA limit, half the IB_OUT diode
 .ends
 
 * two-stage pMOS-input comparator, OUT high when INP is above INM
-.subckt lw_out_cmp INP INM OUT PB NB VDD VSS
+.subckt lw_out_cmp INP INM OUT FB PB NB VDD VSS
 XMT T PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA tail, long L as the bias mirror
 XM1 D1 INM T VDD sg13_lv_pmos w=4u l=2u ; large pair: offset under 5 mV against V1 - V0 = 25 mV
 XM2 D2 INP T VDD sg13_lv_pmos w=4u l=2u ; large pair: offset under 5 mV against V1 - V0 = 25 mV
@@ -30,8 +30,8 @@ XM3 D1 D1 VSS VSS sg13_lv_nmos w=1u l=4u ; load mirror, long L for gain
 XM4 D2 D1 VSS VSS sg13_lv_nmos w=1u l=4u ; load mirror, long L for gain
 XM5 OUT D2 VSS VSS sg13_lv_nmos w=0.5u l=2u ; second stage gives the swing the pair cannot, long L against hot leakage
 XM6 OUT PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA load, a discharged OUT stays low until biased
-XM7 D2 OUT H VSS sg13_lv_nmos w=0.3u l=1u ; positive feedback: OUT high adds a sink on D2
-XM8 H NB VSS VSS sg13_lv_nmos w=0.3u l=4u ; about 1.5 nA, 15 mV of hysteresis, so OUT snaps on a slow ramp
+XM7 D2 FB H VSS sg13_lv_nmos w=0.3u l=1u ; positive feedback: FB, OUT buffered to a sharp edge, adds a sink on D2
+XM8 H NB VSS VSS sg13_lv_nmos w=0.3u l=10u ; about 1.5 nA, 15 mV of hysteresis, so OUT snaps on a slow ramp
 .ends
 .subckt lw_out VDD VSS TMR ITRIP IB GOOD V0 DIS DONE RESET_N
 
@@ -58,17 +58,17 @@ XRTJ RT9 RT10 VSS rppd w=0.5u l=1000u b=0 ; R_t
 XRTK RT10 ITRIP VSS rppd w=0.5u l=1000u b=0 ; R_t
 
 * bias from IB_OUT
-XMB0 IB IB VSS VSS sg13_lv_nmos w=2u l=4u ; 10 nA diode
-XMB1 PB IB VSS VSS sg13_lv_nmos w=1u l=4u ; half copy, 5 nA
+XMB0 IB IB VSS VSS sg13_lv_nmos w=2u l=10u ; 10 nA diode, long L keeps its VGS well above zero at fast_hot
+XMB1 PB IB VSS VSS sg13_lv_nmos w=1u l=10u ; half copy, 5 nA
 XMPB PB PB VDD VDD sg13_lv_pmos w=1u l=4u ; pMOS bias line for the comparator tails
 
 * TRIP: TMR above VTRIP; a discharged output reads as not tripped
-XCT TMR ITRIP NTRIP PB IB VDD VSS lw_out_cmp
+XCT TMR ITRIP NTRIP TRIP PB IB VDD VSS lw_out_cmp
 XST NTRIP TRIPN PB IB VDD VSS lw_out_sinv
 XIT TRIPN TRIP VDD VSS lw_out_inv
 
 * LOWOK: TMR below V1; a discharged output reads as not yet reset
-XCL V1 TMR NLOW PB IB VDD VSS lw_out_cmp
+XCL V1 TMR NLOW LOWOK PB IB VDD VSS lw_out_cmp
 XIL1 NLOW LOWN PB IB VDD VSS lw_out_sinv
 XIL2 LOWN LOWOK VDD VSS lw_out_inv
 
@@ -93,10 +93,10 @@ CW1 NTRIP VSS 2f
 CW2 NLOW VSS 2f
 CW8 TRIPN VSS 2f
 CW9 LOWN VSS 2f
-CW10 DISRN VSS 2f
-CW11 DISB VSS 2f
-CW12 DONESN VSS 2f
-CW13 DONEB VSS 2f
+CW10 DISRN VSS 5f
+CW11 DISB VSS 5f
+CW12 DONESN VSS 5f
+CW13 DONEB VSS 5f
 CW3 DIS VSS 5f
 CW4 DONE VSS 5f
 CW5 V0 VSS 5f
