@@ -1,6 +1,6 @@
 Lode-Warden 10 ms supply ramp and release
 .include ../spice/lode_warden.sp
-.options method=gear reltol=1e-5 vntol=1e-7
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
 
 * supply: 10 ms ramp, then 5 ms
 Vsup vin 0 pwl(0 0 10m {vdd} 15m {vdd})

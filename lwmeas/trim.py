@@ -67,7 +67,7 @@ def deck(header, netlist, top, code, temp):
 .include {header}
 {override}.include {netlist}
 {top}
-.options method=gear reltol=1e-5 vntol=1e-7
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
 Vsup vin 0 pwl({SUPPLY_PWL})
 Rsup vin vdd 10
 {trims}

@@ -43,11 +43,14 @@ or of the whole circuit, named where they are given.
   comparator output took tens of microseconds to cross the supply and the inverter after it drew up
   to 7 uA. Each comparator now has about 15 mV of hysteresis (an extra 1.5 nA sink on its first-stage
   output while the output is high), and the gate after it is current-starved at 5 nA.
-- **Latches jumped to their metastable point in the simulator.** With method=gear and reltol=1e-4,
-  the DONE or DIS latch flipped at a step where a large current changed elsewhere, with neither of
-  its inputs active (seen on lw_out alone at typical and slow_cold). reltol=1e-5 and vntol=1e-7 in
-  every bench removed it at the same CPU time within 30%; a 0.5 us step limit or trapezoidal
-  integration removed it too.
+- **Latches flipped in the simulator with neither input active.** With method=gear and
+  reltol=1e-4, the DONE or DIS latch of lw_out alone jumped to its other state (or to its metastable
+  point) within one time step, at typical, slow_cold and fast_hot, always while a comparator output
+  crossed mid-rail slowly; other runs stopped with "timestep too small" at the ITRIP node. Two
+  changes together removed every case seen: the comparators' hysteresis is now driven from their
+  buffered logic outputs, so both edges snap, and every bench sets reltol=1e-5, vntol=1e-7 and
+  abstol=1e-14 (nanoampere branches need an absolute current tolerance far below the default 1 pA).
+  reltol=1e-4 alone still gave a DONE 1.2 ms early at typical.
 - **The comparator output sagged at fast_hot.** The second-stage nMOS (W/L = 1/1) leaked enough at
   70 C against its 5 nA load to hold the output at 0.97 V of 1.32 V, too low for the starved
   inverter after it. A longer device (0.5/2) restores the swing.
