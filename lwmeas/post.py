@@ -14,6 +14,7 @@ from .wave import (MeasureError, average, crossings, farthest_from, first_at_or_
 
 VTH_RISE_MAX = 1.06
 RAMP_START_V = 0.6
+SUPPLY_REARM_V = 0.05
 
 
 def _edges_of(table, name):
@@ -38,7 +39,7 @@ def por(folder):
     if not good_rises:
         raise MeasureError("GOOD never rises")
     vth_rise = value_at(time, vdd, good_rises[0])
-    supply_crossings = crossings(time, vdd, vth_rise, "rise")
+    supply_crossings = crossings(time, vdd, vth_rise, "rise", rearm=SUPPLY_REARM_V)
     if len(supply_crossings) < 2:
         raise MeasureError(f"supply crosses {vth_rise:.3f} V upwards {len(supply_crossings)} times, not 2")
     reset_edges = _edges_of(table, "v(rstn)")
@@ -56,8 +57,8 @@ def por(folder):
 def rst_peak(time, vdd, reset, start_v=RAMP_START_V, stop_v=VTH_RISE_MAX):
     """Highest reset/supply while the supply rises from start_v to stop_v, over every power-up."""
     peak = None
-    for begin in crossings(time, vdd, start_v, "rise"):
-        ends = [t for t in crossings(time, vdd, stop_v, "rise") if t > begin]
+    for begin in crossings(time, vdd, start_v, "rise", rearm=SUPPLY_REARM_V):
+        ends = [t for t in crossings(time, vdd, stop_v, "rise", rearm=SUPPLY_REARM_V) if t > begin]
         if not ends:
             raise MeasureError(f"supply never reaches {stop_v} V after {begin * 1e3:.3f} ms")
         for t, v, s in zip(time, reset, vdd):
@@ -87,7 +88,7 @@ def ramp(folder):
     if not delays:
         raise MeasureError("RESET_N is never released after GOOD rises")
     figures["delay_ms"] = delays[0]
-    if len(crossings(table["time"], table["v(vdd)"], RAMP_START_V, "rise")) > 1:
+    if len(crossings(table["time"], table["v(vdd)"], RAMP_START_V, "rise", rearm=SUPPLY_REARM_V)) > 1:
         if len(delays) < 2:
             raise MeasureError("RESET_N is not released again after the power loss")
         figures["delay_loss_ms"] = delays[-1]

@@ -35,16 +35,25 @@ def read_table(path, columns=None):
     return data
 
 
-def crossings(time, value, level, direction):
-    """Times at which value crosses level, linearly interpolated; direction is 'rise' or 'fall'."""
+def crossings(time, value, level, direction, rearm=0.0):
+    """Times at which value crosses level, linearly interpolated; direction is 'rise' or 'fall'.
+
+    After a crossing, the next one counts only once value has gone back beyond level by rearm,
+    so that a wiggle on the crossing is not counted twice.
+    """
     if direction not in ("rise", "fall"):
         raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    sign = 1 if direction == "rise" else -1
     found = []
+    armed = True
     for i in range(1, len(time)):
-        before, after = value[i - 1] - level, value[i] - level
-        if direction == "rise" and before < 0 <= after or direction == "fall" and before >= 0 > after:
+        before, after = sign * (value[i - 1] - level), sign * (value[i] - level)
+        if not armed and after < -rearm:
+            armed = True
+        if armed and before < 0 <= after:
             share = before / (before - after)
             found.append(time[i - 1] + share * (time[i] - time[i - 1]))
+            armed = rearm <= 0
     return found
 
 

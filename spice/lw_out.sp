@@ -70,7 +70,8 @@ XIT TRIPN TRIP VDD VSS lw_out_inv
 * LOWOK: TMR below V1; a discharged output reads as not yet reset
 XCL V1 TMR NLOW LOWOK PB IB VDD VSS lw_out_cmp
 XIL1 NLOW LOWN PB IB VDD VSS lw_out_sinv
-XIL2 LOWN LOWOK VDD VSS lw_out_inv
+XCLD LOWN VSS cap_cmim w=13u l=13u ; 250 fF on 5 nA: TMR must stay below V1 for about 30 us, so the ring settles at V0
+XIL2 LOWN LOWOK PB IB VDD VSS lw_out_sinv
 
 * DIS latch, set while GOOD is low, cleared only once GOOD is high and TMR is back below V1
 XND1 GOOD LOWOK DISRN VDD VSS lw_out_nand2

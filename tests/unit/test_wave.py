@@ -58,6 +58,13 @@ class Crossings(unittest.TestCase):
     def test_falling_not_rising(self):
         self.assertEqual(crossings(self.time, self.value, 0.5, "fall"), [1.75, 3.75])
 
+    def test_wiggle_counted_once_with_rearm(self):
+        time = [0, 1, 2, 3, 4, 5, 6]
+        value = [0, 1.0, 0.98, 1.02, 0.5, 0.0, 1.1]
+        self.assertEqual(len(crossings(time, value, 0.99, "rise")), 3)
+        self.assertEqual(len(crossings(time, value, 0.99, "rise", rearm=0.05)), 2)
+        self.assertEqual(len(crossings([0, 1, 2, 3], [1, 0, 0.02, -0.1], 0.01, "fall", rearm=0.05)), 1)
+
     def test_bad_direction(self):
         with self.assertRaises(ValueError):
             crossings(self.time, self.value, 0.5, "up")
