@@ -124,7 +124,8 @@ def phase_margin(frequency, real, imag):
 
     The margin is 180 degrees plus the unwrapped phase of T where |T| falls through 1. A loop whose
     gain never falls through 1 from above has no crossover and gets 180. A gain that starts near
-    180 degrees is positive feedback or a sign error, and fails.
+    180 degrees is positive feedback or a sign error, and fails. A phase that has led past 180 degrees
+    (a parallel path that cancels the loop at low frequency) counts by its distance from 180.
     """
     if len(frequency) < 2:
         raise MeasureError("loop gain has fewer than two points")
@@ -142,5 +143,6 @@ def phase_margin(frequency, real, imag):
         if magnitude[k - 1] >= 1 > magnitude[k]:
             a, b = math.log(magnitude[k - 1]), math.log(magnitude[k])
             share = a / (a - b)
-            margins.append(180 + phase[k - 1] + share * (phase[k] - phase[k - 1]))
+            crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+            margins.append(180 + crossing if crossing <= 0 else abs(crossing - 180))
     return min(margins) if margins else 180.0

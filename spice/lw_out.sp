@@ -21,6 +21,16 @@ XMN Y A N VSS sg13_lv_nmos w=0.3u l=0.3u ; as lw_out_inv
 XMNS N NB VSS VSS sg13_lv_nmos w=1u l=10u ; 5 nA limit, half the IB_OUT diode
 .ends
 
+* current-starved NAND2, for the slow filter
+.subckt lw_out_snand2 A B Y PB NB VDD VSS
+XMPS P PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA limit, as lw_out_sinv
+XMPA Y A P VDD sg13_lv_pmos w=0.6u l=0.3u
+XMPB Y B P VDD sg13_lv_pmos w=0.6u l=0.3u
+XMNA Y A S VSS sg13_lv_nmos w=0.6u l=0.3u
+XMNB S B N VSS sg13_lv_nmos w=0.6u l=0.3u
+XMNS N NB VSS VSS sg13_lv_nmos w=1u l=10u ; 5 nA limit, as lw_out_sinv
+.ends
+
 * two-stage pMOS-input comparator, OUT high when INP is above INM
 .subckt lw_out_cmp INP INM OUT FB PB NB VDD VSS
 XMT T PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA tail, long L as the bias mirror
@@ -67,9 +77,13 @@ XCT TMR ITRIP NTRIP TRIP PB IB VDD VSS lw_out_cmp
 XST NTRIP TRIPN PB IB VDD VSS lw_out_sinv
 XIT TRIPN TRIP VDD VSS lw_out_inv
 
-* LOWOK: TMR below V1; a discharged output reads as not yet reset
+* LOWOK: TMR between V0 - 25 mV and V1; a discharged output reads as not yet reset
+* The lower limit keeps DIS while the V0 buffer still charges TMR from 0 V at power-up.
 XCL V1 TMR NLOW LOWOK PB IB VDD VSS lw_out_cmp
-XIL1 NLOW LOWN PB IB VDD VSS lw_out_sinv
+XCA TMR R07 NABV ABV PB IB VDD VSS lw_out_cmp
+XSA NABV ABVN PB IB VDD VSS lw_out_sinv
+XIA ABVN ABV VDD VSS lw_out_inv
+XIL1 NLOW ABV LOWN PB IB VDD VSS lw_out_snand2
 XCLD LOWN VSS cap_cmim w=13u l=13u ; 250 fF on 5 nA: TMR must stay below V1 for about 30 us, so the ring settles at V0
 XIL2 LOWN LOWOK PB IB VDD VSS lw_out_sinv
 
@@ -94,6 +108,8 @@ CW1 NTRIP VSS 2f
 CW2 NLOW VSS 2f
 CW8 TRIPN VSS 2f
 CW9 LOWN VSS 2f
+CW14 NABV VSS 2f
+CW15 ABVN VSS 2f
 CW10 DISRN VSS 5f
 CW11 DISB VSS 5f
 CW12 DONESN VSS 5f

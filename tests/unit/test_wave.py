@@ -143,6 +143,14 @@ class PhaseMargin(unittest.TestCase):
         real, imag = one_pole_loop(1000, [1, 10, 100], self.frequencies)
         self.assertLess(phase_margin(self.frequencies, real, imag), 0)
 
+    def test_lead_past_180_counts_its_distance(self):
+        # |T| 2 and 0.5 at 10 and 100 Hz, phase 150 and 250 degrees: crossover at 200 degrees
+        frequencies = [1.0, 10.0, 100.0]
+        gains = [(10.0, 0.0), (2.0, 150.0), (0.5, 250.0)]
+        real = [g * math.cos(math.radians(p)) for g, p in gains]
+        imag = [g * math.sin(math.radians(p)) for g, p in gains]
+        self.assertAlmostEqual(phase_margin(frequencies, real, imag), 20.0, delta=0.01)
+
     def test_no_crossover(self):
         real, imag = one_pole_loop(0.5, [1], self.frequencies)
         self.assertEqual(phase_margin(self.frequencies, real, imag), 180.0)
