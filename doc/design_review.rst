@@ -37,16 +37,21 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - TMR held at VSS leaves Z2 with no drain voltage, so the first 0.1 to 0.2 V run on C_TMR alone
        and cost about 0.44 ms.
      - serious
-     - TMR is held at the pedestal V0 while DIS. CCII1's X is a pMOS source follower, so the top of
-       C_m follows TMR down without a switch.
-     - z2_sink (Z2 current against TMR); por
+     - TMR is held at the pedestal V0 while DIS, through a buffer of the V0 tap. The review's idea
+       of no switch on C_m was dropped for case C3: the top of C_m has its own switch to the same
+       buffer, and CCII1 is a transconductor with no standing offset, so release leaves nothing to
+       settle.
+     - z2_sink (Z2 current against TMR, row z2_sink_at_pedestal); por
      - STATUS_R3
    * - R4
      - With C_TMR = 5 pF the ring's flat loop gain C_eq/C_TMR leaves 0 to 30 degrees of margin.
      - serious
-     - C_TMR is about C_eq/10 and the follower's 1/gm with C_m is the ring's one dominant pole.
-       The lag it costs is a model term.
-     - cc_loop at three corners, three DC points
+     - C_TMR is 40 pF (C_eq/C_TMR near 8), CCII1's C_m / g_m of about 200 us is the ring's dominant
+       pole, node B (R_k's own capacitance) sits near 10 us and the conveyors' own loops cross near
+       80 kHz. R_k and R_n return to VSS, so the V0 buffer stays out of the ring. The lag is a model
+       term.
+     - cc_loop at three corners, TMR at 0.2, 0.4 and 0.6 V, each conveyor's own loop and the ring
+       broken at each conveyor
      - STATUS_R4
    * - R5
      - Width-made trim steps are PTAT, so a full-scale correction drifts 14 mV over temperature, and
@@ -78,8 +83,9 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
    * - R9
      - Long transients in the trim search cost about 200 CPU-minutes a run.
      - minor
-     - The search uses 2 ms supply triangles, nearest code in five to seven runs. Each bench's CPU
-       time is in the README.
+     - The search runs falling supply ramps of 2.2 ms on the threshold path alone (lw_iref, lw_div
+       and lw_comp) and takes the nearest code in five to eight runs. Only the printed thresholds
+       come from a 4.6 ms triangle on the whole circuit. Each bench's CPU time is in the README.
      - CI wall time
      - STATUS_R9
    * - R10
@@ -109,7 +115,8 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - A class-AB CCII1 with 1 nA of quiescent current leaves the top of C_m 120 mV high after 20 us
        of DIS, which cuts 0.7 ms from the next delay.
      - serious
-     - CCII1's X is a pMOS source follower whose pull-down grows exponentially with the fall of
-       its gate, so C_m's top follows TMR down in microseconds. No switch on C_m is needed.
+     - As proposed: the top of C_m has its own switch to the buffered V0 while DIS. CCII1's X is the
+       output of a transconductor that idles at balance while both of its inputs sit at V0, so it
+       needs no disable and takes over without a step at release.
      - dip and por's second delay
      - STATUS_C3

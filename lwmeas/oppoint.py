@@ -35,7 +35,7 @@ def probed_top(top):
 
 
 def deck(header, netlist, top):
-    probes = " ".join(f"i(xdut.vam_{net.lower()})" for net in BRANCHES)
+    probes = " ".join(f"i(v.xdut.vam_{net.lower()})" for net in BRANCHES)
     return f"""Lode-Warden bias branches
 .include {header}
 .include {netlist}
@@ -63,7 +63,7 @@ wrdata oppoint.txt v(vdd) v(rstn) isup {probes}
 
 
 def figures(path):
-    names = [f"i(xdut.vam_{net.lower()})" for net in BRANCHES]
+    names = [f"i(v.xdut.vam_{net.lower()})" for net in BRANCHES]
     table = read_table(path, ["time", "v(vdd)", "v(rstn)", "isup"] + names)
     time = table["time"]
     release = first_at_or_after([t for t, k in logic_edges(time, table["v(rstn)"], table["v(vdd)"]) if k == "rise"], 0)

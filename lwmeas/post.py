@@ -163,7 +163,10 @@ def brownout(folder):
     level = values["vfall_v"] - 0.05
     table = read_table(os.path.join(folder, "brownout.txt"), ["time", "v(vdd)", "v(rstn)"])
     time, vdd = table["time"], table["v(vdd)"]
-    arrived = [t for t, v in zip(time, vdd) if v <= level + 0.5e-3]
+    # the step is the first arrival at its level after the supply has reached its top
+    top = max(vdd)
+    settled = next((t for t, v in zip(time, vdd) if v >= top - 0.02), None)
+    arrived = [t for t, v in zip(time, vdd) if t > settled and v <= level + 0.5e-3]
     if not arrived:
         raise MeasureError(f"supply never gets to {level:.3f} V")
     edges = _edges_of(table, "v(rstn)")

@@ -1,9 +1,10 @@
 """Trim bench: nearest-code search at 27 C, then both thresholds at the corner's temperature.
 
 Run by signoff once per corner and sample, in $SIGNOFF_DIR, with the corner's header and the
-cells' netlist. Each threshold run is a slow supply triangle on the whole circuit; the falling and
-rising thresholds are the supply at GOOD's edges. Prints code, vth_fall_v, vth_rise_v, hyst_mv
-and vth_fall_raw_v (code 1000, untrimmed, at the corner's temperature).
+cells' netlist. The search runs falling supply ramps on the threshold path alone (lw_iref, lw_div
+and lw_comp); the thresholds that are printed come from a slow supply triangle on the whole
+circuit, as the supply at GOOD's edges. Prints code, vth_fall_v, vth_rise_v, hyst_mv and
+vth_fall_raw_v (code 1000, untrimmed, at the corner's temperature).
 """
 
 import os
@@ -17,9 +18,22 @@ MID_CODE = 8
 SEARCH_RUNS = 8
 TRIM_TEMP = 27.0
 
-# supply triangle: 0 to 1.15 V, settle, down to 0.88 V and back to 1.12 V at about 0.3 mV/us
-SUPPLY_PWL = "0 0 50u 1.15 200u 1.15 1.1m 0.88 1.15m 0.88 1.95m 1.12"
-STOP_TIME = "1.95m"
+# supplies at 0.3 mV/us: up to 1.3 V, settle, down to 0.65 V (search), and back up (thresholds)
+SEARCH_PWL = "0 0 50u 1.3 200u 1.3 2.367m 0.65"
+SEARCH_STOP = "2.367m"
+TRIANGLE_PWL = "0 0 50u 1.3 200u 1.3 2.367m 0.65 2.417m 0.65 4.583m 1.3"
+TRIANGLE_STOP = "4.583m"
+
+# the threshold path alone, with the mirror outputs of lw_iref on diodes
+REDUCED = """XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
+XDIV vdd 0 t3 t2 t1 t0 good vdiv lw_div
+XCOMP vdd 0 vdiv vref ib_cmp good lw_comp
+XLCC ib_cc ib_cc 0 0 sg13_lv_nmos w=0.5u l=10u
+XLOUT ib_out ib_out 0 0 sg13_lv_nmos w=0.5u l=10u
+XLCHG ichg ichg 0 0 sg13_lv_nmos w=0.5u l=10u
+XLTRIP itrip itrip 0 0 sg13_lv_nmos w=0.5u l=10u
+CLGOOD good 0 10f
+"""
 
 
 def nearest_code(measure, target, start=MID_CODE, runs=SEARCH_RUNS, codes=16):
@@ -59,43 +73,67 @@ def top_level(root):
         return "".join(line for line in handle if not line.lower().startswith(".include"))
 
 
-def deck(header, netlist, top, code, temp):
+def deck(header, netlist, top, code, temp, reduced=False):
+    """Threshold run at one code: a falling ramp on the threshold path, or a triangle on the whole circuit."""
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     trims = "\n".join(f"Rt{3 - k} t{3 - k} {'vdd' if b else '0'} 1k" for k, b in enumerate(bits))
     override = "" if temp is None else f".temp {temp:g}\n"
-    return f"""Lode-Warden threshold run, code {code:04b}
-.include {header}
-{override}.include {netlist}
-{top}
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
-Vsup vin 0 pwl({SUPPLY_PWL})
-Rsup vin vdd 10
-{trims}
+    if reduced:
+        circuit, pwl, stop, good = REDUCED, SEARCH_PWL, SEARCH_STOP, "v(good)"
+    else:
+        circuit = f"""{top}
 XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
 Cload rstn 0 1p
 XLOAD load rstn vdd 0 sg13g2_inv_1
-.save v(vdd) v(xdut.good)
+"""
+        pwl, stop, good = TRIANGLE_PWL, TRIANGLE_STOP, "v(xdut.good)"
+    return f"""Lode-Warden threshold run, code {code:04b}
+.include {header}
+{override}.include {netlist}
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+Vsup vin 0 pwl({pwl})
+Rsup vin vdd 10
+{trims}
+{circuit}
+.save v(vdd) {good}
 .control
-tran 1u {STOP_TIME}
+tran 1u {stop}
 set wr_singlescale
 set wr_vecnames
-wrdata thresholds.txt v(vdd) v(xdut.good)
+wrdata thresholds.txt v(vdd) {good}
 .endc
 .end
 """
 
 
+def _good_edges(path):
+    table = read_table(path)
+    names = list(table)
+    if len(names) != 3 or names[1] != "v(vdd)" or not names[2].endswith("good)"):
+        raise MeasureError(f"{path}: expected time, v(vdd) and GOOD columns, found {names}")
+    time, vdd = table[names[0]], table[names[1]]
+    return time, vdd, logic_edges(time, table[names[2]], vdd)
+
+
+def falling_threshold(path):
+    """Supply at GOOD's first fall on a falling ramp."""
+    time, vdd, edges = _good_edges(path)
+    falls = [t for t, kind in edges if kind == "fall"]
+    if not falls:
+        raise MeasureError(f"{path}: GOOD never falls on the supply ramp")
+    return value_at(time, vdd, falls[0])
+
+
 def thresholds(path):
     """Falling and rising thresholds from a triangle run: supply at GOOD's fall, then its rise."""
-    table = read_table(path, ["time", "v(vdd)", "v(xdut.good)"])
-    edges = logic_edges(table["time"], table["v(xdut.good)"], table["v(vdd)"])
+    time, vdd, edges = _good_edges(path)
     falls = [t for t, kind in edges if kind == "fall"]
     if not falls:
         raise MeasureError(f"{path}: GOOD never falls on the supply ramp")
     rises = [t for t, kind in edges if kind == "rise" and t > falls[0]]
     if not rises:
         raise MeasureError(f"{path}: GOOD does not rise again after its fall")
-    return value_at(table["time"], table["v(vdd)"], falls[0]), value_at(table["time"], table["v(vdd)"], rises[0])
+    return value_at(time, vdd, falls[0]), value_at(time, vdd, rises[0])
 
 
 class Runner:
@@ -103,12 +141,12 @@ class Runner:
         self.folder, self.header, self.netlist, self.top = folder, header, netlist, top
         self.count = 0
 
-    def __call__(self, code, temp):
+    def _run(self, code, temp, reduced):
         self.count += 1
         name = f"trim_{self.count:02d}_code{code:02d}"
         path = os.path.join(self.folder, name + ".sp")
         with open(path, "w") as handle:
-            handle.write(deck(self.header, self.netlist, self.top, code, temp))
+            handle.write(deck(self.header, self.netlist, self.top, code, temp, reduced))
         data = os.path.join(self.folder, "thresholds.txt")
         if os.path.exists(data):
             os.remove(data)
@@ -116,9 +154,17 @@ class Runner:
             result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
         if result.returncode != 0:
             raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode})")
+        if not os.path.exists(data):
+            raise MeasureError(f"ngspice wrote no thresholds.txt for {name}.sp")
         kept = os.path.join(self.folder, name + ".txt")
         os.replace(data, kept)
-        return thresholds(kept)
+        return kept
+
+    def falling(self, code, temp):
+        return falling_threshold(self._run(code, temp, True))
+
+    def both(self, code, temp):
+        return thresholds(self._run(code, temp, False))
 
 
 def main():
@@ -131,17 +177,10 @@ def main():
         print(f"lwmeas.trim: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     run = Runner(folder, header, netlist, top_level(os.getcwd()))
-    at_trim = {}
-
-    def falling_at_27(code):
-        at_trim[code] = run(code, TRIM_TEMP)
-        return at_trim[code][0]
-
     try:
-        code, _ = nearest_code(falling_at_27, TARGET_FALL_V)
-        same = abs(corner_temp - TRIM_TEMP) < 1e-9
-        fall, rise = at_trim[code] if same else run(code, None)
-        raw_fall = at_trim[MID_CODE][0] if same else run(MID_CODE, None)[0]
+        code, _ = nearest_code(lambda c: run.falling(c, TRIM_TEMP), TARGET_FALL_V)
+        fall, rise = run.both(code, None)
+        raw_fall = fall if code == MID_CODE else run.both(MID_CODE, None)[0]
     except MeasureError as error:
         print(f"lwmeas.trim: {error}", file=sys.stderr)
         return 1

@@ -41,14 +41,19 @@ XB2A DB2A N1 VDIV VDIV sg13_lv_pmos w=1.39u l=8u ; TRIM1 low, two steps
 XB2H DB2H N1 VDIV VDIV sg13_lv_pmos w=0.87u l=8u ; hysteresis, about 27 mV at 27 C
 XB2C DB2C N1 VDIV VDIV sg13_lv_pmos w=2.02u l=8u ; product term of TRIM1 low and GOOD low
 XS3A DB2A B1N N1 VSS sg13_lv_nmos w=0.5u l=1u
-XS3H DB2H GOODN N1 VSS sg13_lv_nmos w=0.5u l=1u
+XS3H DB2H GOODN N1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XS3C DB2C B1N SB2C VSS sg13_lv_nmos w=0.5u l=1u
-XS3D SB2C GOODN N1 VSS sg13_lv_nmos w=0.5u l=1u
+XS3D SB2C GOODN N1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XS3X N1 GOOD N1 VSS sg13_lv_nmos w=0.15u l=0.13u ; dummy in antiphase: takes back the charge the two HYS switches put on N1
 
 * bottom element B1, N1 to VSS: widened 11.0 while TRIM3 is low
 XB1 VSS VSS N1 N1 sg13_lv_pmos w=0.6u l=8u ; unit element
 XB1A DB1A VSS N1 N1 sg13_lv_pmos w=6.01u l=8u ; TRIM3 low, the other four steps of TRIM3
 XS4A DB1A B3N VSS VSS sg13_lv_nmos w=0.5u l=1u
+
+* GOOD kicks VDIV by about 15 mV the way it has just switched, so the comparator holds its decision
+* while the slow stack settles to the HYS step (at slow_cold its time constant is tens of us)
+XCK VDIV GOOD cap_cmim w=1.3u l=1.3u ; 2.5 fF against about 170 fF on VDIV
 
 * compensation: the gate capacitance of the wide top devices would lift VDIV on a fast supply edge
 XCC VDIV VSS cap_cmim w=6.7u l=6.7u ; 67 fF matches the capacitive ratio to the DC ratio near 0.5

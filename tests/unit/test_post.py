@@ -173,6 +173,24 @@ class Brownout(unittest.TestCase):
         self.assertAlmostEqual(figures["assert_us"], 20.0, delta=1.0)
         self.assertAlmostEqual(figures["vstep_v"], 0.91)
 
+    def test_power_up_ramp_is_not_the_step(self):
+        with open(os.path.join(self.folder, "run.log"), "w") as handle:
+            handle.write("vfall_v = 0.96\n")
+        level = 0.91
+        with open(os.path.join(self.folder, "brownout.txt"), "w") as handle:
+            handle.write("time v(vdd) v(rstn)\n")
+            for k in range(0, 5200):
+                t = k * 1e-6
+                if t < 100e-6:
+                    vdd = 1.2 * t / 100e-6
+                elif t < 5e-3:
+                    vdd = 1.2
+                else:
+                    vdd = max(level, 1.2 - (1.2 - level) * (t - 5e-3) / 1e-6)
+                rst = vdd if 2.5e-3 <= t < 5.001e-3 + 30e-6 else 0.0
+                handle.write(f"{t:.9e} {vdd:.9e} {rst:.9e}\n")
+        self.assertAlmostEqual(post.brownout(self.folder)["assert_us"], 30.0, delta=1.0)
+
     def test_not_released_fails(self):
         self.write(0.96, 20e-6, release=False)
         with self.assertRaisesRegex(MeasureError, "not released"):

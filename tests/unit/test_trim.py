@@ -2,7 +2,7 @@ import os
 import tempfile
 import unittest
 
-from lwmeas.trim import deck, nearest_code, thresholds
+from lwmeas.trim import deck, falling_threshold, nearest_code, thresholds
 from lwmeas.wave import MeasureError
 
 
@@ -74,6 +74,28 @@ class Thresholds(unittest.TestCase):
             thresholds(path)
 
 
+class FallingThreshold(unittest.TestCase):
+    def test_ramp(self):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "t.txt")
+        with open(path, "w") as handle:
+            handle.write("time v(vdd) v(good)\n")
+            for k in range(0, 2001):
+                t = k * 1e-6
+                vdd = 1.3 - 0.3e3 * t
+                good = vdd if vdd > 0.912 else 0.0
+                handle.write(f"{t:.6e} {vdd:.6e} {good:.6e}\n")
+        self.assertAlmostEqual(falling_threshold(path), 0.912, delta=0.001)
+
+    def test_wrong_columns_fail(self):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "t.txt")
+        with open(path, "w") as handle:
+            handle.write("time v(good) v(vdd)\n0 1.2 1.2\n1e-6 1.2 1.2\n")
+        with self.assertRaisesRegex(MeasureError, "expected time"):
+            falling_threshold(path)
+
+
 class Deck(unittest.TestCase):
     def test_code_bits_on_pins(self):
         text = deck("h.spice", "n.spice", "", 0b1010, None)
@@ -83,6 +105,12 @@ class Deck(unittest.TestCase):
         self.assertIn("Rt0 t0 0 1k", text)
         self.assertNotIn(".temp", text)
         self.assertIn(".temp 27", deck("h", "n", "", 8, 27.0))
+
+    def test_search_runs_the_threshold_path(self):
+        text = deck("h", "n", "TOP", 8, 27.0, reduced=True)
+        self.assertIn("lw_div", text)
+        self.assertNotIn("TOP", text)
+        self.assertIn("wrdata thresholds.txt v(vdd) v(good)", text)
 
 
 if __name__ == "__main__":

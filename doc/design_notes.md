@@ -17,6 +17,44 @@ or of the whole circuit, named where they are given.
   0.37 to 0.42 V with this kit's low nMOS threshold. A pMOS diode in its own well is flat near
   0.50 V with R2/R1 = 3/4.
 - **lw_iref's core has a cascode.** See the VREF entry below.
+- **The trim step is 18 mV, not 1.5%.** VREF rests on a pMOS V_SG and spreads from 0.454 V
+  (fast_hot) to 0.542 V (slow_cold), so the untrimmed falling threshold at code 1000 runs from
+  0.85 V to 1.02 V, far outside the plan's +-5%. The code-1000 point is set low enough that the
+  rising threshold at slow_cold stays under 1.05 V (the benches other than trim run at code 1000 and
+  the slow_cold supply is 1.08 V), and then fast_hot needs about +115 mV of trim. Eight steps of
+  18 mV reach it; 1.5% steps would not. The residue of the nearest code is at most 9 mV.
+- **lw_div's trim acts on all four elements.** In weak inversion the stack's threshold is
+  2 VREF + n U_T ln(S_B1 S_B2 / (S_T1 S_T2)), so a width switched on a bottom element raises it by
+  the same step that the same ratio on a top element lowers it. TRIM3 widens T1 and narrows B1 by
+  four steps each, TRIM2 widens T2, TRIM1 and TRIM0 act on B2 and T1. Where one element carries two
+  controls it holds the product of both ratios (a device behind two series switches), so the steps
+  stay independent. HYS widens B2 by 2.45 while GOOD is low.
+- **lw_div has a compensation capacitor.** The gate capacitance of the wide top devices made the
+  stack's capacitive ratio about 0.73 against a DC ratio near 0.5, so GOOD rose at 0.84 V in a
+  100 us ramp at slow_cold. 67 fF from VDIV to VSS makes the two ratios equal, and VDIV then follows
+  a supply step at once, which is also what makes the assert time about 1 to 2 us.
+- **lw_comp gates GOOD with its own bias detector.** A comparator whose bias is missing has floating
+  outputs, and GOOD read high at typical and fast_hot with IB_CMP at zero (1.2 V and 1.32 V). NOBIAS
+  follows VDD through a 24 fF capacitor and is held there by the leak of a wide off pMOS until a
+  10 nA copy of IB pulls it down; GOOD is the comparator output gated by it.
+- **CCII1 is a transconductor, and C_m's top has a switch.** A source follower for X sits an offset
+  away from TMR that changes with its current, so on release from DIS X stepped by 30 to 40 mV,
+  Z1 drove B to 1.15 V and Z2 took 0.1 V off TMR, 0.4 ms of extra delay at typical. CCII1 is now a
+  pMOS-pair transconductor charging C_m, so X follows TMR with one pole (C_m / g_m, about 200 us)
+  and no standing offset, and Z1 repeats both of its output mirrors so the tail current cancels at
+  B. While DIS, TMR and the top of C_m are both switched to the buffered V0, as review case C3
+  proposes, and at release there is nothing left to settle.
+- **CCII2 drives X through a second stage.** The pMOS pair's output can rise only to its tail, about
+  0.5 V, which never turns off a pMOS output device, so X ran to 0.4 V with B at 0.17 V. An nMOS
+  stage and a 1:1 pMOS mirror drive X, and a 5 nA standing sink at X, taken back before the Z
+  mirror, keeps the stage alive at zero ramp.
+- **R_k and R_n return to VSS.** Returning them to the V0 buffer took the buffer into the ring, whose
+  margin fell to 39 degrees at typical and slow_cold (cc_loop at TMR = 0.2 V). Returned to VSS, the
+  ring has 68 degrees or more at the three corners, and the Z mirrors' drain voltages are matched
+  well enough by L = 8 um and L = 20 um devices.
+- **C_TMR is 40 pF and K is 12.** R_k's own capacitance (the rhigh model puts half of 1 pF at each end)
+  sets node B's pole near 10 us. C_TMR = 40 pF brings C_eq / C_TMR down to about 8, so a
+  first pole of 200 us at X leaves enough separation, and the passive area is 54,000 um^2.
 
 ## Failures
 
@@ -54,3 +92,58 @@ or of the whole circuit, named where they are given.
 - **The comparator output sagged at fast_hot.** The second-stage nMOS (W/L = 1/1) leaked enough at
   70 C against its 5 nA load to hold the output at 0.97 V of 1.32 V, too low for the starved
   inverter after it. A longer device (0.5/2) restores the swing.
+
+### lw_div and lw_comp
+
+- **GOOD rose early on a fast supply ramp.** See the compensation capacitor above.
+- **GOOD was high with no bias.** See the bias detector above. A pull-up from a pMOS with its gate at
+  VSS draws 0.5 to 0.9 uA even at W/L = 0.15/10 um, so the detector is held up by off-state leakage
+  instead, and drives a single minimum gate because gate tunnelling (about 0.5 nA/um^2 at 1.2 V)
+  would otherwise discharge it.
+- **Hysteresis reached 57 mV at fast_hot.** At low codes T1 is narrow and its current density puts it
+  in moderate inversion at 70 C, where it amplifies the HYS step. HYS was cut from 3.1 to 2.45,
+  giving 26 to 51 mV over all codes and corners; the codes that fast_hot actually uses give 44 to
+  48 mV at 70 C (DC sweep of the divider with an ideal VREF, outside signoff).
+
+- **GOOD chattered at its falling edge.** In the first whole-circuit trim run GOOD fell, rose and
+  fell again within a microsecond at each falling crossing, so the triangle's 'rise after the fall'
+  was the chatter and the hysteresis read -0.08 mV at typical. Two causes: the HYS switches put
+  their gate charge on N1 the wrong way, and at slow_cold the stack settles to the HYS step in tens
+  of microseconds while the comparator decides in one. The HYS switches are now minimum size with an
+  antiphase dummy on N1, and 2.5 fF from GOOD to VDIV kicks VDIV about 15 mV the way GOOD has just
+  switched. Triangle runs of the threshold path show one clean edge each way at codes 0 to 15 at the
+  three corners that were tried (0, 1, 8, 12 and 15).
+
+### lw_mult
+
+- **The bias diode's gate was left open.** Renaming the port left the gate of the bias diode on a
+  net of its own, so every mirror ran from a floating gate and CCII2's X sat at 1.18 V. Found in the
+  first block transient and fixed.
+- **Z1 gave 2.6 nA with no ramp.** The transconductor's two output paths did not match under their
+  different drain voltages with L = 4 um mirrors. L = 8 um mirrors bring Z1 within 0.1 nA of the C_m
+  current at typical (block transient with current probes).
+- **Z2 sank 10% more than R_n carried.** The pMOS copy feeding Z2 had L = 2 um and a drain 0.3 V away
+  from the output device's. With L = 4 um copies and an L = 20 um nMOS sink the ratio is 0.98 to 1.07
+  at TMR = 0.18 V over the three corners (z2_sink), still rising by 20% towards 0.65 V because of
+  the drain-induced barrier lowering of sg13_lv_nmos. That slope lengthens the delay a little and is
+  part of the model's lag term.
+- **CCII2 stopped following at fast_hot.** Its second-stage nMOS leaked about 17 nA at 70 C with
+  zero gate drive (the kit's nMOS carries 20 nA at V_GS = 40 mV in that corner), multiplied by a 1:4
+  output mirror. The stage is now W/L = 0.3/8 um and the mirror 1:1.
+- **The V0 buffer regulated 30 mV low at fast_hot.** Its W/L = 8/2 um sink leaked more than the
+  10 nA pull-up. A W/L = 2/4 um sink still pulls 64 pF down quickly and leaks far less.
+- **CCII2's own loop had 44 degrees.** The output mirror's node carried three W/L = 4/8 um gates (a
+  pole near 70 kHz against a crossover of 180 kHz). L = 4 um devices and 490 fF on the first stage
+  give 78 degrees or more.
+
+### Measurement
+
+- **The brown-out post took the power-up ramp for the step.** It looked for the first time that the
+  supply sat at the step level, which the 100 us power-up ramp passes too, and then reported
+  RESET_N as not released. The step is now the first arrival after the supply has reached its top,
+  and a unit test with the power-up ramp in the data covers it.
+- **A loop that leads past 180 degrees read a margin above 360.** With the ring closed, a parallel
+  path cancels a conveyor's own loop at low frequency, and the phase at crossover had led to +257
+  degrees. Such a crossing counts by its distance from 180 degrees. The own loops are now measured
+  with the ring held open at CCII1's Y, where their phase starts near zero.
+
