@@ -84,7 +84,7 @@ XCA TMR R07 NABV ABV PB IB VDD VSS lw_out_cmp
 XSA NABV ABVN PB IB VDD VSS lw_out_sinv
 XIA ABVN ABV VDD VSS lw_out_inv
 XIL1 NLOW ABV LOWN PB IB VDD VSS lw_out_snand2
-XCLD LOWN VSS cap_cmim w=13u l=13u ; 250 fF on 5 nA: TMR must stay below V1 for about 30 us, so the ring settles at V0
+XCLD VDD LOWN cap_cmim w=13u l=13u ; 250 fF on 5 nA: TMR must sit at V0 for about 30 us. Returned to VDD, so LOWN starts high and LOWOK low at power-up
 XIL2 LOWN LOWOK PB IB VDD VSS lw_out_sinv
 
 * DIS latch, set while GOOD is low, cleared only once GOOD is high and TMR is back below V1
