@@ -24,7 +24,7 @@ Isink xm 0 {ic}
 
 * multiplier from its own blocks, with the four break points
 XBIAS vdd 0 ib done pb lw_mult_bias
-XC1 vdd 0 y1 xm xs1 b pb lw_mult_ccii1
+XC1 vdd 0 y1 xm xs1 b pb ib lw_mult_ccii1
 XC2 vdd 0 y2 xn xs2 tmr pb ib lw_mult_ccii2
 XP tmr xm b xn 0 0 lw_mult_passives
 XH vdd 0 v0 vb0 vb0 pb vdd lw_mult_hold

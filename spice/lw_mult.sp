@@ -1,9 +1,11 @@
 * lw_mult: metamutator capacitance multiplier, CCII+ and CCII- on C_m, R_k and R_n, with a V0 hold buffer
 
 * first conveyor: Y = TMR, X drives the top of C_m, Z sources the copy of X's current into B
-* A transconductor charges C_m, so X follows Y with one pole, C_m / gm, and no standing offset.
-* Z repeats both output mirrors, so the tail's standing current cancels at B.
-.subckt lw_mult_ccii1 VDD VSS Y X XS Z PB
+* A transconductor charges C_m, so X follows Y with one pole, C_m / g_m, and no standing offset.
+* Z repeats both output mirrors, so the tail's standing current cancels at B. B sits near 0.1 V, so
+* the copies are cascoded to hold every bottom drain where Z's own drain sits: pMOS drains 0.1 V
+* below VDD, and X's nMOS drain near 0.1 V like B.
+.subckt lw_mult_ccii1 VDD VSS Y X XS Z PB NB
 XMT T PB VDD VDD sg13_lv_pmos w=2u l=10u ; 8 nA tail, twice the C_m current of a nominal ramp
 XMA DA XS T VDD sg13_lv_pmos w=4u l=2u ; pMOS pair, TMR from 0.15 to 0.65 V
 XMB DB Y T VDD sg13_lv_pmos w=4u l=2u ; pMOS pair, TMR from 0.15 to 0.65 V
@@ -11,14 +13,28 @@ XMNA DA DA VSS VSS sg13_lv_nmos w=2u l=8u
 XMNB DB DB VSS VSS sg13_lv_nmos w=2u l=8u
 XMNC DC DA VSS VSS sg13_lv_nmos w=2u l=8u
 XMPC DC DC VDD VDD sg13_lv_pmos w=2u l=8u
-XMPX X DC VDD VDD sg13_lv_pmos w=2u l=8u ; X sources the current of MA
-XMNX X DB VSS VSS sg13_lv_nmos w=2u l=8u ; X sinks the current of MB
-XMPZ Z DC VDD VDD sg13_lv_pmos w=2u l=8u ; Z repeats both
+XMPX PX DC VDD VDD sg13_lv_pmos w=2u l=8u ; X sources the current of MA
+XMPXC X PC PX VDD sg13_lv_pmos w=2u l=8u
+XMNX NX DB VSS VSS sg13_lv_nmos w=2u l=8u ; X sinks the current of MB
+XMNXC X VC NX VSS sg13_lv_nmos w=0.3u l=15u ; holds NX near 0.1 V, where Z sits
+XMPZ PZ DC VDD VDD sg13_lv_pmos w=2u l=8u ; Z repeats both
+XMPZC Z PC PZ VDD sg13_lv_pmos w=2u l=8u
 XMNZ Z DB VSS VSS sg13_lv_nmos w=2u l=8u ; Z repeats both
+
+* cascode bias: diodes at about 20 times the current density of the devices they bias
+XMVP VC PB VDD VDD sg13_lv_pmos w=5u l=10u ; 20 nA
+XMVC VC VC VSS VSS sg13_lv_nmos w=0.15u l=30u
+XMWN PC NB VSS VSS sg13_lv_nmos w=1u l=4u ; 5 nA
+XMWP PC PC VDD VDD sg13_lv_pmos w=0.15u l=9u
 CW1 T VSS 2f
 CW2 DA VSS 2f
 CW3 DB VSS 3f
 CW4 DC VSS 2f
+CW5 PX VSS 1f
+CW6 NX VSS 1f
+CW7 PZ VSS 1f
+CW8 VC VSS 2f
+CW9 PC VSS 2f
 .ends
 
 * second conveyor: Y = B, X drives R_n, Z sinks the copy of X's current from TMR
@@ -35,13 +51,20 @@ XMO X DP VDD VDD sg13_lv_pmos w=2u l=4u ; output, up to 60 nA into R_n; L = 4 um
 XMOC ZP DP VDD VDD sg13_lv_pmos w=2u l=4u ; copy of the output current
 XMQX X NB VSS VSS sg13_lv_nmos w=2u l=8u ; 5 nA standing current keeps the output stage alive at zero ramp
 XMQZ ZP NB VSS VSS sg13_lv_nmos w=2u l=8u ; takes the same 5 nA back before the Z mirror
-XMZD ZP ZP VSS VSS sg13_lv_nmos w=5u l=20u ; Z mirror diode
-XMZ Z ZP VSS VSS sg13_lv_nmos w=5u l=20u ; Z sink, long L so that it holds at TMR = V0
+XMZD ZD ZP VSS VSS sg13_lv_nmos w=5u l=20u ; Z mirror, wide-swing cascode, diode side
+XMZE ZP VC ZD VSS sg13_lv_nmos w=5u l=4u
+XMZ ZO ZP VSS VSS sg13_lv_nmos w=5u l=20u ; Z sink; both bottom drains sit near 0.1 V, so the copy holds from TMR = 0.2 V up
+XMZF Z VC ZO VSS sg13_lv_nmos w=5u l=4u
+XMVP VC PB VDD VDD sg13_lv_pmos w=5u l=10u ; 20 nA for the cascode bias
+XMVC VC VC VSS VSS sg13_lv_nmos w=0.15u l=30u ; 20 times the current density of the mirror, about 0.1 V above its gate
 XCC DA VSS cap_cmim w=18u l=18u ; 490 fF puts the follower's crossover near 80 kHz, ten times the ring's
 CW1 T VSS 2f
 CW2 DB VSS 2f
 CW3 DP VSS 3f
 CW4 ZP VSS 3f
+CW5 ZD VSS 2f
+CW6 ZO VSS 2f
+CW7 VC VSS 2f
 .ends
 
 * V0 buffer: pMOS pair, nMOS common-source sink, 10 nA pull-up, 200 nA more while DIS
@@ -66,7 +89,7 @@ CW3 UB VSS 2f
 * bias from IB_CC, off while DONE
 .subckt lw_mult_bias VDD VSS IB DONE PB
 XMB0 IB IB VSS VSS sg13_lv_nmos w=4u l=4u ; 20 nA diode
-XMBD IB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; takes the bias away after release
+XMBD IB DONE VSS VSS sg13_lv_nmos w=0.3u l=4u ; takes the bias away after release; long, as the kit's nMOS leaks nA at ff, 70 C
 XMB1 PB IB VSS VSS sg13_lv_nmos w=1u l=4u ; 5 nA into the pMOS bias diode
 XMB2 PB PB VDD VDD sg13_lv_pmos w=1.25u l=10u ; pMOS bias line, 5 nA a unit of W/L 1/8
 CW1 IB VSS 3f
@@ -110,11 +133,11 @@ XBIAS VDD VSS IB DONE PB lw_mult_bias
 * charge current: into TMR while RUN, else into a diode near TMR's own level
 * A dump to VSS would swing lw_iref's mirror line by 0.5 V and glitch GOOD.
 XMCT TMR RUNN ICHG VDD sg13_lv_pmos w=1u l=0.5u
-XMCS ICHG RUNN DUMP VSS sg13_lv_nmos w=1u l=0.5u
+XMCS ICHG RUNN DUMP VSS sg13_lv_nmos w=0.3u l=4u ; long, so that its leak takes under 1 nA of ICHG at ff, 70 C
 XMCD DUMP DUMP VSS VSS sg13_lv_nmos w=0.3u l=10u ; about 0.45 V at 50 nA
 
 * multiplier
-XC1 VDD VSS TMR XM XM B PB lw_mult_ccii1
+XC1 VDD VSS TMR XM XM B PB IB lw_mult_ccii1
 XC2 VDD VSS B XN XN TMR PB IB lw_mult_ccii2
 XP TMR XM B XN VSS VSS lw_mult_passives
 
@@ -122,6 +145,11 @@ XP TMR XM B XN VSS VSS lw_mult_passives
 XH VDD VSS V0 VB0 VB0 PB DISN lw_mult_hold
 XST TMR DIS VB0 VSS sg13_lv_nmos w=1u l=1u ; long L, its leak at ff, 70 C stays under 1% of ICHG
 XSM XM DIS VB0 VSS sg13_lv_nmos w=1u l=1u ; top of C_m to V0 while DIS
+
+* park while DONE: TMR and the top of C_m go to VSS, so no node drifts through a comparator's
+* threshold during monitoring. The next DIS charges them back to V0 before it clears.
+XPT TMR DONE VSS VSS sg13_lv_nmos w=0.3u l=4u ; long, for the same leak
+XPM XM DONE VSS VSS sg13_lv_nmos w=0.3u l=4u
 
 * wire load estimates
 CW1 B VSS 5f
