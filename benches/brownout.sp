@@ -1,6 +1,6 @@
 Lode-Warden brown-out: find the falling threshold, then step 50 mV below it
 .include ../spice/lode_warden.sp
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 .param vlow=0.7 tstep=200u tlow=1.2m
 
 * first run: slow fall from 200 us to 1.2 ms finds the threshold

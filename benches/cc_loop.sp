@@ -1,6 +1,6 @@
 Lode-Warden multiplier loops: each conveyor's own loop and the ring, broken at each conveyor
 .include ../spice/lode_warden.sp
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * Loop gain T = -v(return)/v(inject), broken by 1e12 H at a gate input and driven there through 1 F.
 * A break that is not selected has 1 uH and 1 aF, so the loop stays closed. While a conveyor's own

@@ -1,6 +1,6 @@
 Lode-Warden supply dips of 2, 10 and 60 us to 0.8 V after release
 .include ../spice/lode_warden.sp
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * supply: 100 us ramp, dips at 4.5, 9.0 and 13.5 ms with 1 us edges, end at 18 ms
 Vsup vin 0 pwl(0 0 100u {vdd}

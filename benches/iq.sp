@@ -1,6 +1,6 @@
 Lode-Warden supply current during the delay and after release
 .include ../spice/lode_warden.sp
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * supply: 100 us ramp, then 7.4 ms
 Vsup vin 0 pwl(0 0 100u {vdd} 7.5m {vdd})

@@ -1,6 +1,6 @@
 lw_iref start-up: 10 us and 10 ms supply ramps against a start from the operating point
 .include ../spice/lw_iref.sp
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * run selection
 * run_ic = 1 starts with the supply at vdd and the loop held near its operating point by .ic on

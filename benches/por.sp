@@ -1,6 +1,6 @@
 Lode-Warden power-up, 200 us dropout to 0.8 V and second release
 .include ../spice/lode_warden.sp
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * supply: 100 us ramp, 6 ms, 10 us fall to 0.8 V, 200 us, 10 us rise, 6 ms
 Vsup vin 0 pwl(0 0 100u {vdd} 6.1m {vdd} 6.11m 0.8 6.31m 0.8 6.32m {vdd} 12.32m {vdd})

@@ -1,6 +1,6 @@
 Lode-Warden second conveyor: Z sink current against TMR, as a share of the current in R_n
 .include ../spice/lode_warden.sp
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * B held at 100 mV, as on a ramp at slow_cold; TMR swept from 0 to 0.65 V
 Vdd vdd 0 {vdd}

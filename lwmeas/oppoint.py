@@ -40,7 +40,7 @@ def deck(header, netlist, top):
 .include {header}
 .include {netlist}
 {top}
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 Vsup vin 0 pwl(0 0 100u {{vdd}})
 Rsup vin vdd 10
 Rt3 t3 vdd 1k

@@ -90,7 +90,7 @@ XLOAD load rstn vdd 0 sg13g2_inv_1
     return f"""Lode-Warden threshold run, code {code:04b}
 .include {header}
 {override}.include {netlist}
-.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 Vsup vin 0 pwl({pwl})
 Rsup vin vdd 10
 {trims}

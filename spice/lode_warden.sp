@@ -12,6 +12,9 @@ XCOMP VDD VSS VDIV VREF IB_CMP GOOD lw_comp
 XMULT VDD VSS ICHG TMR V0 DIS DONE IB_CC lw_mult
 XOUT VDD VSS TMR ITRIP IB_OUT GOOD V0 DIS DONE RESET_N lw_out
 
+* supply decoupling on the IP's own rail
+XCDEC VDD VSS cap_cmim w=36u l=36u ; 2 pF
+
 * wire load estimates between blocks
 CW1 VREF VSS 5f
 CW2 VDIV VSS 5f

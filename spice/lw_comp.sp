@@ -34,6 +34,11 @@ XMGB GOOD NOBIASB GS VDD sg13_lv_pmos w=0.6u l=0.5u ; NOR pull-up stack, doubled
 XMGC GOOD OUT2N VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMGD GOOD NOBIASB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
+* edge capacitors: 20 fF slows the output's regeneration to tens of ns, which ngspice follows; with
+* wire loads alone it stopped with 'timestep too small' at GOOD's rise on the slow_cold 10 ms ramp
+XCE1 OUT2 VSS cap_cmim w=3.65u l=3.65u
+XCE2 OUT2N VSS cap_cmim w=3.65u l=3.65u
+
 * wire load estimates
 CW1 TAIL VSS 2f
 CW2 D1 VSS 2f

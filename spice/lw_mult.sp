@@ -148,8 +148,8 @@ XSM XM DIS VB0 VSS sg13_lv_nmos w=1u l=1u ; top of C_m to V0 while DIS
 
 * park while DONE: TMR and the top of C_m go to VSS, so no node drifts through a comparator's
 * threshold during monitoring. The next DIS charges them back to V0 before it clears.
-XPT TMR DONE VSS VSS sg13_lv_nmos w=0.3u l=4u ; long, for the same leak
-XPM XM DONE VSS VSS sg13_lv_nmos w=0.3u l=4u
+XPT TMR DONE VSS VSS sg13_lv_nmos w=0.15u l=20u ; weak: TMR leaves VTRIP over tens of us, well after the DONE latch has set
+XPM XM DONE VSS VSS sg13_lv_nmos w=0.15u l=20u
 
 * wire load estimates
 CW1 B VSS 5f

@@ -103,6 +103,14 @@ XNR GOOD DONE RSTB VDD VSS lw_out_nand2
 XMDP RESET_N RSTB VDD VDD sg13_lv_pmos w=1u l=0.3u ; drives 1 pF and an inv_1 in tens of ns
 XMDN RESET_N RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.3u ; holds RESET_N low down to VDD near 0.5 V
 
+* edge capacitors: 20 fF slows each comparator's regeneration to tens of ns, which ngspice follows;
+* with wire loads alone it stopped with 'timestep too small' at the trip at fast_hot
+XCE1 NTRIP VSS cap_cmim w=3.65u l=3.65u
+XCE2 TRIPN VSS cap_cmim w=3.65u l=3.65u
+XCE3 NLOW VSS cap_cmim w=3.65u l=3.65u
+XCE4 NABV VSS cap_cmim w=3.65u l=3.65u
+XCE5 ABVN VSS cap_cmim w=3.65u l=3.65u
+
 * wire load estimates
 CW1 NTRIP VSS 2f
 CW2 NLOW VSS 2f

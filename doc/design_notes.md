@@ -87,7 +87,8 @@ or of the whole circuit, named where they are given.
   crossed mid-rail slowly; other runs stopped with "timestep too small" at the ITRIP node. Two
   changes together removed every case seen: the comparators' hysteresis is now driven from their
   buffered logic outputs, so both edges snap, and every bench sets reltol=1e-5, vntol=1e-7 and
-  abstol=1e-14 (nanoampere branches need an absolute current tolerance far below the default 1 pA).
+  abstol=1e-14 (nanoampere branches need an absolute current tolerance far below the default 1 pA),
+  since relaxed to abstol=1e-13, see below.
   reltol=1e-4 alone still gave a DONE 1.2 ms early at typical.
 - **The comparator output sagged at fast_hot.** The second-stage nMOS (W/L = 1/1) leaked enough at
   70 C against its 5 nA load to hold the output at 0.97 V of 1.32 V, too low for the starved
@@ -146,4 +147,27 @@ or of the whole circuit, named where they are given.
   path cancels a conveyor's own loop at low frequency, and the phase at crossover had led to +257
   degrees. Such a crossing counts by its distance from 180 degrees. The own loops are now measured
   with the ring held open at CCII1's Y, where their phase starts near zero.
+
+### Whole circuit
+
+- **DIS cleared at once after a 10 us ramp.** The LOWOK filter capacitor went to VSS, so LOWN
+  started low and LOWOK high for the first 50 us; GOOD rose at 15 us, DIS cleared with TMR at
+  0.02 V and the first delay was 3.6 ms at typical (ramp_10us). The capacitor now returns to VDD,
+  so LOWN starts high, and the delay after a 10 us ramp is 2.4 ms.
+- **TMR drifted through the window comparator while monitoring.** With DONE set TMR floated, leaked
+  down through V0 over milliseconds at slow_cold and the lower window comparator crossed so slowly
+  that ngspice stopped (timestep too small). DONE now parks TMR and the top of C_m at VSS, and the
+  next DIS charges them back to V0 before it clears.
+- **Leaky switches at fast_hot stopped the delay.** The kit's nMOS carries nanoamperes at zero gate
+  drive at 70 C, and the W/L = 1/0.5 um dump switch took most of ICHG from TMR. The dump, park and
+  bias-off switches are now W/L = 0.3/4 um.
+- **Z1 and Z2 copies drifted with TMR.** Without cascodes the copies of the two conveyors' output
+  currents moved by 20% to 30% over TMR's range at fast_hot, and the delay there reached 4.1 ms in a
+  block transient. Z2 is a wide-swing cascode mirror, and CCII1's copies are cascoded so that every
+  bottom drain sits where Z's own drain does; the block delay is then 1.90, 2.20 and 2.27 ms at
+  typical, slow_cold and fast_hot.
+- **ngspice stopped at the trip and during a slow start-up.** At fast_hot the trip comparator's
+  regeneration, and at slow_cold the start of the bias at VDD near 0.4 V on the 10 ms ramp, ended
+  the transient with 'timestep too small'. abstol=1e-13 clears the first (0.1 pA is still far
+  below every branch), and the 10 ms ramp's transient is limited to 2 us steps for the second.
 
