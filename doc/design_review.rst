@@ -24,7 +24,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - V0 and VTRIP are taps of an rppd string carried by ITRIP, a copy of ICHG from the same
        mirror, and the reference resistor is rppd too, so t_d = C_eq R_t.
      - por at three corners; delay_mismatch; crossings outside CI
-     - STATUS_R1
+     - exists; passes at three corners (delay 1.79 to 2.07 ms, mismatch 1.60 to 1.91 ms, whole run of 2026-12-25, schematic); crossings not run yet
    * - R2
      - After release ICHG keeps pushing TMR up, CCII1 saturates and Z2 yanks TMR back through the
        Schmitt's lower trip, so RESET_N toggles at a steady supply.
@@ -32,7 +32,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - The DONE latch in lw_out steers ICHG away from TMR and turns the conveyors' and the V0
        buffer's bias off until the next DIS.
      - iq after release; por, 6 ms of monitoring after each release (edges = 3)
-     - STATUS_R2
+     - exists; passes (edges = 3 at three corners, whole run of 2026-12-25, schematic)
    * - R3
      - TMR held at VSS leaves Z2 with no drain voltage, so the first 0.1 to 0.2 V run on C_TMR alone
        and cost about 0.44 ms.
@@ -42,7 +42,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        buffer, and CCII1 is a transconductor with no standing offset, so release leaves nothing to
        settle.
      - z2_sink (Z2 current against TMR, row z2_sink_at_pedestal); por
-     - STATUS_R3
+     - exists; passes (Z2 0.98 to 1.07 of the R_n current at TMR = 0.18 V, whole run of 2026-12-25, schematic)
    * - R4
      - With C_TMR = 5 pF the ring's flat loop gain C_eq/C_TMR leaves 0 to 30 degrees of margin.
      - serious
@@ -52,7 +52,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        term.
      - cc_loop at three corners, TMR at 0.2, 0.4 and 0.6 V, each conveyor's own loop and the ring
        broken at each conveyor
-     - STATUS_R4
+     - exists; passes (lowest margin 72 degrees, whole run of 2026-12-25, schematic)
    * - R5
      - Width-made trim steps are PTAT, so a full-scale correction drifts 14 mV over temperature, and
        a binary search leaves a one-sided residue.
@@ -60,26 +60,26 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - The search takes the nearest code and measures both neighbours of it. The untrimmed spread
        is kept small so that full-scale trim is never needed.
      - trim at three corners with mismatch; codes 0000 and 1111 at the corner temperatures outside CI
-     - STATUS_R5
+     - exists; passes (vth_fall 0.952 to 1.000 V over 30 samples, whole run of 2026-12-25, schematic); forced codes not run yet
    * - R6
      - A self-biased stack's current grows exponentially with VDD and temperature (0.5 to 1.1 uA at
        fast_hot for 30 nA at typical), and starves at ss, 0 C, 0.91 V.
      - serious
      - The stack runs at 5 to 10 nA at typical.
      - iq at fast_hot; brownout at slow_cold
-     - STATUS_R6
+     - exists; passes (assert 2.8 us at slow_cold; 0.994 uA at fast_hot, stretch row; whole run of 2026-12-25, schematic)
    * - R7
      - lw_out took a bias that no block produced, so the Schmitt comparator never switched.
      - minor
      - lw_iref gives IB_OUT.
      - op (every bias branch of lw_iref during the delay and while monitoring)
-     - STATUS_R7
+     - exists; run at typical only, outside the rows (every branch within 1% of its design value); not run at the other corners
    * - R8
      - An rhigh reference's current grows 68% at fast_hot and eats the stretch row's margin.
      - minor
      - rppd reference, conveyors off while monitoring.
      - iq at fast_hot
-     - STATUS_R8
+     - exists; met at 0.994 uA (stretch row, whole run of 2026-12-25, schematic)
    * - R9
      - Long transients in the trim search cost about 200 CPU-minutes a run.
      - minor
@@ -87,14 +87,14 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        and lw_comp) and takes the nearest code in five to eight runs. Only the printed thresholds
        come from a 4.6 ms triangle on the whole circuit. Each bench's CPU time is in the README.
      - CI wall time
-     - STATUS_R9
+     - recorded: the whole run took 13.4 minutes on 8 cores, 101 CPU-minutes
    * - R10
      - V0 straight from its megohm tap settles in 100 us or more after DIS, so a 200 us dropout
        does not leave a clean start.
      - serious
      - TMR is held through a switch fed by a buffer of V0.
      - por's second delay at three corners; dip
-     - STATUS_R10
+     - exists; passes (second delay 1.87 to 2.02 ms, whole run of 2026-12-25, schematic); the 50 us dropout not run yet
    * - C1
      - A GOOD pulse of a few microseconds clears DONE, but DIS ends before TMR is back at V0 and the
        Schmitt output is still high, so DONE sets again at once and RESET_N pulses for 2 us.
@@ -102,7 +102,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - DIS is a latch in lw_out. It is set while GOOD is low and cleared only when GOOD is high and
        a second comparator sees TMR below V1, a tap 25 mV above V0. DONE cannot set while DIS is high.
      - dip (2, 10 and 60 us dips, row restart_after_dip)
-     - STATUS_C1
+     - exists; passes (shortest delay after a dip 1.71 ms, whole run of 2026-12-25, schematic)
    * - C2
      - After a 10 us fall to 0 V, 200 us off and a 10 us ramp back, TMR keeps a few hundred
        millivolts while VTRIP is still charging, so DONE could set within microseconds.
@@ -110,7 +110,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - The same DIS latch holds until TMR is below V1, and both comparators read a discharged
        output as "not yet", so neither clears DIS nor sets DONE before they are biased.
      - ramp_10us through both releases (rows delay_after_power_loss, function_power_loss)
-     - STATUS_C2
+     - exists; passes (delay after the power loss 1.81 to 2.10 ms, edges = 3, whole run of 2026-12-25, schematic)
    * - C3
      - A class-AB CCII1 with 1 nA of quiescent current leaves the top of C_m 120 mV high after 20 us
        of DIS, which cuts 0.7 ms from the next delay.
@@ -119,4 +119,4 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        output of a transconductor that idles at balance while both of its inputs sit at V0, so it
        needs no disable and takes over without a step at release.
      - dip and por's second delay
-     - STATUS_C3
+     - exists; passes through dip and por's second delay (whole run of 2026-12-25, schematic)

@@ -24,9 +24,9 @@ Sedra-Smith gyrator in *Metamutator: Its Realizations and Its Applications*, sec
  VSS ─┴──────────────────────────────────────────────────────────────────────────┘
 ```
 
-While GOOD is low, the DIS latch is set, DONE is cleared, lw_mult holds TMR at V0 through a buffer
-and RESET_N is low. Once VDD crosses the rising threshold and TMR is back below V1, DIS clears and
-ICHG ramps TMR at ICHG / C_eq. When TMR reaches VTRIP, DONE sets, RESET_N rises, ICHG is steered
+While GOOD is low, the DIS latch is set, DONE is cleared, lw_mult holds TMR and the top of C_m at
+V0 through a buffer and RESET_N is low. Once VDD is above the rising threshold and TMR has sat
+between V0 - 25 mV and V1 for about 30 us, DIS clears and ICHG ramps TMR at ICHG / C_eq. When TMR reaches VTRIP, DONE sets, RESET_N rises, ICHG is steered
 away from TMR and the conveyors are switched off. A fall of VDD below the falling threshold takes
 GOOD and RESET_N low at once and starts the next reset from a clean TMR. Because V0 and VTRIP come
 from ITRIP, a copy of ICHG, through rppd of the reference resistor's type, the delay is
@@ -34,7 +34,65 @@ C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run, `signoff run signoff/lode_warden.toml` on 2026-12-25
+at commit 07fd0a2, on the schematic netlists (no block is drawn yet), at the three corners typical
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with ten mismatch
+samples where a row asks for them. The table is printed by tools/results_table.py from that run's
+report.json. That run was made before signoff/pending was written and ended SIGNOFF FAIL on one row,
+model_delay, whose bench is not built yet; that row and the other parts not yet built are now listed
+in signoff/pending.
+
+| row | verdict | figure (worst, where, and the range over corners and samples) |
+|---|---|---|
+| vth_fall | pass | 1.00026 V (at least 0.915, at most 1.005) at fast_hot sample 10; 30 values from 0.95235 to 1.0003 |
+| hysteresis | pass | 48.392 mV (at least 20, at most 50) at fast_hot; 3 values from 33.167 to 48.392 |
+| vth_rise | pass | 1.02821 V (at most 1.06) at fast_hot; 3 values from 0.9939 to 1.0282 |
+| delay | pass | 1.78903 ms (at least 1, at most 4) at typical; 3 values from 1.789 to 2.072 |
+| delay_after_dropout | pass | 1.87329 ms (at least 1, at most 4) at typical; 3 values from 1.8733 to 2.0248 |
+| delay_mismatch | pass | 1.59625 ms (at least 1, at most 4) at typical sample 4; 10 values from 1.5962 to 1.9097 |
+| function_typical | pass | 3 (at least 3, at most 3) at typical |
+| function | pass | 3 (at least 3, at most 3) at typical; 3 values from 3 to 3 |
+| hold_ramp_10us | pass | 8.64645e-06 of VDD (at most 0.1) at fast_hot; 3 values from 5.9907e-06 to 8.6464e-06 |
+| hold_ramp_10ms | pass | 3.05515e-06 of VDD (at most 0.1) at fast_hot; 3 values from 1.3008e-07 to 3.0551e-06 |
+| assert_time | pass | 6.17979 us (at most 50) at typical; 3 values from 2.8151 to 6.1798 |
+| supply_current | pass | 0.584078 uA (at most 1) at typical |
+| iref_startup | pass | 1 of settled value (at least 0.95, at most 1.05) at typical; 3 values from 1 to 1 |
+| cc1_phase_margin | pass | 72.3514 deg (at least 45) at typical; 3 values from 72.351 to 82.368 |
+| cc2_phase_margin | pass | 73.0134 deg (at least 45) at typical; 3 values from 73.013 to 82.804 |
+| model_delay | fail | there is no [[bench]] named model yet |
+| restart_after_dip | pass | 1.70612 ms (at least 1, at most 4) at fast_hot; 3 values from 1.7061 to 2.0469 |
+| delay_after_power_loss | pass | 1.81243 ms (at least 1, at most 4) at typical; 3 values from 1.8124 to 2.096 |
+| function_power_loss | pass | 3 (at least 3, at most 3) at typical; 3 values from 3 to 3 |
+| z2_sink_at_pedestal | pass | 0.9826518 of the R_n current (at least 0.95) at slow_cold; 3 values from 0.98265 to 1.0718 |
+| supply_current_hot (stretch) | printed | met on the schematic: 0.99377 uA (at most 1) at fast_hot |
+
+The trim search picked codes 6 (typical), 11 (slow_cold) and 1 (fast_hot) without mismatch. The
+untrimmed falling threshold (code 1000, at each corner's temperature) is 0.930, 1.016 and 0.845 V
+at typical, slow_cold and fast_hot; each sample's untrimmed figure is in its trim folder as
+vth_fall_raw_v. The reset delay spreads from 1.79 to
+2.07 ms over the corners.
+
+## CPU time
+
+CPU time of each bench at the typical corner, as `signoff sim signoff/lode_warden.toml BENCH
+--corner typical --samples 0` measured it on 2026-12-25 (user time of the whole command, one
+ngspice thread, schematic netlists). A whole `signoff run` repeats the circuit benches at three
+corners, trim at 30 mismatch samples and por at 10; it took 13.4 minutes on 8 cores (101
+CPU-minutes).
+
+| bench | what it simulates | CPU s |
+|---|---|---|
+| por | whole circuit, 12.3 ms | 94 |
+| ramp_10us | whole circuit, 12.2 ms with a power loss | 261 |
+| ramp_10ms | whole circuit, 15 ms | 53 |
+| brownout | whole circuit, 1.4 ms and 5.2 ms | 135 |
+| iq | whole circuit | 62 |
+| dip | whole circuit, 18 ms | 130 |
+| trim | threshold path, 5 to 8 ramps; whole circuit, one or two triangles | 112 |
+| iref_start | lw_iref, three runs | 4 |
+| cc_loop | lw_mult's blocks, 12 AC sweeps | 7 |
+| z2_sink | second conveyor, DC sweep | 2 |
+| op | whole circuit, 6 ms (not a row) | 47 |
 
 ## Commands
 
@@ -58,7 +116,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on sig
 | signoff/ | the configuration, the locked limits (a byte-equal copy) and the pending list |
 | tests/ | unit tests of lwmeas, planted faults |
 | doc/ | design notes, the review table, plots |
-| tools/ | the plot script behind doc/por_typical.png |
+| tools/ | the plot script behind doc/por_typical.png, and the script that prints the results table |
 
 ## Logic
 

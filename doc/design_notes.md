@@ -156,8 +156,9 @@ or of the whole circuit, named where they are given.
   so LOWN starts high, and the delay after a 10 us ramp is 2.4 ms.
 - **TMR drifted through the window comparator while monitoring.** With DONE set TMR floated, leaked
   down through V0 over milliseconds at slow_cold and the lower window comparator crossed so slowly
-  that ngspice stopped (timestep too small). DONE now parks TMR and the top of C_m at VSS, and the
-  next DIS charges them back to V0 before it clears.
+  that ngspice stopped (timestep too small). DONE now parks TMR and the top of C_m at VSS through
+  weak switches (W/L = 0.15/20 um), so TMR leaves VTRIP over tens of microseconds, well after the
+  DONE latch has set, and the next DIS charges both back to V0 before it clears.
 - **Leaky switches at fast_hot stopped the delay.** The kit's nMOS carries nanoamperes at zero gate
   drive at 70 C, and the W/L = 1/0.5 um dump switch took most of ICHG from TMR. The dump, park and
   bias-off switches are now W/L = 0.3/4 um.
@@ -168,6 +169,10 @@ or of the whole circuit, named where they are given.
   typical, slow_cold and fast_hot.
 - **ngspice stopped at the trip and during a slow start-up.** At fast_hot the trip comparator's
   regeneration, and at slow_cold the start of the bias at VDD near 0.4 V on the 10 ms ramp, ended
-  the transient with 'timestep too small'. abstol=1e-13 clears the first (0.1 pA is still far
-  below every branch), and the 10 ms ramp's transient is limited to 2 us steps for the second.
+  the transient with 'timestep too small'. abstol=1e-13 (0.1 pA is still far below every branch)
+  and 2 us steps on the 10 ms ramp cleared those two, but the same stop came back at each
+  comparator's regenerative edge: the trip at fast_hot and GOOD's rise at slow_cold. The outputs of
+  the comparators in lw_comp and lw_out now carry 20 fF cap_cmim each, which slows the regeneration
+  to tens of nanoseconds; ngspice then follows every edge that was tried. A 2 pF decoupling
+  capacitor on VDD did not help on its own and stays as the IP's own supply decoupling.
 
