@@ -176,3 +176,11 @@ or of the whole circuit, named where they are given.
   to tens of nanoseconds; ngspice then follows every edge that was tried. A 2 pF decoupling
   capacitor on VDD did not help on its own and stays as the IP's own supply decoupling.
 
+### Seen and not yet mended
+
+- GOOD dips by about 0.1 V for a few microseconds when DONE sets (por at typical, doc/por_typical.png).
+  The likely path is the bias-off switch on IB_CC swinging lw_iref's mirror line; no RESET_N edge
+  came of it at any corner in the whole run of 2026-12-25.
+- After the 200 us dropout the V0 buffer, running at 0.8 V, brings TMR up from its parked 0 V to
+  about 0.27 V before settling, and the second delay starts some 20 mV above V0 (por at typical).
+
