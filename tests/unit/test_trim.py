@@ -47,51 +47,48 @@ class NearestCode(unittest.TestCase):
             nearest_code(measure, 0.960, runs=3)
 
 
+def write_run(header, supply, good_above, steps=2001):
+    """A run file with GOOD high while the supply is above good_above(t), one row a microsecond."""
+    path = os.path.join(tempfile.mkdtemp(), "t.txt")
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        for k in range(steps):
+            t = k * 1e-6
+            vdd = supply(t)
+            good = vdd if vdd > good_above(t) else 0.0
+            handle.write(f"{t:.6e} {vdd:.6e} {good:.6e}\n")
+    return path
+
+
+def write_text(text):
+    path = os.path.join(tempfile.mkdtemp(), "t.txt")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 class Thresholds(unittest.TestCase):
     def test_triangle(self):
-        folder = tempfile.mkdtemp()
-        path = os.path.join(folder, "t.txt")
-        with open(path, "w") as handle:
-            handle.write("time v(vdd) v(xdut.good)\n")
-            for k in range(0, 2001):
-                t = k * 1e-6
-                vdd = 1.15 - 0.3e3 * t if t < 1e-3 else 0.85 + 0.3e3 * (t - 1e-3)
-                if t < 1e-3:
-                    good = vdd if vdd > 0.96 else 0.0
-                else:
-                    good = vdd if vdd > 0.995 else 0.0
-                handle.write(f"{t:.6e} {vdd:.6e} {good:.6e}\n")
+        path = write_run("time v(vdd) v(xdut.good)",
+                         lambda t: 1.15 - 0.3e3 * t if t < 1e-3 else 0.85 + 0.3e3 * (t - 1e-3),
+                         lambda t: 0.96 if t < 1e-3 else 0.995)
         fall, rise = thresholds(path)
         self.assertAlmostEqual(fall, 0.96, delta=0.001)
         self.assertAlmostEqual(rise, 0.995, delta=0.001)
 
     def test_no_fall_fails(self):
-        folder = tempfile.mkdtemp()
-        path = os.path.join(folder, "t.txt")
-        with open(path, "w") as handle:
-            handle.write("time v(vdd) v(xdut.good)\n0 1.2 1.2\n1e-6 1.2 1.2\n2e-6 1.2 1.2\n")
+        path = write_text("time v(vdd) v(xdut.good)\n0 1.2 1.2\n1e-6 1.2 1.2\n2e-6 1.2 1.2\n")
         with self.assertRaisesRegex(MeasureError, "never falls"):
             thresholds(path)
 
 
 class FallingThreshold(unittest.TestCase):
     def test_ramp(self):
-        folder = tempfile.mkdtemp()
-        path = os.path.join(folder, "t.txt")
-        with open(path, "w") as handle:
-            handle.write("time v(vdd) v(good)\n")
-            for k in range(0, 2001):
-                t = k * 1e-6
-                vdd = 1.3 - 0.3e3 * t
-                good = vdd if vdd > 0.912 else 0.0
-                handle.write(f"{t:.6e} {vdd:.6e} {good:.6e}\n")
+        path = write_run("time v(vdd) v(good)", lambda t: 1.3 - 0.3e3 * t, lambda t: 0.912)
         self.assertAlmostEqual(falling_threshold(path), 0.912, delta=0.001)
 
     def test_wrong_columns_fail(self):
-        folder = tempfile.mkdtemp()
-        path = os.path.join(folder, "t.txt")
-        with open(path, "w") as handle:
-            handle.write("time v(good) v(vdd)\n0 1.2 1.2\n1e-6 1.2 1.2\n")
+        path = write_text("time v(good) v(vdd)\n0 1.2 1.2\n1e-6 1.2 1.2\n")
         with self.assertRaisesRegex(MeasureError, "expected time"):
             falling_threshold(path)
 
