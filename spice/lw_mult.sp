@@ -131,7 +131,7 @@ XIDN DISN DIS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XBIAS VDD VSS IB DONE PB lw_mult_bias
 
 * charge current: into TMR while RUN, else into a diode near TMR's own level
-* A dump to VSS would swing lw_iref's mirror line by 0.5 V and glitch GOOD.
+* so that the node moves little when ICHG is steered; lw_iref's mirror line sits behind it.
 XMCT TMR RUNN ICHG VDD sg13_lv_pmos w=1u l=0.5u
 XMCS ICHG RUNN DUMP VSS sg13_lv_nmos w=0.3u l=4u ; long, so that its leak takes under 1 nA of ICHG at ff, 70 C
 XMCD DUMP DUMP VSS VSS sg13_lv_nmos w=0.3u l=10u ; about 0.45 V at 50 nA
