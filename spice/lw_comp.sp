@@ -23,7 +23,7 @@ XMU NOBIAS VDD VDD VDD sg13_lv_pmos w=2u l=0.13u ; leak pull-up, 45 pA typical a
 XMD NOBIAS IB VSS VSS sg13_lv_nmos w=0.5u l=8u ; 10 nA pulls NOBIAS low within 2 us once biased
 XMKP BIASOK NOBIAS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ; minimum gate on NOBIAS
 XMKN BIASOK NOBIAS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum gate on NOBIAS
-XMLP NOBIASB BIASOK VDD VDD sg13_lv_pmos w=0.3u l=1u
+XMLP NOBIASB BIASOK VDD VDD sg13_lv_pmos w=0.3u l=1u ; long L, a static signal
 XMLN NOBIASB BIASOK VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * output: GOOD = OUT2 and not NOBIAS
@@ -31,7 +31,7 @@ XMIP OUT2N OUT2 VDD VDD sg13_lv_pmos w=0.3u l=1u ; long L, small crowbar while O
 XMIN OUT2N OUT2 VSS VSS sg13_lv_nmos w=0.3u l=1u ; long L, small crowbar while OUT2 moves
 XMGA GS OUT2N VDD VDD sg13_lv_pmos w=0.6u l=0.5u ; NOR pull-up stack, doubled for two in series
 XMGB GOOD NOBIASB GS VDD sg13_lv_pmos w=0.6u l=0.5u ; NOR pull-up stack, doubled for two in series
-XMGC GOOD OUT2N VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMGC GOOD OUT2N VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; NOR pull-down, half the pull-up width per device
 XMGD GOOD NOBIASB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * edge capacitors: 20 fF slows the output's regeneration to tens of ns, which ngspice follows; with

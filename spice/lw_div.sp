@@ -25,7 +25,7 @@ XT1 N3 N3 VDD VDD sg13_lv_pmos w=1u l=8u ; unit element, L = 8 um holds the stac
 XT1A N3 N3 ST1A VDD sg13_lv_pmos w=10.02u l=8u ; TRIM3 share of T1, 8 steps with B1
 XT1B N3 N3 ST1B VDD sg13_lv_pmos w=0.82u l=8u ; TRIM0, one step
 XT1C N3 N3 ST1C VDD sg13_lv_pmos w=8.24u l=8u ; product term of TRIM3 and TRIM0
-XS1A ST1A B3N VDD VDD sg13_lv_pmos w=0.5u l=1u
+XS1A ST1A B3N VDD VDD sg13_lv_pmos w=0.5u l=1u ; static switches: L = 1 um keeps the off leak far below the stack current, on drop under 1 mV
 XS1B ST1B B0N VDD VDD sg13_lv_pmos w=0.5u l=1u
 XS1C ST1D B3N VDD VDD sg13_lv_pmos w=0.5u l=1u
 XS1D ST1C B0N ST1D VDD sg13_lv_pmos w=0.5u l=1u
@@ -41,9 +41,9 @@ XB2A DB2A N1 VDIV VDIV sg13_lv_pmos w=1.39u l=8u ; TRIM1 low, two steps
 XB2H DB2H N1 VDIV VDIV sg13_lv_pmos w=0.87u l=8u ; hysteresis, about 27 mV at 27 C
 XB2C DB2C N1 VDIV VDIV sg13_lv_pmos w=2.02u l=8u ; product term of TRIM1 low and GOOD low
 XS3A DB2A B1N N1 VSS sg13_lv_nmos w=0.5u l=1u
-XS3H DB2H GOODN N1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XS3H DB2H GOODN N1 VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size: its gate charge lands on N1 at every GOOD edge
 XS3C DB2C B1N SB2C VSS sg13_lv_nmos w=0.5u l=1u
-XS3D SB2C GOODN N1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XS3D SB2C GOODN N1 VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size, as XS3H
 XS3X N1 GOOD N1 VSS sg13_lv_nmos w=0.15u l=0.13u ; dummy in antiphase: takes back the charge the two HYS switches put on N1
 
 * bottom element B1, N1 to VSS: widened 11.0 while TRIM3 is low

@@ -9,7 +9,7 @@
 XMT T PB VDD VDD sg13_lv_pmos w=2u l=10u ; 8 nA tail, twice the C_m current of a nominal ramp
 XMA DA XS T VDD sg13_lv_pmos w=4u l=2u ; pMOS pair, TMR from 0.15 to 0.65 V
 XMB DB Y T VDD sg13_lv_pmos w=4u l=2u ; pMOS pair, TMR from 0.15 to 0.65 V
-XMNA DA DA VSS VSS sg13_lv_nmos w=2u l=8u
+XMNA DA DA VSS VSS sg13_lv_nmos w=2u l=8u ; all mirrors W/L = 2/8 um: 4 nA in weak inversion, L = 8 um for the Z copies' match
 XMNB DB DB VSS VSS sg13_lv_nmos w=2u l=8u
 XMNC DC DA VSS VSS sg13_lv_nmos w=2u l=8u
 XMPC DC DC VDD VDD sg13_lv_pmos w=2u l=8u
@@ -52,7 +52,7 @@ XMOC ZP DP VDD VDD sg13_lv_pmos w=2u l=4u ; copy of the output current
 XMQX X NB VSS VSS sg13_lv_nmos w=2u l=8u ; 5 nA standing current keeps the output stage alive at zero ramp
 XMQZ ZP NB VSS VSS sg13_lv_nmos w=2u l=8u ; takes the same 5 nA back before the Z mirror
 XMZD ZD ZP VSS VSS sg13_lv_nmos w=5u l=20u ; Z mirror, wide-swing cascode, diode side
-XMZE ZP VC ZD VSS sg13_lv_nmos w=5u l=4u
+XMZE ZP VC ZD VSS sg13_lv_nmos w=5u l=4u ; cascode, its own match does not matter, so L = 4 um
 XMZ ZO ZP VSS VSS sg13_lv_nmos w=5u l=20u ; Z sink; both bottom drains sit near 0.1 V, so the copy holds from TMR = 0.2 V up
 XMZF Z VC ZO VSS sg13_lv_nmos w=5u l=4u
 XMVP VC PB VDD VDD sg13_lv_pmos w=5u l=10u ; 20 nA for the cascode bias
@@ -78,7 +78,7 @@ XMNA DA DA VSS VSS sg13_lv_nmos w=1u l=8u ; mirror load, long L for gain at ff, 
 XMNB DB DA VSS VSS sg13_lv_nmos w=1u l=8u ; mirror load, long L for gain at ff, 70 C
 XMS OUT DB VSS VSS sg13_lv_nmos w=2u l=4u ; sink, long so that its leak at ff, 70 C stays under the pull-up; pulls 64 pF from VTRIP to V0
 XMU OUT PB VDD VDD sg13_lv_pmos w=2.5u l=10u ; 10 nA standing pull-up
-XMUS UB DISN VDD VDD sg13_lv_pmos w=2u l=0.5u
+XMUS UB DISN VDD VDD sg13_lv_pmos w=2u l=0.5u ; switch, drops a few mV at 200 nA
 XMUD OUT PB UB VDD sg13_lv_pmos w=10u l=2u ; 200 nA more while DIS, to charge from 0 V at power-up
 XCC DB OUT cap_cmim w=45u l=45u ; 3 pF Miller capacitor, the load is 64 pF while DIS
 CW1 T VSS 2f
@@ -119,7 +119,7 @@ XRK12 K11 VR VSS rhigh w=0.5u l=846u b=0
 .subckt lw_mult VDD VSS ICHG TMR V0 DIS DONE IB
 
 * control: RUN = not DIS and not DONE
-XNRP1 RS DIS VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XNRP1 RS DIS VDD VDD sg13_lv_pmos w=0.6u l=0.5u ; gates: L = 0.5 um for leakage, pMOS doubled for the series pair
 XNRP2 RUN DONE RS VDD sg13_lv_pmos w=0.6u l=0.5u
 XNRN1 RUN DIS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XNRN2 RUN DONE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
@@ -132,7 +132,7 @@ XBIAS VDD VSS IB DONE PB lw_mult_bias
 
 * charge current: into TMR while RUN, else into a diode near TMR's own level
 * so that the node moves little when ICHG is steered; lw_iref's mirror line sits behind it.
-XMCT TMR RUNN ICHG VDD sg13_lv_pmos w=1u l=0.5u
+XMCT TMR RUNN ICHG VDD sg13_lv_pmos w=1u l=0.5u ; pass switch, under 1 mV at 50 nA
 XMCS ICHG RUNN DUMP VSS sg13_lv_nmos w=0.3u l=4u ; long, so that its leak takes under 1 nA of ICHG at ff, 70 C
 XMCD DUMP DUMP VSS VSS sg13_lv_nmos w=0.3u l=10u ; about 0.45 V at 50 nA
 

@@ -24,7 +24,7 @@ XMNS N NB VSS VSS sg13_lv_nmos w=1u l=10u ; 5 nA limit, half the IB_OUT diode
 * current-starved NAND2, for the slow filter
 .subckt lw_out_snand2 A B Y PB NB VDD VSS
 XMPS P PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA limit, as lw_out_sinv
-XMPA Y A P VDD sg13_lv_pmos w=0.6u l=0.3u
+XMPA Y A P VDD sg13_lv_pmos w=0.6u l=0.3u ; as lw_out_nand2
 XMPB Y B P VDD sg13_lv_pmos w=0.6u l=0.3u
 XMNA Y A S VSS sg13_lv_nmos w=0.6u l=0.3u
 XMNB S B N VSS sg13_lv_nmos w=0.6u l=0.3u

@@ -31,10 +31,12 @@ or of the whole circuit, named where they are given.
   stay independent. HYS widens B2 by 2.45 while GOOD is low.
 - **lw_div has a compensation capacitor.** The gate capacitance of the wide top devices made the
   stack's capacitive ratio about 0.73 against a DC ratio near 0.5, so GOOD rose at 0.84 V in a
-  100 us ramp at slow_cold. 67 fF from VDIV to VSS makes the two ratios equal, and VDIV then follows
+  100 us ramp at slow_cold (block transient of lw_div and lw_comp with an ideal VREF and IB,
+  outside signoff). 67 fF from VDIV to VSS makes the two ratios equal, and VDIV then follows
   a supply step at once, which is also what makes the assert time about 1 to 2 us.
 - **lw_comp gates GOOD with its own bias detector.** A comparator whose bias is missing has floating
-  outputs, and GOOD read high at typical and fast_hot with IB_CMP at zero (1.2 V and 1.32 V). NOBIAS
+  outputs, and GOOD read high at typical and fast_hot with IB_CMP at zero (1.2 V and 1.32 V, the same
+  block transient). NOBIAS
   follows VDD through a 24 fF capacitor and is held there by the leak of a wide off pMOS until a
   10 nA copy of IB pulls it down; GOOD is the comparator output gated by it.
 - **CCII1 is a transconductor, and C_m's top has a switch.** A source follower for X sits an offset
@@ -117,6 +119,10 @@ or of the whole circuit, named where they are given.
 
 ### lw_mult
 
+- **First block run: three wiring slips.** The first conveyor's instance lacked its supply pins, the
+  V0 buffer's pair had its inputs swapped (positive feedback, VB0 at 0 V), and the bias diode's gate
+  was left open (below). All three showed in the first lw_mult transient and were fixed there.
+
 - **The bias diode's gate was left open.** Renaming the port left the gate of the bias diode on a
   net of its own, so every mirror ran from a floating gate and CCII2's X sat at 1.18 V. Found in the
   first block transient and fixed.
@@ -128,16 +134,28 @@ or of the whole circuit, named where they are given.
   at TMR = 0.18 V over the three corners (z2_sink), still rising by 20% towards 0.65 V because of
   the drain-induced barrier lowering of sg13_lv_nmos. That slope lengthens the delay a little and is
   part of the model's lag term.
-- **CCII2 stopped following at fast_hot.** Its second-stage nMOS leaked about 17 nA at 70 C with
+- **CCII2 stopped following at fast_hot (lw_mult block transient, outside signoff).** Its second-stage nMOS leaked about 17 nA at 70 C with
   zero gate drive (the kit's nMOS carries 20 nA at V_GS = 40 mV in that corner), multiplied by a 1:4
   output mirror. The stage is now W/L = 0.3/8 um and the mirror 1:1.
-- **The V0 buffer regulated 30 mV low at fast_hot.** Its W/L = 8/2 um sink leaked more than the
+- **The V0 buffer regulated 30 mV low at fast_hot (DC point of cc_loop).** Its W/L = 8/2 um sink leaked more than the
   10 nA pull-up. A W/L = 2/4 um sink still pulls 64 pF down quickly and leaks far less.
-- **CCII2's own loop had 44 degrees.** The output mirror's node carried three W/L = 4/8 um gates (a
+- **CCII2's own loop had 44 degrees (cc_loop at typical, run by hand before it was a bench).** The output mirror's node carried three W/L = 4/8 um gates (a
   pole near 70 kHz against a crossover of 180 kHz). L = 4 um devices and 490 fF on the first stage
   give 78 degrees or more.
 
 ### Measurement
+
+- **The operating-point bench read no currents.** Its probes asked ngspice for i(xdut.vam_...), but a
+  source inside a subcircuit is named v.xdut.vam_...; the run stopped with 'no such function'. The
+  names are fixed, and the op bench prints all five bias branches (20.1, 20.2, 10.1, 50.3 and
+  50.2 nA at typical, signoff sim op).
+- **The brown-out bench found no threshold at fast_hot.** Its first run ramps the supply down to find
+  the falling threshold but stopped at 0.85 V, above fast_hot's 0.846 V at code 1000, so the second
+  run got an empty level. The ramp now goes down to 0.7 V.
+- **The dip bench did not dip below the threshold at fast_hot.** Dips to 0.9 V never reach fast_hot's
+  0.846 V, so that corner would have no dip to judge. The dips now go to 0.8 V; at fast_hot the 2 us
+  dip still does not assert RESET_N (the divider and comparator need about 2 us), and the row takes
+  the dips that do.
 
 - **The brown-out post took the power-up ramp for the step.** It looked for the first time that the
   supply sat at the step level, which the 100 us power-up ramp passes too, and then reported
@@ -164,7 +182,7 @@ or of the whole circuit, named where they are given.
   bias-off switches are now W/L = 0.3/4 um.
 - **Z1 and Z2 copies drifted with TMR.** Without cascodes the copies of the two conveyors' output
   currents moved by 20% to 30% over TMR's range at fast_hot, and the delay there reached 4.1 ms in a
-  block transient. Z2 is a wide-swing cascode mirror, and CCII1's copies are cascoded so that every
+  block transient (lw_mult alone with an ideal ICHG and V0, outside signoff). Z2 is a wide-swing cascode mirror, and CCII1's copies are cascoded so that every
   bottom drain sits where Z's own drain does; the block delay is then 1.90, 2.20 and 2.27 ms at
   typical, slow_cold and fast_hot.
 - **ngspice stopped at the trip and during a slow start-up.** At fast_hot the trip comparator's
