@@ -2,7 +2,8 @@ Lode-Warden multiplier loops: each conveyor's own loop and the ring, broken at e
 .include ../spice/lode_warden.sp
 .options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 
-* Loop gain T = -v(return)/v(inject), broken by 1e12 H at a gate input and driven there through 1 F.
+* Loop gain T = -v(return)/v(inject), broken by 1e12 H between a pair of the core's pins and driven
+* at the input pin through 1 F.
 * A break that is not selected has 1 uH and 1 aF, so the loop stays closed. While a conveyor's own
 * loop is measured, the ring is held open at the first conveyor's Y by 1e12 H and 1 F to ground.
 * The DC point is held by the bench: TMR through 1e12 H at vtmr, and a sink of ic at the top of C_m
@@ -16,18 +17,17 @@ Lode-Warden multiplier loops: each conveyor's own loop and the ring, broken at e
 Vdd vdd 0 {vdd}
 Vac ac 0 dc 0 ac 1
 Ib vdd ib 20n
+Ichg vdd ichg 50n
+Vdis dis 0 0
 Vdone done 0 0
 Vv0 v0 0 0.2
 Vtmr vt 0 {vtmr}
 Lfeed vt tmr 1e12
 Isink xm 0 {ic}
 
-* multiplier from its own blocks, with the four break points
-XBIAS vdd 0 ib done pb lw_mult_bias
-XC1 vdd 0 y1 xm xs1 b pb ib lw_mult_ccii1
-XC2 vdd 0 y2 xn xs2 tmr pb ib lw_mult_ccii2
-XP tmr xm b xn 0 0 lw_mult_passives
-XH vdd 0 v0 vb0 vb0 pb vdd lw_mult_hold
+* the drawn core by its paired pins, and lw_mult for its bias and its loads on TMR and the top of C_m
+XCORE vdd 0 y1 tmr xm xs1 b y2 xn xs2 pb ib lw_mult_core
+XCTL vdd 0 ichg tmr xm v0 dis done ib pb lw_mult
 
 * 1: ring at the first conveyor, 2: first conveyor's own loop, 3: ring at the second, 4: second's own loop
 L1 tmr y1 {l1}

@@ -2,6 +2,7 @@
 .include lw_iref.sp
 .include lw_div.sp
 .include lw_comp.sp
+.include lw_mult_core.sp
 .include lw_mult.sp
 .include lw_out.sp
 
@@ -9,7 +10,8 @@
 XIREF VDD VSS IB_CMP IB_CC IB_OUT ICHG ITRIP VREF lw_iref
 XDIV VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 GOOD VDIV lw_div
 XCOMP VDD VSS VDIV VREF IB_CMP GOOD lw_comp
-XMULT VDD VSS ICHG TMR V0 DIS DONE IB_CC lw_mult
+XCORE VDD VSS TMR TMR XM XM B B XN XN PB IB_CC lw_mult_core
+XMULT VDD VSS ICHG TMR XM V0 DIS DONE IB_CC PB lw_mult
 XOUT VDD VSS TMR ITRIP IB_OUT GOOD V0 DIS DONE RESET_N lw_out
 
 * supply decoupling on the IP's own rail
@@ -25,4 +27,6 @@ CW6 ITRIP VSS 5f
 CW7 IB_CMP VSS 3f
 CW8 IB_CC VSS 3f
 CW9 IB_OUT VSS 3f
+CW10 XM VSS 10f
+CW11 PB VSS 3f
 .ends
