@@ -1,13 +1,16 @@
-# Lode-Warden: benches, plots and the CI test
+# Lode-Warden: layout, benches, plots and the CI test
 CONFIG := signoff/lode_warden.toml
 CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 VENV := build/venv
+GDS := build/gds/lw_mult_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := ramp_10us ramp_10ms brownout iq trim iref_start cc_loop dip z2_sink op
 
-.PHONY: test por unit pending $(BENCHES)
+.PHONY: test por unit pending layout layout_plot $(BENCHES)
 
-test: unit pending
+# every configuration simulates the drawn core, so the GDS comes first
+test: unit layout pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -24,7 +27,18 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-por: $(VENV)/bin/python
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/lw_mult_core.py -rd gds=$(GDS)
+
+$(GDS): layout/lw_mult_core.py
+	@$(MAKE) --no-print-directory layout
+
+# doc/lw_mult_core.png, and the passive area against a quarter of a plain cap_cmim
+layout_plot: $(GDS)
+	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(GDS) -rd png=doc/lw_mult_core.png
+
+por: $(VENV)/bin/python $(GDS)
 	$(SIM) por --corner $(CORNER)
 	$(VENV)/bin/python tools/plot_por.py build/signoff/lode_warden.sim.por/spec/por/$(CORNER)/por.txt doc/por_$(CORNER).png
 
@@ -32,5 +46,5 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib
 
-$(BENCHES):
+$(BENCHES): $(GDS)
 	$(SIM) $@ --corner $(CORNER)

@@ -194,6 +194,38 @@ or of the whole circuit, named where they are given.
   to tens of nanoseconds; ngspice then follows every edge that was tried. A 2 pF decoupling
   capacitor on VDD did not help on its own and stays as the IP's own supply decoupling.
 
+### lw_mult_core layout
+
+- **EXTBlock notches between resistor units (first DRC of the drawn core, EXTB.b in 118 places).**
+  The rhigh PCell outlines each unit's EXTBlock with a step at the heads, and units at a 3.6 um
+  pitch left slots under 0.31 um between them. One EXTBlock rectangle now covers the whole row, as
+  pSD and nSD already did for the 0.04 um slots between the PCell's segments.
+- **CCII2's capacitor stood 1.5 um from C_m's top plate (same run, TM1.b).** TopMetal1 needs
+  1.64 um. The capacitor moved 0.4 um away, and a Metal5 strap still joins the two bottom plates.
+- **C_eq falls to 231.5 pF at fast_hot.** The ceq bench (C_eq from the admittance at TMR at 10 Hz,
+  ring closed, lw_mult's loads, TMR at 0.25, 0.35 and 0.45 V, 3.7 nA into C_m as on a nominal ramp)
+  gives 307.6, 352.1 and 231.5 pF at typical, slow_cold and fast_hot on the extracted core
+  (`signoff run signoff/lw_mult_core.toml`, 2026-12-25), against 278.8 to 377.2 pF. The schematic
+  core gives 306.7 and 230.3 pF at typical and fast_hot, so the layout is not the cause. A scratch
+  copy of the schematic with current probes (fast_hot, TMR at 0.35 V) shows R_k / R_n at 12.0 and
+  Z2 at 1.015 of the R_n current, but only 77% of C_m's current reaching R_k. CCII1's Z nMOS
+  (XMNZ) works at V_DS = 0.10 V, about 3.5 U_T at 70 C, where its output conductance is 13.8 nS at
+  8.2 nA against R_k's 45 nS, so about a quarter of Z1's current returns through XMNZ instead of
+  R_k. Three attempts on the bench side, all at fast_hot, none of which meets the row:
+  1. the drawn core as it stands: 231.5 pF extracted, 230.3 pF schematic;
+  2. the reading itself: C_eq is flat within 1% from 0.4 to 40 Hz at each level (schematic), so
+     neither the frequency nor the feed is the cause;
+  3. the corner's own bias and ramp, from the op bench at fast_hot on the extracted core (IB_CC
+     26.3 nA, ICHG 65.7 nA, so about 5.4 nA into C_m): 259 pF (schematic). More C_m current raises
+     B and helps (258.9, 268.1 and 276.2 pF at 5, 6 and 8 nA with the nominal bias), more bias
+     hurts (226.7 and 223.2 pF at 26 and 32 nA with the nominal ramp).
+
+  The layout keeps the schematic as it is, so the cure is left to the core's schematic: B must sit
+  high enough for Z1's nMOS to saturate at 70 C (a larger V_R, which costs resistor area) or Z1
+  needs an output that holds its drain higher. The whole circuit still meets its delay rows at
+  fast_hot (por on the extracted core: 1.86 and 1.98 ms, 2026-12-25). The row stands in
+  signoff/pending.
+
 ### Seen and not yet mended
 
 - GOOD dips by about 0.1 V for a few microseconds when DONE sets (por at typical, doc/por_typical.png).
