@@ -7,10 +7,10 @@ GDS := build/gds/lw_mult_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := ramp_10us ramp_10ms brownout iq trim iref_start cc_loop dip z2_sink op
 
-.PHONY: test por unit pending layout layout_plot $(BENCHES)
+.PHONY: test por unit pending layout layout_plot rules $(BENCHES)
 
 # every configuration simulates the drawn core, so the GDS comes first
-test: unit layout pending
+test: unit layout rules pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -33,6 +33,10 @@ layout:
 
 $(GDS): layout/lw_mult_core.py
 	@$(MAKE) --no-print-directory layout
+
+# our own measurement of LU.b and the wide-metal spacing rules on the drawn core
+rules: $(GDS)
+	python3 layout/rules.py $(GDS) lw_mult_core
 
 # doc/lw_mult_core.png, and the passive area against a quarter of a plain cap_cmim
 layout_plot: $(GDS)
