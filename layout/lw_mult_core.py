@@ -69,15 +69,15 @@ ROWS = [
      mos("n", 2, 8, "X2", "NB", "VSS"), mos("n", 2, 8, "VSS", "NB", "c2_ZP"),
      mos("n", 5, 4, "c2_ZP", "c2_VC", "c2_ZD"), mos("n", 5, 4, "c2_ZO", "c2_VC", "Z2"),
      mos("n", 0.15, 30, "c2_VC", "c2_VC", "VSS")],
-    # CCII1's nMOS mirrors: MNC, MNA, MNX, MNB, MNZ
+    # CCII1's nMOS mirrors MNC, MNA, MNX, MNB, MNZ, their cascodes and the cascode bias
     [dummy("n", 2, 8),
      mos("n", 2, 8, "VSS", "c1_DA", "c1_DC"), mos("n", 2, 8, "c1_DA", "c1_DA", "VSS"),
      mos("n", 2, 8, "VSS", "c1_DB", "c1_NX"), mos("n", 2, 8, "c1_DB", "c1_DB", "VSS"),
-     mos("n", 2, 8, "VSS", "c1_DB", "Z1"),
+     mos("n", 2, 8, "VSS", "c1_DB", "c1_NZ"),
      dummy("n", 2, 8),
-     mos("n", 0.3, 15, "c1_NX", "c1_VC", "X1"),
+     mos("n", 0.3, 15, "c1_NX", "c1_VC", "X1"), mos("n", 0.3, 15, "c1_PZC", "c1_VC", "c1_NZ"),
      mos("n", 0.15, 30, "c1_VC", "c1_VC", "VSS"),
-     mos("n", 1, 4, "c1_PC", "NB", "VSS")],
+     mos("n", 1, 4, "c1_PD", "NB", "VSS")],
     # CCII1's pair in halves (ABBA), tail, pMOS mirror MPX, MPC, MPZ, cascodes and cascode bias
     [dummy("p", 2, 2),
      mos("p", 2, 2, "c1_DA", "XS1", "c1_T"), mos("p", 2, 2, "c1_T", "Y1", "c1_DB"),
@@ -88,9 +88,10 @@ ROWS = [
      mos("p", 2, 8, "c1_PX", "c1_DC", "VDD"), mos("p", 2, 8, "VDD", "c1_DC", "c1_DC"),
      mos("p", 2, 8, "c1_PZ", "c1_DC", "VDD"),
      dummy("p", 2, 8),
-     mos("p", 2, 8, "c1_PX", "c1_PC", "X1"), mos("p", 2, 8, "Z1", "c1_PC", "c1_PZ"),
+     mos("p", 2, 8, "c1_PX", "c1_PC", "X1"), mos("p", 2, 8, "c1_PZC", "c1_PC", "c1_PZ"),
+     mos("p", 2, 4, "Z1", "c1_PD", "c1_PZC"),
      mos("p", 5, 10, "VDD", "PB", "c1_VC"),
-     mos("p", 0.15, 9, "c1_PC", "c1_PC", "VDD")],
+     mos("p", 0.15, 9, "c1_PC", "c1_PC", "VDD"), mos("p", 2, 2, "c1_PC", "c1_PD", "c1_PD")],
     # CCII2's pair in halves (ABBA), tail, output mirror MO, MP, MOC and cascode bias
     [dummy("p", 2, 2),
      mos("p", 2, 2, "c2_DA", "XS2", "c2_T"), mos("p", 2, 2, "c2_T", "Y2", "c2_DB"),
@@ -111,7 +112,7 @@ TRUNKS = {
     "Y1": 12.2, "Y2": 13.0, "XS2": 13.8, "XS1": 14.6, "c1_DA": 17.8, "c2_DB": 20.2, "c1_DB": 33.8,
     "VDD": 43.4, "c2_DP": 49.0, "c1_DC": 53.0, "PB": 59.4, "c2_ZP": 65.8, "VSS": 68.2, "c2_ZD": 69.0,
     "c2_ZO": 69.8, "NB": 80.2, "Z2": 81.0, "c2_VC": 81.8, "X1": 89.8, "X2": 90.6, "c1_VC": 95.4,
-    "Z1": 102.6, "c1_PC": 108.2, "c2_DA": 132.2,
+    "Z1": 102.6, "c1_PZC": 108.2, "c1_PD": 110.6, "c2_DA": 132.2,
 }
 
 

@@ -2,9 +2,10 @@
 
 * first conveyor: Y = TMR, X drives the top of C_m, Z sources the copy of X's current into B
 * A transconductor charges C_m, so X follows Y with one pole, C_m / g_m, and no standing offset.
-* Z repeats both output mirrors, so the tail's standing current cancels at B. B sits near 0.1 V, so
-* the copies are cascoded to hold every bottom drain where Z's own drain sits: pMOS drains 0.1 V
-* below VDD, and X's nMOS drain near 0.1 V like B.
+* Z repeats both output mirrors behind the same cascodes as X, and the two copies meet at PZC, well
+* above B. A second pMOS cascode hands their difference to B, so no nMOS drain sits on B: an nMOS
+* copy there works at V_DS = V_R, about 0.1 V, short of saturation at 70 C, and took a quarter of
+* C_m's current away from R_k at fast_hot.
 .subckt lw_mult_ccii1 VDD VSS Y X XS Z PB NB
 XMT T PB VDD VDD sg13_lv_pmos w=2u l=10u ; 8 nA tail, twice the C_m current of a nominal ramp
 XMA DA XS T VDD sg13_lv_pmos w=4u l=2u ; pMOS pair, TMR from 0.15 to 0.65 V
@@ -16,16 +17,19 @@ XMPC DC DC VDD VDD sg13_lv_pmos w=2u l=8u
 XMPX PX DC VDD VDD sg13_lv_pmos w=2u l=8u ; X sources the current of MA
 XMPXC X PC PX VDD sg13_lv_pmos w=2u l=8u
 XMNX NX DB VSS VSS sg13_lv_nmos w=2u l=8u ; X sinks the current of MB
-XMNXC X VC NX VSS sg13_lv_nmos w=0.3u l=15u ; holds NX near 0.1 V, where Z sits
+XMNXC X VC NX VSS sg13_lv_nmos w=0.3u l=15u ; cascode, holds NX near 0.13 V
 XMPZ PZ DC VDD VDD sg13_lv_pmos w=2u l=8u ; Z repeats both
-XMPZC Z PC PZ VDD sg13_lv_pmos w=2u l=8u
-XMNZ Z DB VSS VSS sg13_lv_nmos w=2u l=8u ; Z repeats both
+XMPZC PZC PC PZ VDD sg13_lv_pmos w=2u l=8u ; carries MA's copy as XMPXC does, so PZ sits at PX
+XMNZ NZ DB VSS VSS sg13_lv_nmos w=2u l=8u ; Z repeats both
+XMNZC PZC VC NZ VSS sg13_lv_nmos w=0.3u l=15u ; as XMNXC, so NZ sits at NX
+XMPZD Z PD PZC VDD sg13_lv_pmos w=2u l=4u ; a cascode, its own match does not matter, so L = 4 um
 
 * cascode bias: diodes at about 20 times the current density of the devices they bias
 XMVP VC PB VDD VDD sg13_lv_pmos w=5u l=10u ; 20 nA
 XMVC VC VC VSS VSS sg13_lv_nmos w=0.15u l=30u
-XMWN PC NB VSS VSS sg13_lv_nmos w=1u l=4u ; 5 nA
+XMWN PD NB VSS VSS sg13_lv_nmos w=1u l=4u ; 5 nA
 XMWP PC PC VDD VDD sg13_lv_pmos w=0.15u l=9u
+XMWD PD PD PC VDD sg13_lv_pmos w=2u l=2u ; PD 0.23 to 0.38 V below PC leaves XMPZC 0.25 V or more
 .ends
 
 * second conveyor: Y = B, X drives R_n, Z sinks the copy of X's current from TMR

@@ -223,8 +223,51 @@ or of the whole circuit, named where they are given.
   The layout keeps the schematic as it is, so the cure is left to the core's schematic: B must sit
   high enough for Z1's nMOS to saturate at 70 C (a larger V_R, which costs resistor area) or Z1
   needs an output that holds its drain higher. The whole circuit still meets its delay rows at
-  fast_hot (por on the extracted core: 1.86 and 1.98 ms, 2026-12-25). The row stands in
-  signoff/pending.
+  fast_hot (por on the extracted core: 1.86 and 1.98 ms, 2026-12-25). The row stood in
+  signoff/pending until the change in the next entry. These three attempts changed the bench and
+  its reading, not the circuit, so they do not count as design attempts.
+- **Z1 now reaches B through a pMOS cascode (design attempt 1, which meets the row).** In CCII1 the
+  Z copies of MA and MB now meet at PZC, near 1 V, behind the same cascodes that serve X: XMPZC
+  carries MA's copy as XMPXC does, and XMNZC holds NZ where XMNXC holds NX. A second pMOS cascode
+  (XMPZD, its gate PD set by a 2/2 um diode stacked under XMWP) hands the difference to B, so no
+  nMOS drain sits on B any more. We ruled out the other cures by analysis before simulating this
+  one. A longer L does not help, because at V_DS = 0.1 V and 70 C what unsaturates the device is
+  the exp(-V_DS / U_T) term, which no length changes: a DC sweep of one nMOS at fast_hot gives
+  g_ds / I_D = 1.8 /V at L = 8, 16 and 30 um alike. Even fully saturated, the DIBL floor of 0.4 to
+  0.6 /V still takes 4 nS at 8 nA. A smaller tail leaves too little over C_m's current at
+  slow_cold (a 5.9 nA tail against 3 nA), and a larger V_R needs resistor area that the passive
+  budget does not have (533 um^2 left). The change adds three devices and no current, and keeps
+  the core's outline and its passive area (54,134 um^2). DRC and LVS are clean. Figures on the
+  extracted core, 2026-12-25, C_eq from `signoff run signoff/lw_mult_core.toml` with the bench
+  of the next entry, the rest from `signoff sim signoff/lode_warden.toml BENCH --corner C`
+  (por with --samples 0, so the mismatch row was not run):
+
+  | figure | typical | slow_cold | fast_hot |
+  |---|---|---|---|
+  | C_eq, pF (278.8 to 377.2) | 328.2 to 328.7 | 362.9 to 363.4 | 292.6 to 294.2 |
+  | cc_loop pm1 / pm2, deg | 64.4 / 64.9 | 69.8 / 70.3 | 59.3 / 59.7 |
+  | z2_sink z2_ratio_v0 | 0.997 | 0.978 | 1.051 |
+  | por delay1 / delay2, ms | 1.76 / 1.86 | 2.05 / 1.86 | 1.68 / 1.79 |
+  | dip delay_min, ms | 1.73 | 2.03 | 1.69 |
+  | ramp_10us delay_loss, ms | 1.78 | 2.08 | 1.71 |
+
+  With the loss at B gone the ring has more gain, so at fast_hot its crossover moves from 7 to
+  10 kHz and its margin falls from 77.7 to 59.3 degrees (cc_loop, extracted core, before and after).
+- **The ceq bench held the nominal bias and ramp at every corner.** It fed 20 nA of IB_CC and 50 nA
+  of ICHG from ideal sources, where lw_iref gives 26.3 and 65.7 nA at fast_hot and 16.7 and 41.5 nA
+  at slow_cold (op bench, 2026-12-25). lw_iref now supplies both in the bench, and the sink at the
+  top of C_m is ICHG x 24 / 328, the share of ICHG that a ramp puts into C_m at every corner
+  (the cap corner scales C_m and C_TMR alike). At fast_hot that is 4.8 nA, not the 5.4 nA taken in
+  attempt 3 above, and the old core reads 248.7 to 251.0 pF there (schematic, scratch copy of the
+  bench). The bench stops with an error if lw_iref has not started.
+- **The old core's ramp did not follow its small-signal C_eq.** In por at fast_hot on the extracted
+  old core, TMR rose from 0.25 to 0.45 V at 201 V/s, which is 326 pF at 65.7 nA, while the ceq bench
+  read 231.5 pF. XMNX's drain sat at 0.144 V and XMNZ's at B = 0.105 V, so Z1 carried 0.40 nA (9%)
+  more than X did (old core, schematic, bench of the entry above, at fast_hot). In a steady ramp
+  the slope is set by the ratio of Z1's whole current to C_m's, 1.09 there, not by the
+  small-signal 0.77 that the bench reads, so the old delay at fast_hot came out long. The new core's ramp
+  gives 292.0 pF (same measure, por at fast_hot, extracted core) against 292.6 to 294.2 pF from the
+  bench, and the fast_hot delay falls from 1.86 to 1.68 ms, closer to typical's 1.76 ms.
 
 ### Seen and not yet mended
 
