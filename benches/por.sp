@@ -18,11 +18,11 @@ XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
 Cload rstn 0 1p
 XLOAD load rstn vdd 0 sg13g2_inv_1
 
-.save v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)
+.save v(vdd) v(rstn) v(xdut.good) v(xdut.dis) v(xdut.done) v(xdut.tmr) v(xdut.v0) v(xdut.vref)
 .control
 tran 1u 12.32m
 set wr_singlescale
 set wr_vecnames
-wrdata por.txt v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)
+wrdata por.txt v(vdd) v(rstn) v(xdut.good) v(xdut.dis) v(xdut.done) v(xdut.tmr) v(xdut.v0) v(xdut.vref)
 .endc
 .end

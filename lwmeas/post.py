@@ -32,8 +32,57 @@ def _after(times, start, what):
     return found
 
 
+POR_COLUMNS = ["time", "v(vdd)", "v(rstn)", "v(xdut.good)", "v(xdut.dis)", "v(xdut.done)",
+               "v(xdut.tmr)", "v(xdut.v0)", "v(xdut.vref)"]
+
+# VREF is compared with its value 1 us before a DONE edge over the 1 ms after it. ICHG's mirror
+# is switched off through an edge of about 0.3 ms, and the window must hold all of it.
+VREF_BEFORE = 1e-6
+VREF_WINDOW = 1e-3
+
+
+def _midway(table, name, edge):
+    """Time at which a logic signal last crossed half its supply before the sample of its edge."""
+    time, signal, supply = table["time"], table[name], table["v(vdd)"]
+    k = time.index(edge)
+    side = signal[k] > supply[k] / 2
+    while k > 0 and (signal[k - 1] > supply[k - 1] / 2) == side:
+        k -= 1
+    if k == 0:
+        return edge
+    before, after = signal[k - 1] - supply[k - 1] / 2, signal[k] - supply[k] / 2
+    return time[k - 1] + before / (before - after) * (time[k] - time[k - 1])
+
+
+def starts(table, supply_rises):
+    """(GOOD rise, DIS fall) for each supply crossing of the rising threshold, at half the supply."""
+    good_rises = _rises(_edges_of(table, "v(xdut.good)"))
+    dis_falls = [t for t, kind in _edges_of(table, "v(xdut.dis)") if kind == "fall"]
+    found = []
+    for crossing in supply_rises:
+        good = _after(good_rises, crossing - 1e-6, "GOOD rise")
+        clear = _after(dis_falls, good, "fall of DIS")
+        found.append((_midway(table, "v(xdut.good)", good), _midway(table, "v(xdut.dis)", clear)))
+    return found
+
+
+def vref_step(table, edges):
+    """Largest |VREF - VREF before the edge| within VREF_WINDOW after each of edges, in V."""
+    time, vref = table["time"], table["v(xdut.vref)"]
+    if not edges:
+        raise MeasureError("no DONE edge to judge VREF at")
+    worst = 0.0
+    for edge in edges:
+        before = value_at(time, vref, edge - VREF_BEFORE)
+        if edge + VREF_WINDOW > time[-1]:
+            raise MeasureError(f"waveform ends within {VREF_WINDOW * 1e6:.0f} us of a DONE edge")
+        inside = [abs(v - before) for t, v in zip(time, vref) if edge <= t <= edge + VREF_WINDOW]
+        worst = max([worst] + inside)
+    return worst
+
+
 def por(folder):
-    table = read_table(os.path.join(folder, "por.txt"), ["time", "v(vdd)", "v(rstn)", "v(xdut.good)"])
+    table = read_table(os.path.join(folder, "por.txt"), POR_COLUMNS)
     time, vdd = table["time"], table["v(vdd)"]
     good_rises = _rises(_edges_of(table, "v(xdut.good)"))
     if not good_rises:
@@ -46,12 +95,21 @@ def por(folder):
     releases = _rises(reset_edges)
     first = _after(releases, supply_crossings[0], "RESET_N release")
     second = _after(releases, supply_crossings[1], "second RESET_N release")
-    return {
+    figures = {
         "delay1_ms": (first - supply_crossings[0]) * 1e3,
         "delay2_ms": (second - supply_crossings[1]) * 1e3,
         "edges": len(reset_edges),
         "vth_rise_seen_v": vth_rise,
     }
+    for number, (good, clear) in enumerate(starts(table, supply_crossings[:2]), start=1):
+        pedestal = value_at(time, table["v(xdut.tmr)"], clear) - value_at(time, table["v(xdut.v0)"], clear)
+        figures[f"pedestal{number}_mv"] = abs(pedestal) * 1e3
+        figures[f"start{number}_us"] = (clear - good) * 1e6
+    # DONE falls only when DIS sets, which happens only while the supply is falling, so those
+    # edges are swamped by the supply's own pull on VREF; the releases are judged.
+    done_rises = _rises(_edges_of(table, "v(xdut.done)"))
+    figures["vref_step_mv"] = vref_step(table, done_rises) * 1e3
+    return figures
 
 
 def rst_peak(time, vdd, reset, start_v=RAMP_START_V, stop_v=VTH_RISE_MAX):
@@ -156,6 +214,15 @@ def cc_loop(folder):
     return figures
 
 
+def hold_loop(folder):
+    path = os.path.join(folder, "hold_loop.txt")
+    table = read_table(path)
+    names = list(table)
+    if len(names) != 3:
+        raise MeasureError(f"{path}: expected frequency, real and imaginary columns")
+    return {"pm_deg": phase_margin(*(table[n] for n in names))}
+
+
 def brownout(folder):
     values = printed_figures(os.path.join(folder, "run.log"))
     if "vfall_v" not in values:
@@ -199,7 +266,7 @@ def dip(folder):
 
 
 BENCHES = {"por": por, "ramp": ramp, "iq": iq, "iref_start": iref_start, "cc_loop": cc_loop,
-           "brownout": brownout, "dip": dip}
+           "hold_loop": hold_loop, "brownout": brownout, "dip": dip}
 
 
 def main(argv):

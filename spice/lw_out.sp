@@ -83,9 +83,16 @@ XCL V1 TMR NLOW LOWOK PB IB VDD VSS lw_out_cmp
 XCA TMR R07 NABV ABV PB IB VDD VSS lw_out_cmp
 XSA NABV ABVN PB IB VDD VSS lw_out_sinv
 XIA ABVN ABV VDD VSS lw_out_inv
+
+* filter: LOWN is held at VDD while GOOD is low and falls at 5 nA once TMR is in the window. LOWOK
+* rises only when LOWN is near VSS, so the wait is the whole swing, about 35 us at each corner, and
+* V0 has settled from the supply's step before DIS clears.
 XIL1 NLOW ABV LOWN PB IB VDD VSS lw_out_snand2
-XCLD VDD LOWN cap_cmim w=13u l=13u ; 250 fF on 5 nA: TMR must sit at V0 for about 30 us. Returned to VDD, so LOWN starts high and LOWOK low at power-up
-XIL2 LOWN LOWOK PB IB VDD VSS lw_out_sinv
+XCLD VDD LOWN cap_cmim w=10.3u l=10.3u ; 160 fF, returned to VDD so LOWN starts high at power-up
+XMLR LOWN GOOD VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; reset while GOOD is low
+XMLS LS PB VDD VDD sg13_lv_pmos w=1u l=4u ; 5 nA, as lw_out_sinv
+XMLP LOWOK LOWN LS VDD sg13_lv_pmos w=0.6u l=0.3u
+XMLN LOWOK LOWN VSS VSS sg13_lv_nmos w=0.3u l=0.3u ; not starved: LOWOK stays low until LOWN is near VSS
 
 * DIS latch, set while GOOD is low, cleared only once GOOD is high and TMR is back below V1
 XND1 GOOD LOWOK DISRN VDD VSS lw_out_nand2
@@ -110,6 +117,11 @@ XCE2 TRIPN VSS cap_cmim w=3.65u l=3.65u
 XCE3 NLOW VSS cap_cmim w=3.65u l=3.65u
 XCE4 NABV VSS cap_cmim w=3.65u l=3.65u
 XCE5 ABVN VSS cap_cmim w=3.65u l=3.65u
+* the same on each comparator's feedback input: without them ramp_10ms stopped at LOWOK's rise
+* (typical) and at ABV's edge near VDD = 0.27 V (fast_hot)
+XCE6 LOWOK VSS cap_cmim w=3.65u l=3.65u
+XCE7 ABV VSS cap_cmim w=3.65u l=3.65u
+XCE8 TRIP VSS cap_cmim w=3.65u l=3.65u
 
 * wire load estimates
 CW1 NTRIP VSS 2f

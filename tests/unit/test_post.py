@@ -6,30 +6,58 @@ from lwmeas import post
 from lwmeas.wave import MeasureError
 
 
-def por_table(folder, delay1=2e-3, delay2=1.5e-3, extra_pulse=False):
-    """Supply up at 0..100 us, dropout 6.1..6.32 ms; GOOD at 1.0 V; RESET_N after the delays."""
+POR_HEADER = "time v(vdd) v(rstn) v(xdut.good) v(xdut.dis) v(xdut.done) v(xdut.tmr) v(xdut.v0) v(xdut.vref)"
+
+
+def por_table(folder, delay1=2e-3, delay2=1.5e-3, extra_pulse=False, start1=20e-6, start2=35e-6,
+              pedestal1=3e-3, pedestal2=-4e-3, kicks=(), second_clear=True, end=12e-3, drop=()):
+    """Supply up at 0..100 us, dropout 6.1..6.32 ms; GOOD at 1.0 V; RESET_N after the delays.
+
+    DIS clears start1 and start2 after GOOD rises, with TMR pedestal1 and pedestal2 away from V0
+    (0.2 V); TMR ramps after that and sits at 0.35 V while DIS is high in the dropout. kicks are
+    (time, volts, width) steps on VREF (0.5 V). drop names columns to leave out.
+    """
+    up1 = 1.0 / 1.2 * 100e-6
+    up2 = 6.32e-3
+    clear1, clear2 = up1 + start1, up2 + start2
     rows = []
     step = 2e-6
     t = 0.0
-    while t <= 12e-3:
+    while t <= end:
         if t < 100e-6:
             vdd = 1.2 * t / 100e-6
         elif 6.1e-3 <= t < 6.32e-3:
             vdd = 0.8
         else:
             vdd = 1.2
-        up1 = 1.0 / 1.2 * 100e-6
-        up2 = 6.32e-3
         good = vdd if (t >= up1 and vdd >= 1.0) else 0.0
         release = (up1 + delay1 <= t < 6.1e-3) or (t >= up2 + delay2)
         if extra_pulse and 8.0e-3 <= t < 8.01e-3:
             release = True
-        rows.append((t, vdd, vdd if release else 0.0, 0.3, good))
+        dis = t < clear1 or (6.1e-3 <= t and (t < clear2 or not second_clear))
+        if t < clear1:
+            tmr = 0.2 + pedestal1
+        elif t < 6.1e-3:
+            tmr = min(0.5, 0.2 + pedestal1 + 150 * (t - clear1))
+        elif t < clear2:
+            tmr = 0.35 if t < up2 else 0.2 + pedestal2
+        else:
+            tmr = min(0.5, 0.2 + pedestal2 + 150 * (t - clear2))
+        vref = 0.5 + sum(volts for start, volts, width in kicks if start <= t < start + width)
+        row = {"time": t, "v(vdd)": vdd, "v(rstn)": vdd if release else 0.0, "v(xdut.good)": good,
+               "v(xdut.dis)": vdd if dis else 0.0, "v(xdut.done)": vdd if release else 0.0,
+               "v(xdut.tmr)": tmr, "v(xdut.v0)": 0.2, "v(xdut.vref)": vref}
+        rows.append(row)
         t += step
+    names = [n for n in POR_HEADER.split() if n not in drop]
     with open(os.path.join(folder, "por.txt"), "w") as handle:
-        handle.write("time v(vdd) v(rstn) v(xdut.tmr) v(xdut.good)\n")
+        handle.write(" ".join(names) + "\n")
         for row in rows:
-            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+            handle.write(" ".join(f"{row[n]:.9e}" for n in names) + "\n")
+
+
+RELEASE1 = 1.0 / 1.2 * 100e-6 + 2e-3
+RELEASE2 = 6.32e-3 + 1.5e-3
 
 
 class Por(unittest.TestCase):
@@ -62,6 +90,56 @@ class Por(unittest.TestCase):
 
     def test_missing_file_fails(self):
         with self.assertRaisesRegex(MeasureError, "not found"):
+            post.por(self.folder)
+
+    def test_known_pedestals_and_starts(self):
+        por_table(self.folder, start1=20e-6, start2=36e-6, pedestal1=3e-3, pedestal2=-4.5e-3)
+        figures = post.por(self.folder)
+        self.assertAlmostEqual(figures["start1_us"], 20, delta=2.5)
+        self.assertAlmostEqual(figures["start2_us"], 36, delta=2.5)
+        self.assertAlmostEqual(figures["pedestal1_mv"], 3.0, delta=0.05)
+        self.assertAlmostEqual(figures["pedestal2_mv"], 4.5, delta=0.05)
+
+    def test_pedestals_and_starts_not_swapped(self):
+        por_table(self.folder, start1=40e-6, start2=10e-6, pedestal1=-6e-3, pedestal2=1e-3)
+        figures = post.por(self.folder)
+        self.assertAlmostEqual(figures["start1_us"], 40, delta=2.5)
+        self.assertAlmostEqual(figures["start2_us"], 10, delta=2.5)
+        self.assertAlmostEqual(figures["pedestal1_mv"], 6.0, delta=0.05)
+        self.assertAlmostEqual(figures["pedestal2_mv"], 1.0, delta=0.05)
+
+    def test_rise_of_dis_is_not_a_start(self):
+        # DIS sets at the dropout with TMR at 0.35 V and never clears again
+        por_table(self.folder, second_clear=False, delay2=1.5e-3)
+        with self.assertRaisesRegex(MeasureError, "fall of DIS"):
+            post.por(self.folder)
+
+    def test_missing_column_fails(self):
+        por_table(self.folder, drop=("v(xdut.v0)",))
+        with self.assertRaisesRegex(MeasureError, "no column"):
+            post.por(self.folder)
+
+    def test_vref_step_known(self):
+        por_table(self.folder, kicks=[(RELEASE1 + 200e-6, -1.5e-3, 20e-6)])
+        self.assertAlmostEqual(post.por(self.folder)["vref_step_mv"], 1.5, delta=0.01)
+
+    def test_vref_step_worst_in_both_orders(self):
+        por_table(self.folder, kicks=[(RELEASE1 + 100e-6, 1.0e-3, 20e-6), (RELEASE2 + 100e-6, 1.7e-3, 20e-6)])
+        self.assertAlmostEqual(post.por(self.folder)["vref_step_mv"], 1.7, delta=0.01)
+        por_table(self.folder, kicks=[(RELEASE1 + 100e-6, 1.7e-3, 20e-6), (RELEASE2 + 100e-6, 1.0e-3, 20e-6)])
+        self.assertAlmostEqual(post.por(self.folder)["vref_step_mv"], 1.7, delta=0.01)
+
+    def test_vref_window(self):
+        inside = (RELEASE1 + 0.9e-3, 2e-3, 20e-6)
+        later = (RELEASE1 + 1.2e-3, 3e-3, 20e-6)
+        before = (RELEASE1 - 30e-6, 3e-3, 20e-6)
+        dropout = (6.1e-3 + 10e-6, 3e-3, 20e-6)
+        por_table(self.folder, kicks=[inside, later, before, dropout])
+        self.assertAlmostEqual(post.por(self.folder)["vref_step_mv"], 2.0, delta=0.01)
+
+    def test_vref_window_cut_short_fails(self):
+        por_table(self.folder, end=RELEASE2 + 0.5e-3)
+        with self.assertRaisesRegex(MeasureError, "ends within"):
             post.por(self.folder)
 
 
@@ -136,6 +214,37 @@ class CcLoop(unittest.TestCase):
         self.loop("loop_cc1_ring_v0.txt", 100, [1, 1000])
         with self.assertRaisesRegex(MeasureError, "loop_cc2"):
             post.cc_loop(self.folder)
+
+
+class HoldLoop(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def loop(self, gain, poles, sign=1):
+        with open(os.path.join(self.folder, "hold_loop.txt"), "w") as handle:
+            handle.write("frequency t_real t_imag\n")
+            for k in range(0, 350):
+                f = 10 ** (1 + k / 50)
+                value = complex(sign * gain)
+                for pole in poles:
+                    value /= 1 + 1j * f / pole
+                handle.write(f"{f:.9e} {value.real:.9e} {value.imag:.9e}\n")
+
+    def test_known_margin(self):
+        # the second pole sits at the crossover, 35.4 kHz: 45 degrees
+        self.loop(1000, [50, 35.36e3])
+        self.assertAlmostEqual(post.hold_loop(self.folder)["pm_deg"], 45.0, delta=1.0)
+        self.loop(1000, [50, 300e3])
+        self.assertAlmostEqual(post.hold_loop(self.folder)["pm_deg"], 80.6, delta=1.0)
+
+    def test_positive_feedback_fails(self):
+        self.loop(1000, [50, 300e3], sign=-1)
+        with self.assertRaisesRegex(MeasureError, "positive feedback"):
+            post.hold_loop(self.folder)
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not found"):
+            post.hold_loop(self.folder)
 
 
 class Main(unittest.TestCase):

@@ -194,6 +194,56 @@ or of the whole circuit, named where they are given.
   to tens of nanoseconds; ngspice then follows every edge that was tried. A 2 pF decoupling
   capacitor on VDD did not help on its own and stays as the IP's own supply decoupling.
 
+- **Every delay started from wherever the V0 buffer had left TMR.** TMR and the top of C_m were
+  parked at VSS while DONE and started from 0 V at power-up, so each start waited for the buffer's
+  200 nA boost and then its overshoot. At typical DIS cleared with TMR 33 mV above V0 at power-up,
+  and at ss, 0 C, 1.32 V the first delay was 2.55 ms against 2.03 ms for the second (por with
+  --at vdd=1.32 at slow_cold, on the previous lw_mult). Three changes mend it. TMR and the top of
+  C_m now wait at the V0 tap while DONE, through weak switches, so a dropout finds them near V0. The hold buffer takes ICHG as its
+  tail while DIS, drives both nodes through switches of its own, and has its 64 pF load as the
+  dominant pole, so there is no Miller capacitor to slew. The LOWOK filter is held reset while GOOD
+  is low and then waits for a 160 fF node to swing fully at 5 nA, so DIS clears 22 to 40 us after
+  GOOD rises at the three corners. The por bench now prints the pedestal and the start of each
+  delay.
+
+  | figure (por, extracted core, 2026-12-25) | typical | slow_cold | fast_hot |
+  |---|---|---|---|
+  | pedestal at power-up / after the dropout, mV | 2.34 / 1.77 | 2.16 / 1.60 | 1.46 / 2.51 |
+  | start at power-up / after the dropout, us | 32.7 / 32.3 | 40.4 / 40.3 | 22.8 / 24.2 |
+  | VREF step within 1 ms of DONE, mV | 0.83 | 0.57 | 0.90 |
+  | hold_loop phase margin, deg | 65.6 | 67.9 | 68.3 |
+
+- **The second start at fast_hot was 5.6 mV away from V0.** The supply's 10 us return from the
+  dropout lifts the V0 tap by 13 mV, which decays with about 6 us. The buffer, with its crossover
+  at 20 kHz (hold_loop at fast_hot), followed 4.5 mV behind when DIS cleared (por at fast_hot,
+  extracted core, 2026-12-25: pedestal2 5.57 mV against 5 mV). The diodes that feed the output
+  copies are now twice as long, so the sink rests at 160 nA and the pull-up at 180 nA while DIS and
+  the crossover moves to 35 to 40 kHz. That meets the row at the first attempt.
+- **ICHG was dumped, not switched off, while monitoring.** lw_mult steered 50 nA into a diode to VSS
+  while DONE. ICHG now ends at a switch that opens through a slow edge. A tenth of the current
+  charges 2 pF while the rest goes to VSS, and the mirror's drain follows that node up to VDD over
+  about 300 us, so lw_iref's gate line never sees a step. The conveyors' bias lines go to their
+  off rails at the same time (PB to VDD, NB to VSS). IB_CC's own 20 nA from lw_iref is still sunk
+  at NB while DONE, because lw_iref has no DONE input and NB cannot be left to float high, where the
+  core's cascode bias diode would draw about 0.6 uA. The iq bench's monitoring current fell from
+  0.344 to 0.284 uA at typical and from 0.727 to 0.591 uA at fast_hot, and the largest VREF step
+  within 1 ms of DONE setting is 0.57 to 0.90 mV (iq and por, extracted core, 2026-12-25, the
+  previous lw_mult against this one).
+- **ramp_10ms stopped at the edges of the comparators' feedback inputs (extracted core,
+  2026-12-25).** With the new filter the run stopped with 'timestep too small' at 8.02 ms at
+  typical, as LOWOK began to rise, and, once LOWOK had an edge capacitor, at 2.07 ms at fast_hot,
+  where ABV switched with VDD near 0.27 V. Both nodes feed a comparator's hysteresis device, so the
+  loop regenerated with no capacitance in it. LOWOK, ABV and TRIP now carry 20 fF each, like the
+  comparator outputs, and scratch copies of both decks then ran to the end.
+- **GOOD dips 47 mV for under a nanosecond when DONE sets.** An earlier note here put the dip at
+  0.1 V for a few microseconds and blamed the bias switch on IB_CC. A scratch copy of the por deck
+  at typical, run to 2.2 ms with 0.2 us steps on the extracted core (2026-12-25), shows a 46.6 mV
+  dip narrower than 1 ns, while VREF moves 0.48 mV and VDIV 1.25 mV. The path is the Miller
+  charge of RESET_N's NAND: RSTB falls, and the gate-drain capacitance of the gate's GOOD input
+  pulls GOOD down until lw_comp's output recovers. With GOOD fed to that input through an ideal
+  buffer in the same copy the dip is 1.3 mV. The dip stays far from every gate's threshold, so it
+  is left as it is.
+
 ### lw_mult_core layout
 
 - **EXTBlock notches between resistor units (first DRC of the drawn core, EXTB.b in 118 places).**
@@ -268,12 +318,4 @@ or of the whole circuit, named where they are given.
   small-signal 0.77 that the bench reads, so the old delay at fast_hot came out long. The new core's ramp
   gives 292.0 pF (same measure, por at fast_hot, extracted core) against 292.6 to 294.2 pF from the
   bench, and the fast_hot delay falls from 1.86 to 1.68 ms, closer to typical's 1.76 ms.
-
-### Seen and not yet mended
-
-- GOOD dips by about 0.1 V for a few microseconds when DONE sets (por at typical, doc/por_typical.png).
-  The likely path is the bias-off switch on IB_CC swinging lw_iref's mirror line; no RESET_N edge
-  came of it at any corner in the whole run of 2026-12-25.
-- After the 200 us dropout the V0 buffer, running at 0.8 V, brings TMR up from its parked 0 V to
-  about 0.27 V before settling, and the second delay starts some 20 mV above V0 (por at typical).
 
