@@ -1,14 +1,20 @@
 # Design notes
 
 Each entry is a failure met while building the circuit, with its cause and the fix, followed by the
-places where the design left the plan. Figures here are from schematic simulations of single blocks
-or of the whole circuit, named where they are given.
+places where the design left the plan. Figures come from simulations of single blocks or of the
+whole circuit, on the schematic or, once the core was drawn, with its extraction; each entry names
+its run.
 
 ## Changes to the plan
 
 - **ICHG steering lives in lw_mult.** The plan lets DONE steer ICHG away from TMR but gives no block
   a port for it. lw_mult gets an ICHG input and passes it to TMR only while neither DIS nor DONE is
   high; the top level wires lw_iref's ICHG there.
+- **IB_CC is sunk, not switched off, while DONE.** The plan switches ICHG and the conveyors' bias
+  off while monitoring. ICHG is, and so are the conveyors' bias lines, but the 20 nA that lw_iref
+  sends into IB_CC still flows: lw_iref has no DONE input, and the port lists leave no node between
+  its output and the core's NB, which must be held low rather than left to float high (there the
+  core's cascode bias diode would draw about 0.6 uA). It costs 20 nA of the monitoring current.
 - **DIS is a latch, and lw_out has a second comparator.** With DIS = not GOOD, a GOOD pulse of a few
   microseconds restarts the timer from a TMR still near VTRIP (review case C1), and after a brief
   power loss DONE can set before VTRIP exists (C2). The trip string gets a tap V1 one unit (25 mV)
@@ -202,14 +208,14 @@ or of the whole circuit, named where they are given.
   C_m now wait at the V0 tap while DONE, through weak switches, so a dropout finds them near V0. The hold buffer takes ICHG as its
   tail while DIS, drives both nodes through switches of its own, and has its 64 pF load as the
   dominant pole, so there is no Miller capacitor to slew. The LOWOK filter is held reset while GOOD
-  is low and then waits for a 160 fF node to swing fully at 5 nA, so DIS clears 22 to 40 us after
+  is low and then waits for a 140 fF node to swing fully at 5 nA, so DIS clears 20 to 36 us after
   GOOD rises at the three corners. The por bench now prints the pedestal and the start of each
   delay.
 
   | figure (por, extracted core, 2026-12-25) | typical | slow_cold | fast_hot |
   |---|---|---|---|
-  | pedestal at power-up / after the dropout, mV | 2.34 / 1.77 | 2.16 / 1.60 | 1.46 / 2.51 |
-  | start at power-up / after the dropout, us | 32.7 / 32.3 | 40.4 / 40.3 | 22.8 / 24.2 |
+  | pedestal at power-up / after the dropout, mV | 3.04 / 1.97 | 2.18 / 1.67 | 1.52 / 3.27 |
+  | start at power-up / after the dropout, us | 29.2 / 28.8 | 36.0 / 35.9 | 19.6 / 21.6 |
   | VREF step within 1 ms of DONE, mV | 0.83 | 0.57 | 0.90 |
   | hold_loop phase margin, deg | 65.6 | 67.9 | 68.3 |
 
@@ -219,6 +225,11 @@ or of the whole circuit, named where they are given.
   extracted core, 2026-12-25: pedestal2 5.57 mV against 5 mV). The diodes that feed the output
   copies are now twice as long, so the sink rests at 160 nA and the pull-up at 180 nA while DIS and
   the crossover moves to 35 to 40 kHz. That meets the row at the first attempt.
+- **The start took 49.2 us at ss, 0 C, 1.32 V.** The filter's wait is the swing of VDD on 160 fF at
+  a bias current that is lowest at ss and 0 C, so at the crossing with the highest supply it came
+  within 1 us of the 50 us row (por with --at vdd=1.32 at slow_cold, extracted core, 2026-12-25).
+  The capacitor is now 140 fF, which gives 43.9 us there and leaves the pedestal at fast_hot,
+  where the wait is shortest, at 3.27 mV.
 - **ICHG was dumped, not switched off, while monitoring.** lw_mult steered 50 nA into a diode to VSS
   while DONE. ICHG now ends at a switch that opens through a slow edge. A tenth of the current
   charges 2 pF while the rest goes to VSS, and the mirror's drain follows that node up to VDD over
