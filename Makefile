@@ -5,9 +5,10 @@ SIM := signoff sim $(CONFIG)
 VENV := build/venv
 GDS := build/gds/lw_mult_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := ramp_10us ramp_10ms brownout iq trim iref_start cc_loop dip z2_sink op
+BENCHES := ramp_10us ramp_10ms brownout iq trim iref_start cc_loop dip z2_sink hold_loop op
+CROSSINGS := ss_cold_108_passives_bcs,ff_hot_108,ss_cold_132,tt_passives_wcs,tt_passives_bcs
 
-.PHONY: test por unit pending layout layout_plot rules $(BENCHES)
+.PHONY: test por unit pending layout layout_plot rules crossings mismatch $(BENCHES)
 
 # every configuration simulates the drawn core, so the GDS comes first
 test: unit layout rules pending
@@ -52,3 +53,12 @@ $(VENV)/bin/python:
 
 $(BENCHES): $(GDS)
 	$(SIM) $@ --corner $(CORNER)
+
+# outside CI: a row missed at a crossing is a finding to record, so the op runs still follow
+crossings: $(GDS)
+	-signoff run verify/crossings.toml | tee build/crossings.log
+	signoff sim verify/crossings.toml op --corner $(CROSSINGS) | tee build/crossings-op.log
+	$(SIM) op --corner typical,slow_cold,fast_hot | tee build/op.log
+
+mismatch: $(GDS)
+	-signoff run verify/mismatch.toml | tee build/mismatch.log

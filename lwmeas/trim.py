@@ -4,7 +4,8 @@ Run by signoff once per corner and sample, in $SIGNOFF_DIR, with the corner's he
 cells' netlist. The search runs falling supply ramps on the threshold path alone (lw_iref, lw_div
 and lw_comp); the thresholds that are printed come from a slow supply triangle on the whole
 circuit, as the supply at GOOD's edges. Prints code, vth_fall_v, vth_rise_v, hyst_mv and
-vth_fall_raw_v (code 1000, untrimmed, at the corner's temperature).
+vth_fall_raw_v (code 1000, untrimmed, at the corner's temperature). A corner that sets the
+parameter code (SIGNOFF_CODE) skips the search and also prints vth_fall_27c_v at that code.
 """
 
 import os
@@ -136,6 +137,17 @@ def thresholds(path):
     return value_at(time, vdd, falls[0]), value_at(time, vdd, rises[0])
 
 
+def forced_code(text):
+    """A trim code set by the corner (verify/crossings.toml), in place of the search."""
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise MeasureError(f"trim code {text!r} is not a number") from None
+    if code != float(text) or not 0 <= code <= 15:
+        raise MeasureError(f"trim code {text!r} is not one of 0 to 15")
+    return code
+
+
 class Runner:
     def __init__(self, folder, header, netlist, top):
         self.folder, self.header, self.netlist, self.top = folder, header, netlist, top
@@ -177,8 +189,13 @@ def main():
         print(f"lwmeas.trim: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     run = Runner(folder, header, netlist, top_level(os.getcwd()))
+    forced = os.environ.get("SIGNOFF_CODE")
     try:
-        code, _ = nearest_code(lambda c: run.falling(c, TRIM_TEMP), TARGET_FALL_V)
+        if forced is None:
+            code, _ = nearest_code(lambda c: run.falling(c, TRIM_TEMP), TARGET_FALL_V)
+        else:
+            code = forced_code(forced)
+            print(f"vth_fall_27c_v = {run.falling(code, TRIM_TEMP):.5f}")
         fall, rise = run.both(code, None)
         raw_fall = fall if code == MID_CODE else run.both(MID_CODE, None)[0]
     except MeasureError as error:

@@ -2,6 +2,7 @@ import os
 import tempfile
 import unittest
 
+from lwmeas import trim
 from lwmeas.trim import deck, falling_threshold, nearest_code, thresholds
 from lwmeas.wave import MeasureError
 
@@ -112,3 +113,15 @@ class Deck(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ForcedCode(unittest.TestCase):
+    def test_codes(self):
+        self.assertEqual(trim.forced_code("0"), 0)
+        self.assertEqual(trim.forced_code("15"), 15)
+        self.assertEqual(trim.forced_code("8.0"), 8)
+
+    def test_out_of_range_or_garbled_fails(self):
+        for text in ("16", "-1", "7.5", "nokit", ""):
+            with self.assertRaises(MeasureError):
+                trim.forced_code(text)
