@@ -15,25 +15,31 @@ or of the whole circuit, named where they are given.
   above V0. DIS is set while GOOD is low and cleared only when GOOD is high and TMR is below V1.
 - **VREF is built on a pMOS V_SG.** An nMOS V_GS plus the PTAT drop is flat in temperature only near
   0.37 to 0.42 V with this kit's low nMOS threshold. A pMOS diode in its own well is flat near
-  0.50 V with R2/R1 = 3/4.
+  0.50 V with R2/R1 = 3/4. R2 now equals R1, which sets VREF at 0.53 V with a slope of about
+  +0.1 mV/K (see "Threshold after trim" below).
 - **lw_iref's core has a cascode.** See the VREF entry below.
-- **The trim step is 18 mV, not 1.5%.** VREF rests on a pMOS V_SG and spreads from 0.454 V
-  (fast_hot) to 0.542 V (slow_cold), so the untrimmed falling threshold at code 1000 runs from
-  0.85 V to 1.02 V, far outside the plan's +-5%. The code-1000 point is set low enough that the
-  rising threshold at slow_cold stays under 1.05 V (the benches other than trim run at code 1000 and
-  the slow_cold supply is 1.08 V), and then fast_hot needs about +115 mV of trim. Eight steps of
-  18 mV reach it; 1.5% steps would not. The residue of the nearest code is at most 9 mV.
+- **The trim step is 16 mV (1.65%), not 1.5%.** VREF rests on a pMOS V_SG and spreads by about
+  +-44 mV with process, so the untrimmed falling threshold at code 1000 runs from 0.84 V
+  (fast_hot) to 1.02 V (slow_cold), far outside the plan's +-5%. The code-1000 point is set low
+  enough that the rising threshold at slow_cold stays near 1.05 V (the benches other than trim run
+  at code 1000 and the slow_cold supply is 1.08 V), so it cannot sit at 0.96 V at typical, and
+  fast_hot needs about +110 mV of trim plus the mismatch spread (sigma 11 to 13 mV). With 1.5%
+  steps code 0000 ran out at fast_hot (attempt 4 under "Threshold after trim"). Eight steps of 16 mV reach about 0.976 V
+  there at 27 C, and the range from code 1000 is +13% and -10%.
 - **lw_div's trim acts on all four elements.** In weak inversion the stack's threshold is
   2 VREF + n U_T ln(S_B1 S_B2 / (S_T1 S_T2)), so a width switched on a bottom element raises it by
   the same step that the same ratio on a top element lowers it. TRIM3 widens T1 and narrows B1 by
   four steps each, TRIM2 widens T2, TRIM1 and TRIM0 act on B2 and T1. Where one element carries two
   controls it holds the product of both ratios (a device behind two series switches), so the steps
-  stay independent. HYS widens B2 by 2.45 while GOOD is low.
+  stay independent. HYS widens B2 by 2.25 while GOOD is low.
 - **lw_div has a compensation capacitor.** The gate capacitance of the wide top devices made the
   stack's capacitive ratio about 0.73 against a DC ratio near 0.5, so GOOD rose at 0.84 V in a
   100 us ramp at slow_cold (block transient of lw_div and lw_comp with an ideal VREF and IB,
-  outside signoff). 67 fF from VDIV to VSS makes the two ratios equal, and VDIV then follows
-  a supply step at once, which is also what makes the assert time about 1 to 2 us.
+  outside signoff). 67 fF from VDIV to VSS made the two ratios equal, and VDIV then follows
+  a supply step at once, which is also what makes the assert time about 1 to 2 us. With the
+  resized stack of the threshold pass below it is 82 fF: a 50 mV supply step at typical moves VDIV
+  by 0.520 of the step at once and 0.518 after 40 us (block transient of lw_div alone, outside
+  signoff, 2026-12-25, schematic).
 - **lw_comp gates GOOD with its own bias detector.** A comparator whose bias is missing has floating
   outputs, and GOOD read high at typical and fast_hot with IB_CMP at zero (1.2 V and 1.32 V, the same
   block transient). NOBIAS
@@ -116,6 +122,68 @@ or of the whole circuit, named where they are given.
   antiphase dummy on N1, and 2.5 fF from GOOD to VDIV kicks VDIV about 15 mV the way GOOD has just
   switched. Triangle runs of the threshold path show one clean edge each way at codes 0 to 15 at the
   three corners that were tried (0, 1, 8, 12 and 15).
+
+### Threshold after trim
+
+Before this pass the trim bench (`signoff sim signoff/lode_warden.toml trim`, the whole run behind
+the README's results, schematic) put the falling threshold at 1.0003 V at fast_hot sample 10 and
+the hysteresis at 48.4 mV at fast_hot, both close to the specification's limits. The DC figures
+below come from supply sweeps of lw_iref and lw_div alone, with the threshold taken where VDIV
+crosses VREF (outside signoff, 2026-12-25, schematic), so they leave out the comparator and the
+lag of the bench's ramp.
+
+- **The fast_hot drift came mostly from lw_div.** At code 0001 the falling threshold rose 23.4 mV
+  from 27 C to 70 C. VREF rose 3.3 mV, which the divider doubles, and the divider's own correction
+  added 16.8 mV where a PTAT term would give 7.7 mV. At fast_hot and 70 C the stack carries about
+  30 nA at the threshold (0.15 nA at slow_cold and 0 C), so the narrow top elements of the low
+  codes sit in moderate inversion and their drop grows faster than PTAT. Code 0000 drifted 31 mV
+  and code 0010 13 mV. At slow_cold the drift was +11 mV, the PTAT part of a -124 mV correction
+  over 27 K.
+- **Attempt 1: a flatter VREF alone made fast_hot worse.** With R2 = R1, widening MR from 1 um to
+  1.5 and 2 um lowered VREF (by 34 mV at 2 um) and tilted its slope down, but the divider then needs
+  a larger positive correction at fast_hot, and the fast_hot drift went from 14.0 mV to 20.4 and
+  24.6 mV (DC). MR stays at 1 um.
+- **Attempt 2 (kept): MN1 was short of saturation at fast_hot.** MN1's V_GS, which is also its
+  V_DS, was 76 mV (2.6 U_T) at fast_hot and 70 C, so the core's Delta V_GS grew faster than PTAT
+  and VREF rose 3.3 mV from 27 C to 70 C there, against -1.0 mV at typical. W/L = 1/4 for MN1
+  (and eight times that for MN2) lifts ngate and brought the fast_hot rise to 1.1 mV with the old
+  R2, where W/L = 4/4 gave 13.6 mV (DC of lw_iref alone).
+- **Attempt 3 (kept): VREF raised to 0.53 V.** With R2 = R1 the divider needs less correction at
+  fast_hot, its elements there are less unbalanced, and the nominal fast_hot drift fell to 7 to
+  10 mV (up to 15 mV over 10 samples) while slow_cold stayed at 11 to 13 mV (DC). R2 of 4.5 and
+  5 segments went further but made the trim non-monotonic (code 0111 up to 28 mV above code 1000
+  at every corner), so R2 stops at R1. Re-placing code 1000 by widening the top elements alone did
+  the same once they were 2.4 times wider (steps of -46 mV), so the top widths and the bottom
+  lengths share the change (T1 1.65 um, T2 2 um, bottom elements L = 13 um).
+- **Attempt 4: 1.5% steps ran out of range at fast_hot.** With the bit ratios tuned to 14.5 mV a
+  code at typical, the trim bench with 10 samples at each corner (2026-12-25, schematic) put
+  fast_hot at code 0000 in 6 of 10 samples, and its falling threshold fell to 0.942 V. The untrimmed
+  spread had grown too: halving MN1 and MN2 raised VREF's mismatch sigma from 4.4 to 6.8 mV (20 DC
+  samples at typical). MN1 and MN2 are now 2/8 um and 16/8 um, the same W/L with four times the
+  area (VREF sigma 4.5 mV, at a cost of 1.2 mV more rise at fast_hot), and the step is 16 mV, so
+  code 0000 reaches about 0.976 V at fast_hot and 27 C.
+- **Hysteresis.** HYS went from 2.45 to 2.25. The bench's triangle adds about 4 mV at typical and
+  11 mV at slow_cold to the DC hysteresis, because the stack settles slowly against the ramp, and
+  3.5 mV at fast_hot, where moderate inversion already widens the DC figure to about 37 mV.
+- **Code 1000 stays low.** At 27 C code 1000 falls at 1.018 V (slow_cold), 0.936 V (typical) and
+  0.853 V (fast_hot). Centring typical on 0.96 V would move slow_cold's rising threshold to about
+  1.08 V, above the row's 1.06 V and level with the slow_cold supply, so the whole-circuit benches
+  would not release there. T2 sets code 1000 so that slow_cold's rising threshold is 1.046 V in the
+  DC sweep, and typical's untrimmed threshold moves from 0.930 V to 0.934 V.
+
+The result, from the trim bench (`signoff sim signoff/lode_warden.toml trim --corner C`, nominal
+with --samples 0 and 10 samples, 2026-12-25, schematic blocks with the extracted lw_mult_core):
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| code, nominal (10 samples) | 6 (5 to 7) | 11 (10 to 12) | 1 (0 to 2) |
+| falling threshold, nominal, V | 0.9673 | 0.9764 | 0.9662 |
+| falling threshold, 10 samples, V | 0.9526 to 0.9671 | 0.9643 to 0.9797 | 0.9525 to 0.9822 |
+| hysteresis, nominal, mV | 30.9 | 32.0 | 40.6 |
+| hysteresis, 10 samples, mV | 29.7 to 32.4 | 29.7 to 33.2 | 40.2 to 42.5 |
+| rising threshold, highest of 10 samples, V | 0.9979 | 1.0094 | 1.0245 |
+| untrimmed (code 1000), nominal, V | 0.9339 | 1.0197 | 0.8437 |
+| untrimmed, 10 samples, V | 0.9109 to 0.9503 | 0.9963 to 1.0369 | 0.8232 to 0.8567 |
 
 ### lw_mult
 
