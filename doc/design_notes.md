@@ -185,6 +185,21 @@ with --samples 0 and 10 samples, 2026-12-25, schematic blocks with the extracted
 | untrimmed (code 1000), nominal, V | 0.9339 | 1.0197 | 0.8437 |
 | untrimmed, 10 samples, V | 0.9109 to 0.9503 | 0.9963 to 1.0369 | 0.8232 to 0.8567 |
 
+The whole-circuit benches at code 1000 still meet every row after the change (`signoff sim
+signoff/lode_warden.toml por brownout ramp_10us dip iq --samples 0` at each corner, 2026-12-25,
+schematic blocks with the extracted core). The figures that the threshold moves:
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| brownout falling threshold at code 1000, V | 0.933 | 1.020 | 0.843 |
+| brownout assert time, us | 8.1 | 2.5 | 8.3 |
+| por delay1 / delay2, ms | 1.77 / 1.86 | 2.06 / 1.85 | 1.68 / 1.79 |
+| por RESET_N edges | 3 | 3 | 3 |
+| iq, uA (higher state) | 0.592 | 0.453 | 0.989 |
+
+At slow_cold GOOD still rises only once the 100 us power-up ramp has reached 1.08 V, as it did
+before the change, because the stack settles slowly against that ramp.
+
 ### lw_mult
 
 - **First block run: three wiring slips.** The first conveyor's instance lacked its supply pins, the
