@@ -206,6 +206,13 @@ schematic blocks with the extracted core). The figures that the threshold moves:
 At slow_cold GOOD still rises only once the 100 us power-up ramp has reached 1.08 V, as it did
 before the change, because the stack settles slowly against that ramp.
 
+lw_iref's other rows hold as well (same date, schematic lw_iref with the extracted core). ICHG is
+51.1, 42.2 and 66.1 nA at typical, slow_cold and fast_hot (iref_start), about 1.5% above the old
+core. iref_start reads a ratio of 1.000 at the three corners, cc_loop 64.4, 69.8 and 59.3 degrees
+for the first conveyor, and C_eq (`signoff sim signoff/lw_mult_core.toml ceq`) 328.2 to 328.6,
+363.0 to 363.5 and 292.6 to 294.2 pF. The planted start-up fault, applied to a copy, still fails
+iref_start at the three corners (ratio 0.0012 or less).
+
 ### lw_mult
 
 - **First block run: three wiring slips.** The first conveyor's instance lacked its supply pins, the
