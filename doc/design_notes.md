@@ -30,8 +30,9 @@ its run.
   enough that the rising threshold at slow_cold stays near 1.05 V (the benches other than trim run
   at code 1000 and the slow_cold supply is 1.08 V), so it cannot sit at 0.96 V at typical, and
   fast_hot needs about +110 mV of trim plus the mismatch spread (sigma 11 to 13 mV). With 1.5%
-  steps code 0000 ran out at fast_hot (attempt 4 under "Threshold after trim"). Eight steps of 16 mV reach about 0.976 V
-  there at 27 C, and the range from code 1000 is +13% and -10%.
+  steps code 0000 ran out at fast_hot (attempt 4 under "Threshold after trim"). Eight steps of
+  16 mV reach about 0.976 V there at 27 C. At typical the range from code 1000 is +14% and -12%
+  (DC sweep of lw_iref and lw_div, 2026-12-25, schematic).
 - **lw_div's trim acts on all four elements.** In weak inversion the stack's threshold is
   2 VREF + n U_T ln(S_B1 S_B2 / (S_T1 S_T2)), so a width switched on a bottom element raises it by
   the same step that the same ratio on a top element lowers it. TRIM3 widens T1 and narrows B1 by
