@@ -21,7 +21,7 @@ XI1 TRIM1 B1N VDD VSS lw_div_inv
 XI0 TRIM0 B0N VDD VSS lw_div_inv
 XIG GOOD GOODN VDD VSS lw_div_inv
 
-* top element T1, VDD to N3: widened 11.0 by TRIM3 and 1.82 by TRIM0
+* top element T1, VDD to N3: widened 9.59 by TRIM3 and 1.61 by TRIM0
 XT1 N3 N3 VDD VDD sg13_lv_pmos w=1.65u l=8u ; unit element, L = 8 um holds the stack near 8 nA at 1.2 V and under 150 nA at fast_hot
 XT1A N3 N3 ST1A VDD sg13_lv_pmos w=14.17u l=8u ; TRIM3 share of T1, 8 steps with B1
 XT1B N3 N3 ST1B VDD sg13_lv_pmos w=1u l=8u ; TRIM0, one step
@@ -39,7 +39,7 @@ XS2A ST2A B2N N3 N3 sg13_lv_pmos w=0.5u l=1u
 * bottom element B2, VDIV to N1: widened 2.88 while TRIM1 is low and 2.25 while GOOD is low
 XB2 N1 N1 VDIV VDIV sg13_lv_pmos w=0.6u l=13u ; unit element, long so that the top elements stay near unit width
 XB2A DB2A N1 VDIV VDIV sg13_lv_pmos w=1.125u l=13u ; TRIM1 low, two steps
-XB2H DB2H N1 VDIV VDIV sg13_lv_pmos w=0.75u l=13u ; hysteresis, about 25 mV at 27 C and 37 mV at fast_hot
+XB2H DB2H N1 VDIV VDIV sg13_lv_pmos w=0.75u l=13u ; hysteresis, about 26 mV at typical and 37 mV at fast_hot in a DC sweep
 XB2C DB2C N1 VDIV VDIV sg13_lv_pmos w=1.41u l=13u ; product term of TRIM1 low and GOOD low
 XS3A DB2A B1N N1 VSS sg13_lv_nmos w=0.5u l=1u
 XS3H DB2H GOODN N1 VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size: its gate charge lands on N1 at every GOOD edge
