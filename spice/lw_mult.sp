@@ -6,7 +6,7 @@
 * outputs copy that excess: both pulls reach about 0.5 uA for a large error and rest near 100 nA.
 * The 64 pF on OUT is the dominant pole, so there is no Miller capacitor to slew.
 .subckt lw_mult_hold VDD VSS IN OUT OS TMR XM TAIL DIS DISN
-XMT T DISN TAIL VDD sg13_lv_pmos w=1u l=0.5u ; tail switch, drops a few mV at 50 nA
+XMT T DISN TAIL VDD sg13_lv_pmos w=1u l=4u ; tail switch, drops a few mV at 50 nA; long, as its leak at ff, 70 C kept ICHG on while DONE
 XMA A OS T VDD sg13_lv_pmos w=4u l=2u ng=4 ; pMOS pair at 0.2 V, 20 nA a side
 XMB B IN T VDD sg13_lv_pmos w=4u l=2u ng=4
 XMR1 R IN T VDD sg13_lv_pmos w=1u l=2u ng=1 ; replica, a quarter of a side on each input
@@ -62,16 +62,16 @@ XNRN1 RUN DIS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XNRN2 RUN DONE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XIRP RUNN RUN VDD VDD sg13_lv_pmos w=0.6u l=0.5u ; as XIDP
 XIRN RUNN RUN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMCT TMR RUNN ICHG VDD sg13_lv_pmos w=1u l=0.5u ; pass switch, under 1 mV at 50 nA
+XMCT TMR RUNN ICHG VDD sg13_lv_pmos w=1u l=4u ; pass switch, a few mV at 50 nA; long, as it must not leak ICHG into TMR while DONE
 
 * ICHG off while DONE, through a slow edge
 * A tenth of ICHG charges SLOW, the rest goes to VSS, and ICHG's node follows SLOW up to VDD in
 * about 300 us. Cut at once, the mirror's channel charge kicked lw_iref's gate line and VREF by 14 mV.
-XMSW S DONEN ICHG VDD sg13_lv_pmos w=1u l=0.5u ; as XMCT
-XMD1 VSS SLOW S VDD sg13_lv_pmos w=4.5u l=2u ; nine tenths to VSS while the edge lasts
-XMD2 SLOW SLOW S VDD sg13_lv_pmos w=0.5u l=2u ; one tenth, as a diode onto SLOW
+XMSW S DONEN ICHG VDD sg13_lv_pmos w=1u l=0.5u ; switch, under 1 mV at 50 nA
+XMD1 VSS SLOW S VDD sg13_lv_pmos w=1u l=10u ; nine tenths to VSS while the edge lasts; long, as its gate can only reach its source and its leak at ff, 70 C then is what ICHG keeps
+XMD2 SLOW SLOW S VDD sg13_lv_pmos w=0.15u l=13.5u ; one tenth, as a diode onto SLOW
 XCS SLOW VSS cap_cmim w=36.5u l=36.5u ; 2 pF
-XMSR SLOW DONEN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; SLOW back to VSS outside DONE
+XMSR VSS DONE SLOW VDD sg13_lv_pmos w=0.3u l=1u ; SLOW down to about |V_TP| outside DONE; a pMOS, so that while DONE its gate sits above its source and it cannot leak, as an nMOS did at ff, 70 C (XMD1 and XMD2 draw ten times SLOW's leak from ICHG)
 
 * C_TMR in five equal units, as it will be drawn (one MIM covers at most 5,625 um^2)
 XCT1 TMR VSS cap_cmim w=73u l=73u ; 8 pF a unit, C_TMR = 40 pF, so C_eq / C_TMR is near 8
