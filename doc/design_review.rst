@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (cases R1 to R10), and a second reading of the
-plan against the specification added C1 to C3. Each line names the failing case, how bad it is, what
+plan against the specification added C1 to C3. A review of the plan's top level before the
+multiplier core was drawn added D1 to D4, and a reading of the first whole-circuit waveforms added
+P1 to P5. Each line names the failing case, how bad it is, what
 the design does about it and the run that shows it. "Run exists" means the bench is in
 signoff/lode_warden.toml; "passes" refers to the last whole run named in the README, on the
 schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
@@ -120,3 +122,71 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        needs no disable and takes over without a step at release.
      - dip and por's second delay
      - exists; passes through dip and por's second delay (whole run of 2026-12-25, schematic)
+   * - D1
+     - With ITRIP off while DONE the string falls to 0 V and TMR is parked at 0 V, so the window
+       comparator reads "at V0" and TRIP stays high at rest; a 2 us dip would clear DIS and set DONE
+       again within microseconds.
+     - fatal
+     - ITRIP keeps running while DONE. ICHG is switched off through a slow edge and the conveyors'
+       bias lines go to their off rails. IB_CC's 20 nA is still sunk at NB, because lw_iref has no
+       DONE input (design notes, "ICHG was dumped").
+     - dip at three corners (restart_after_dip); iq's monitoring state
+     - exists; passes (see the README's results)
+   * - D2
+     - C_m as one cap_cmim of 16,002 um^2 breaks MIM.g (at most 5,625 um^2 for one MIM).
+     - serious
+     - C_m is four equal units in the schematic and the layout; C_TMR is five.
+     - ``signoff run signoff/lw_mult_core.toml`` (drc)
+     - exists; passes (zero DRC errors)
+   * - D3
+     - cc_loop and z2_sink built the multiplier from lw_mult's inner subcircuits, so after drawing
+       they would still run the schematic.
+     - serious
+     - lw_mult_core has paired pins at each loop node, joined at the top level; both benches
+       instantiate lw_mult_core and break between the pairs, so they run the extracted core.
+     - cc_loop with and without --schematic
+     - exists; the figures differ (lowest margin 64.4 and 69.8 degrees extracted against 66.2 and
+       71.3 schematic at typical and slow_cold, 2026-12-25). At fast_hot the schematic run stops in
+       the post: at TMR = V0 with no C_m current the ring's gain is 1e-4 and its phase at 1 Hz is
+       151 degrees, which the post rejects as a sign error (130 degrees on the extracted core)
+   * - D4
+     - Passives of 55,571 um^2 exceed a quarter of a plain cap_cmim of the same C_eq (54,667 um^2).
+     - minor
+     - The resistor row, dummies included, is 11,487 um^2.
+     - device areas of the extracted core plus C_TMR, in the README
+     - exists; 54,134 um^2 against 54,667 um^2
+   * - P1
+     - TMR started each delay from wherever the V0 buffer left it: 33 mV above V0 at power-up at
+       typical, and at ss, 0 C, 1.32 V DIS cleared 0.4 ms late and the first delay was 2.55 ms
+       against 2.03 ms.
+     - serious
+     - TMR and the top of C_m wait at the V0 tap while DONE; the hold buffer runs on ICHG while
+       DIS with its load as the dominant pole; LOWOK waits for a full swing of its filter node.
+     - por (pedestal_first, pedestal_second, start_first, start_second); hold_loop
+       (hold_phase_margin); por with --at vdd=1.32 at slow_cold in the crossings
+     - exists; passes (see the README's results and doc/verification.md)
+   * - P2
+     - The note on GOOD when DONE sets gave a 0.1 V dip lasting microseconds.
+     - minor
+     - The dip is 46.6 mV for under 1 ns, the Miller charge of RESET_N's NAND on its GOOD input;
+       1.3 mV with an ideal buffer in front of that input. The note is corrected.
+     - scratch copy of por at typical, extracted core, 2026-12-25 (design notes)
+     - done
+   * - P3
+     - vth_fall reached 1.0003 V at fast_hot against 1.005 V, and hysteresis 48.4 mV against 50 mV.
+     - serious
+     - VREF's temperature coefficient at ff flattened, HYS a smaller ratio, code 1000 centred.
+     - trim at three corners with ten samples (vth_fall, hysteresis_mismatch, vth_rise_mismatch)
+     - exists; see the README's results
+   * - P4
+     - ICHG was dumped into a diode while monitoring, not switched off.
+     - serious
+     - ICHG ends at a switch that opens through a slow edge of about 300 us.
+     - iq (i_monitor_ua fell from 0.344 to 0.284 uA at typical); por (vref_step)
+     - exists; passes (see the README's results)
+   * - P5
+     - op ran at typical only.
+     - minor
+     - op runs at the three corners and lists every bias branch of lw_iref.
+     - op at three corners; op at each crossing
+     - exists; figures in doc/verification.md

@@ -71,7 +71,8 @@ XMSW S DONEN ICHG VDD sg13_lv_pmos w=1u l=0.5u ; switch, under 1 mV at 50 nA
 XMD1 VSS SLOW S VDD sg13_lv_pmos w=1u l=10u ; nine tenths to VSS while the edge lasts; long, as its gate can only reach its source and its leak at ff, 70 C then is what ICHG keeps
 XMD2 SLOW SLOW S VDD sg13_lv_pmos w=0.15u l=13.5u ; one tenth, as a diode onto SLOW
 XCS SLOW VSS cap_cmim w=36.5u l=36.5u ; 2 pF
-XMSR VSS DONE SLOW VDD sg13_lv_pmos w=0.3u l=1u ; SLOW down to about |V_TP| outside DONE; a pMOS, so that while DONE its gate sits above its source and it cannot leak, as an nMOS did at ff, 70 C (XMD1 and XMD2 draw ten times SLOW's leak from ICHG)
+XMSR SLOW DONEN MR VSS sg13_lv_nmos w=0.15u l=4u ; SLOW back to VSS outside DONE, through a stack of two
+XMSR2 MR DONEN VSS VSS sg13_lv_nmos w=0.15u l=4u ; while DONE the stack leaks far less than one device, and XMD1 and XMD2 draw ten times SLOW's leak from ICHG
 
 * C_TMR in five equal units, as it will be drawn (one MIM covers at most 5,625 um^2)
 XCT1 TMR VSS cap_cmim w=73u l=73u ; 8 pF a unit, C_TMR = 40 pF, so C_eq / C_TMR is near 8

@@ -16,7 +16,8 @@ Sedra-Smith gyrator in *Metamutator: Its Realizations and Its Applications*, sec
       │                        lw_iref ── VREF ─────────►(-)               │      │
       │                        │ IB_CMP IB_CC IB_OUT ICHG ITRIP            │      │
       │                        ▼                                           ▼      │
-      │   ICHG ─► lw_mult: steering, V0 buffer, CCII1, CCII2, C_m, R_k, R_n, C_TMR │
+      │   ICHG ─► TMR ◄── lw_mult_core: CCII1, CCII2, C_m, R_k, R_n (drawn)        │
+      │                   lw_mult: ICHG switch, V0 hold buffer, C_TMR, bias gating │
       │                 │ TMR                         ▲ DIS, DONE                 │
       │                 ▼                             │                           │
       │   lw_out: ITRIP through R_0, R_s, R_t gives V0, V1, VTRIP; comparators      │
@@ -24,12 +25,22 @@ Sedra-Smith gyrator in *Metamutator: Its Realizations and Its Applications*, sec
  VSS ─┴──────────────────────────────────────────────────────────────────────────┘
 ```
 
+| block | file | what it holds |
+|---|---|---|
+| lw_iref | spice/lw_iref.sp | rppd reference current, VREF on a pMOS V_SG, the five bias outputs |
+| lw_div | spice/lw_div.sp | the pMOS diode stack with the four trim bits and the HYS element |
+| lw_comp | spice/lw_comp.sp | the threshold comparator and its bias detector, GOOD |
+| lw_mult_core | spice/lw_mult_core.sp, layout/lw_mult_core.py | the two conveyors, C_m, R_k and R_n; drawn, and simulated from its extraction |
+| lw_mult | spice/lw_mult.sp | ICHG's switch, the V0 hold buffer and its switches, bias gating, C_TMR |
+| lw_out | spice/lw_out.sp | the trip string, the trip and window comparators, the DIS and DONE latches, RESET_N |
+
 While GOOD is low, the DIS latch is set, DONE is cleared, lw_mult holds TMR and the top of C_m at
-V0 through a buffer and RESET_N is low. Once VDD is above the rising threshold and TMR has sat
-between V0 - 25 mV and V1 for about 30 us, DIS clears and ICHG ramps TMR at ICHG / C_eq. When TMR reaches VTRIP, DONE sets, RESET_N rises, ICHG is steered
-away from TMR and the conveyors are switched off. A fall of VDD below the falling threshold takes
-GOOD and RESET_N low at once and starts the next reset from a clean TMR. Because V0 and VTRIP come
-from ITRIP, a copy of ICHG, through rppd of the reference resistor's type, the delay is
+V0 through a buffer that runs on ICHG, and RESET_N is low. Once VDD is above the rising threshold
+and TMR has sat between V0 - 25 mV and V1 for 20 to 36 us, DIS clears and ICHG ramps TMR at
+ICHG / C_eq. When TMR reaches VTRIP, DONE sets, RESET_N rises, ICHG and the conveyors' bias are
+switched off, and TMR and the top of C_m wait at the V0 tap. A fall of VDD below the falling
+threshold takes GOOD and RESET_N low at once and starts the next reset from V0. Because V0 and
+VTRIP come from ITRIP, a copy of ICHG, through rppd of the reference resistor's type, the delay is
 C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
@@ -72,6 +83,28 @@ at typical, slow_cold and fast_hot; each sample's untrimmed figure is in its tri
 vth_fall_raw_v. The reset delay spreads from 1.79 to
 2.07 ms over the corners.
 
+## Layout
+
+![lw_mult_core](doc/lw_mult_core.png)
+
+lw_mult_core is drawn by layout/lw_mult_core.py from the kit's PCells (`make layout`): each
+conveyor's input pair ABBA with end dummies, the Z mirrors interdigitated with dummies, the
+13-unit rhigh row with R_n in the middle and a dummy at each end, C_m as four cap_cmim units, and
+substrate ties within 20 um of every N+ area outside a well. `signoff run signoff/lw_mult_core.toml`
+checks it with the kit's DRC and LVS, extracts its capacitance, and judges C_eq from the ceq
+bench. Every whole-circuit bench in signoff/lode_warden.toml simulates that extraction in place
+of the core's schematic; lw_mult, C_TMR included, stays a schematic. `make rules` measures LU.b
+and the wide-metal spacing rules of the specification on the GDS with our own script.
+
+| area (`make layout_plot`, 2026-12-25) | um^2 |
+|---|---|
+| core bounding box, 204.7 x 215.8 um | 44,166 |
+| C_m, four cap_cmim units | 16,002 |
+| resistor row with its dummies, 54.0 x 212.7 um | 11,487 |
+| C_TMR, five units in lw_mult's schematic | 26,645 |
+| passives in all | 54,134 |
+| a quarter of one plain cap_cmim of C_eq = 328 pF | 54,667 |
+
 ## CPU time
 
 CPU time of each bench at the typical corner, as `signoff sim signoff/lode_warden.toml BENCH
@@ -97,26 +130,35 @@ CPU-minutes).
 ## Commands
 
 ```
-make por     # the por bench at typical and doc/por_typical.png (installs matplotlib in build/venv)
-make test    # what CI runs: unit tests, signoff/pending, then signoff run on every configuration
+make test          # what CI runs: unit tests, the GDS and its rule measurement, signoff/pending,
+                   # then signoff run on every configuration in signoff/
+make layout        # build/gds/lw_mult_core.gds from layout/lw_mult_core.py
+make rules         # our own measurement of LU.b and the wide-metal spacing rules on that GDS
+make layout_plot   # doc/lw_mult_core.png and the passive area against its budget
+make por           # the por bench at typical and doc/por_typical.png (installs matplotlib in build/venv)
+make crossings     # the crossings and forced trim codes of verify/crossings.toml (outside CI)
+make mismatch      # por and trim with 100 mismatch samples at typical (outside CI)
 ```
 
 `make BENCH` runs one bench at the typical corner (`make BENCH CORNER=slow_cold` at another).
 The sign-off is `signoff`, a tool the project needs on PATH; its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which
-`make test` prints. The kit is found through PDK_ROOT; ngspice 45 and Python 3 are needed as well.
+`make test` prints. The kit is found through PDK_ROOT; ngspice 45, KLayout with its Python module,
+Magic and Netgen (for signoff's extraction, DRC and LVS) and Python 3 are needed as well.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level lode_warden.sp |
+| layout/ | the KLayout script that draws lw_mult_core, and our own rule measurement |
 | benches/ | ngspice decks run by signoff |
 | lwmeas/ | measurement code: waveform edges and thresholds, the trim search, the bench scripts |
-| signoff/ | the configuration, the locked limits (a byte-equal copy) and the pending list |
-| tests/ | unit tests of lwmeas, planted faults |
-| doc/ | design notes, the review table, plots |
-| tools/ | the plot script behind doc/por_typical.png, and the script that prints the results table |
+| signoff/ | the two configurations, the locked limits (byte-equal copies) and the pending list |
+| verify/ | configurations run outside CI: crossings and the long mismatch run |
+| tests/ | unit tests, generated rule cases, planted faults |
+| doc/ | design notes, the review table, the verification record, plots |
+| tools/ | the plot scripts and the script that prints the results table |
 
 ## Logic
 

@@ -194,7 +194,8 @@ with --samples 0 and 10 samples, 2026-12-25, schematic blocks with the extracted
 
 The whole-circuit benches at code 1000 still meet every row after the change (`signoff sim
 signoff/lode_warden.toml por brownout ramp_10us dip iq --samples 0` at each corner, 2026-12-25,
-schematic blocks with the extracted core). The figures that the threshold moves:
+schematic blocks with the extracted core, run on lw_mult and lw_out as they stood before the
+clean-start entries under "Whole circuit"). The figures that the threshold moves:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -329,8 +330,26 @@ iref_start at the three corners (ratio 0.0012 or less).
   at NB while DONE, because lw_iref has no DONE input and NB cannot be left to float high, where the
   core's cascode bias diode would draw about 0.6 uA. The iq bench's monitoring current fell from
   0.344 to 0.284 uA at typical and from 0.727 to 0.591 uA at fast_hot, and the largest VREF step
-  within 1 ms of DONE setting is 0.57 to 0.90 mV (iq and por, extracted core, 2026-12-25, the
-  previous lw_mult against this one).
+  within 1 ms of DONE setting was 0.57 to 0.90 mV (iq and por, extracted core, 2026-12-25, the
+  previous lw_mult against this one). The op bench then showed that ICHG was not fully off at
+  fast_hot; see "ICHG stayed at 21 nA" below, which also moves these figures.
+- **ICHG stayed at 21 nA while monitoring at fast_hot.** The op bench at the three corners
+  (2026-12-25, extracted core) read ICHG 0.5 ms after release as 3.0 nA at typical, 4.2 nA at
+  slow_cold and 21.5 nA at fast_hot, and at fast_hot it stayed there to the end of the run. A
+  scratch copy of that run showed ICHG's node 8 mV below VDD, where a mirror in weak inversion
+  still passes a quarter of its current, and SLOW stuck at 1.05 V: whatever leaks off SLOW,
+  XMD1 and XMD2 draw ten times from ICHG. Three attempts, op at fast_hot each time:
+  1. the nMOS that returns SLOW to VSS outside DONE made 0.15/4 um from 0.3/0.5 um: 14.4 nA;
+  2. XMD1 and XMD2 five to seven times longer, and the ICHG pass switch and the hold buffer's
+     tail switch 4 um long: 12.3 nA;
+  3. the return switch made a pMOS, whose gate at VDD sits above SLOW while DONE: 1.7 nA 0.5 ms
+     after release and under 0.5 nA after 2 ms, at every corner.
+
+  The third stands, with the first two kept. SLOW now rests near |V_TP| rather than VSS outside
+  DONE, so ICHG's node steps up a little further at the next DONE, and the largest VREF step
+  grew from 0.90 to 1.49 mV (por at fast_hot, 2026-12-25). iq's monitoring current at fast_hot
+  fell from 0.575 to 0.562 uA. The crossings and the 100-sample mismatch run in
+  doc/verification.md were made before this change.
 - **ramp_10ms stopped at the edges of the comparators' feedback inputs (extracted core,
   2026-12-25).** With the new filter the run stopped with 'timestep too small' at 8.02 ms at
   typical, as LOWOK began to rise, and, once LOWOK had an edge capacitor, at 2.07 ms at fast_hot,
