@@ -6,8 +6,8 @@ plan against the specification added C1 to C3. A review of the plan's top level 
 multiplier core was drawn added D1 to D4, and a reading of the first whole-circuit waveforms added
 P1 to P5. Each line names the failing case, how bad it is, what
 the design does about it and the run that shows it. "Run exists" means the bench is in
-signoff/lode_warden.toml; "passes" refers to the last whole run named in the README, on the
-schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
+signoff/lode_warden.toml; "passes" refers to the CI run named in the README, whose whole-circuit
+benches simulate the extracted multiplier core. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - V0 and VTRIP are taps of an rppd string carried by ITRIP, a copy of ICHG from the same
        mirror, and the reference resistor is rppd too, so t_d = C_eq R_t.
      - por at three corners; delay_mismatch; crossings outside CI
-     - exists; passes at three corners (delay 1.79 to 2.07 ms, mismatch 1.60 to 1.91 ms, whole run of 2026-12-25, schematic); crossings not run yet
+     - exists; passes at three corners (delay 1.57 to 2.24 ms, mismatch 1.72 to 2.09 ms, CI run of 9c2d8a4, extracted core); crossings in doc/verification.md (commit 029e210)
    * - R2
      - After release ICHG keeps pushing TMR up, CCII1 saturates and Z2 yanks TMR back through the
        Schmitt's lower trip, so RESET_N toggles at a steady supply.
@@ -34,7 +34,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - The DONE latch in lw_out steers ICHG away from TMR and turns the conveyors' and the V0
        buffer's bias off until the next DIS.
      - iq after release; por, 6 ms of monitoring after each release (edges = 3)
-     - exists; passes (edges = 3 at three corners, whole run of 2026-12-25, schematic)
+     - exists; passes (edges = 3 at three corners, CI run of 9c2d8a4, extracted core)
    * - R3
      - TMR held at VSS leaves Z2 with no drain voltage, so the first 0.1 to 0.2 V run on C_TMR alone
        and cost about 0.44 ms.
@@ -44,7 +44,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        buffer, and CCII1 is a transconductor with no standing offset, so release leaves nothing to
        settle.
      - z2_sink (Z2 current against TMR, row z2_sink_at_pedestal); por
-     - exists; passes (Z2 0.98 to 1.07 of the R_n current at TMR = 0.18 V, whole run of 2026-12-25, schematic)
+     - exists; passes (Z2 0.98 to 1.05 of the R_n current at TMR = V0, CI run of 9c2d8a4, extracted core)
    * - R4
      - With C_TMR = 5 pF the ring's flat loop gain C_eq/C_TMR leaves 0 to 30 degrees of margin.
      - serious
@@ -54,7 +54,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        term.
      - cc_loop at three corners, TMR at 0.2, 0.4 and 0.6 V, each conveyor's own loop and the ring
        broken at each conveyor
-     - exists; passes (lowest margin 72 degrees, whole run of 2026-12-25, schematic)
+     - exists; passes (lowest margin 56.7 degrees, CI run of 9c2d8a4, extracted core)
    * - R5
      - Width-made trim steps are PTAT, so a full-scale correction drifts 14 mV over temperature, and
        a binary search leaves a one-sided residue.
@@ -62,26 +62,26 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - The search takes the nearest code and measures both neighbours of it. The untrimmed spread
        is kept small so that full-scale trim is never needed.
      - trim at three corners with mismatch; codes 0000 and 1111 at the corner temperatures outside CI
-     - exists; passes (vth_fall 0.952 to 1.000 V over 30 samples, whole run of 2026-12-25, schematic); forced codes not run yet
+     - exists; passes (vth_fall 0.953 to 0.982 V over 30 samples, CI run of 9c2d8a4, extracted core); forced codes in doc/verification.md
    * - R6
      - A self-biased stack's current grows exponentially with VDD and temperature (0.5 to 1.1 uA at
        fast_hot for 30 nA at typical), and starves at ss, 0 C, 0.91 V.
      - serious
      - The stack runs at 5 to 10 nA at typical.
      - iq at fast_hot; brownout at slow_cold
-     - exists; passes (assert 2.8 us at slow_cold; 0.994 uA at fast_hot, stretch row; whole run of 2026-12-25, schematic)
+     - exists; passes (assert 2.5 to 8.4 us; 0.963 uA at fast_hot, stretch row; CI run of 9c2d8a4, extracted core)
    * - R7
      - lw_out took a bias that no block produced, so the Schmitt comparator never switched.
      - minor
      - lw_iref gives IB_OUT.
      - op (every bias branch of lw_iref during the delay and while monitoring)
-     - exists; run at typical only, outside the rows (every branch within 1% of its design value); not run at the other corners
+     - exists; run at the three corners and at each crossing (doc/verification.md); every branch is present
    * - R8
      - An rhigh reference's current grows 68% at fast_hot and eats the stretch row's margin.
      - minor
      - rppd reference, conveyors off while monitoring.
      - iq at fast_hot
-     - exists; met at 0.994 uA (stretch row, whole run of 2026-12-25, schematic)
+     - exists; met at 0.963 uA (stretch row, CI run of 9c2d8a4, extracted core)
    * - R9
      - Long transients in the trim search cost about 200 CPU-minutes a run.
      - minor
@@ -89,14 +89,14 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        and lw_comp) and takes the nearest code in five to eight runs. Only the printed thresholds
        come from a 4.6 ms triangle on the whole circuit. Each bench's CPU time is in the README.
      - CI wall time
-     - recorded: the whole run took 13.4 minutes on 8 cores, 101 CPU-minutes
+     - recorded: the CI run took 28.3 minutes on 8 cores on 8 cores (README)
    * - R10
      - V0 straight from its megohm tap settles in 100 us or more after DIS, so a 200 us dropout
        does not leave a clean start.
      - serious
      - TMR is held through a switch fed by a buffer of V0.
      - por's second delay at three corners; dip
-     - exists; passes (second delay 1.87 to 2.02 ms, whole run of 2026-12-25, schematic); the 50 us dropout not run yet
+     - exists; passes (second delay 1.57 to 2.21 ms, CI run of 9c2d8a4, extracted core); the 50 us dropout passes at the crossings (doc/verification.md)
    * - C1
      - A GOOD pulse of a few microseconds clears DONE, but DIS ends before TMR is back at V0 and the
        Schmitt output is still high, so DONE sets again at once and RESET_N pulses for 2 us.
@@ -104,7 +104,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - DIS is a latch in lw_out. It is set while GOOD is low and cleared only when GOOD is high and
        a second comparator sees TMR below V1, a tap 25 mV above V0. DONE cannot set while DIS is high.
      - dip (2, 10 and 60 us dips, row restart_after_dip)
-     - exists; passes (shortest delay after a dip 1.71 ms, whole run of 2026-12-25, schematic)
+     - exists; passes (shortest delay after a dip 1.49 ms, CI run of 9c2d8a4, extracted core)
    * - C2
      - After a 10 us fall to 0 V, 200 us off and a 10 us ramp back, TMR keeps a few hundred
        millivolts while VTRIP is still charging, so DONE could set within microseconds.
@@ -112,7 +112,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - The same DIS latch holds until TMR is below V1, and both comparators read a discharged
        output as "not yet", so neither clears DIS nor sets DONE before they are biased.
      - ramp_10us through both releases (rows delay_after_power_loss, function_power_loss)
-     - exists; passes (delay after the power loss 1.81 to 2.10 ms, edges = 3, whole run of 2026-12-25, schematic)
+     - exists; passes (delay after the power loss 1.60 to 2.21 ms, edges = 3, CI run of 9c2d8a4, extracted core)
    * - C3
      - A class-AB CCII1 with 1 nA of quiescent current leaves the top of C_m 120 mV high after 20 us
        of DIS, which cuts 0.7 ms from the next delay.
@@ -121,7 +121,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        output of a transconductor that idles at balance while both of its inputs sit at V0, so it
        needs no disable and takes over without a step at release.
      - dip and por's second delay
-     - exists; passes through dip and por's second delay (whole run of 2026-12-25, schematic)
+     - exists; passes through dip and por's second delay (CI run of 9c2d8a4, extracted core)
    * - D1
      - With ITRIP off while DONE the string falls to 0 V and TMR is parked at 0 V, so the window
        comparator reads "at V0" and TRIP stays high at rest; a 2 us dip would clear DIS and set DONE
@@ -131,7 +131,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        bias lines go to their off rails. IB_CC's 20 nA is still sunk at NB, because lw_iref has no
        DONE input (design notes, "ICHG was dumped").
      - dip at three corners (restart_after_dip); iq's monitoring state
-     - exists; passes (see the README's results)
+     - exists; passes (shortest delay after a dip 1.49 ms, CI run of 9c2d8a4, extracted core); ICHG about 6 nA at fast_hot while monitoring, 66 nA before (op)
    * - D2
      - C_m as one cap_cmim of 16,002 um^2 breaks MIM.g (at most 5,625 um^2 for one MIM).
      - serious
@@ -164,7 +164,7 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
        DIS with its load as the dominant pole; LOWOK waits for a full swing of its filter node.
      - por (pedestal_first, pedestal_second, start_first, start_second); hold_loop
        (hold_phase_margin); por with --at vdd=1.32 at slow_cold in the crossings
-     - exists; passes (see the README's results and doc/verification.md)
+     - exists; passes (pedestals at most 3.03 mV, starts at most 35.5 us, hold loop at least 65.6 degrees, CI run of 9c2d8a4, extracted core); ss, 0 C, 1.32 V in doc/verification.md
    * - P2
      - The note on GOOD when DONE sets gave a 0.1 V dip lasting microseconds.
      - minor
@@ -177,16 +177,16 @@ schematic. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
      - serious
      - VREF's temperature coefficient at ff flattened, HYS a smaller ratio, code 1000 centred.
      - trim at three corners with ten samples (vth_fall, hysteresis_mismatch, vth_rise_mismatch)
-     - exists; see the README's results
+     - exists; passes (vth_fall 0.953 to 0.982 V, hysteresis 29.8 to 42.4 mV over 30 samples, CI run of 9c2d8a4, extracted core); step 16 mV (1.65%), not 1.5%
    * - P4
      - ICHG was dumped into a diode while monitoring, not switched off.
      - serious
      - ICHG ends at a switch that opens through a slow edge of about 300 us.
      - iq (i_monitor_ua fell from 0.344 to 0.284 uA at typical); por (vref_step)
-     - exists; passes (see the README's results)
+     - exists; passes (VREF step at most 1.32 mV, CI run of 9c2d8a4, extracted core); ICHG about 6 nA at fast_hot after release
    * - P5
      - op ran at typical only.
      - minor
      - op runs at the three corners and lists every bias branch of lw_iref.
      - op at three corners; op at each crossing
-     - exists; figures in doc/verification.md
+     - exists; the three corners and the crossings in doc/verification.md

@@ -45,43 +45,59 @@ C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/lode_warden.toml` on 2026-12-25
-at commit 07fd0a2, on the schematic netlists (no block is drawn yet), at the three corners typical
-(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with ten mismatch
-samples where a row asks for them. The table is printed by tools/results_table.py from that run's
-report.json. That run was made before signoff/pending was written and ended SIGNOFF FAIL on one row,
-model_delay, whose bench is not built yet; that row and the other parts not yet built are now listed
-in signoff/pending.
+Every figure below comes from the CI run of commit 9c2d8a4 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-25), which ran `signoff run signoff/lode_warden.toml` at the three corners
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
+70 C, bcs passives), with ten mismatch samples where a row asks for them. Every whole-circuit
+bench and the two multiplier benches simulate the extracted lw_mult_core with the other blocks'
+schematics. The table is printed by
+`python3 tools/results_table.py signoff/lode_warden.toml build/signoff/lode_warden` from that run,
+except its netlists column: signoff's values.csv calls every such figure schematic, because the
+other blocks are, so the column was rewritten from the run's notes, which list lw_mult_core among
+the extracted cells and every other block as simulated from its SPICE netlist.
+The margin is the distance to the nearer limit, at the corner or sample where it is smallest.
+model_delay is open: the model and its bench come next, and signoff/pending lists them.
 
-| row | verdict | figure (worst, where, and the range over corners and samples) |
-|---|---|---|
-| vth_fall | pass | 1.00026 V (at least 0.915, at most 1.005) at fast_hot sample 10; 30 values from 0.95235 to 1.0003 |
-| hysteresis | pass | 48.392 mV (at least 20, at most 50) at fast_hot; 3 values from 33.167 to 48.392 |
-| vth_rise | pass | 1.02821 V (at most 1.06) at fast_hot; 3 values from 0.9939 to 1.0282 |
-| delay | pass | 1.78903 ms (at least 1, at most 4) at typical; 3 values from 1.789 to 2.072 |
-| delay_after_dropout | pass | 1.87329 ms (at least 1, at most 4) at typical; 3 values from 1.8733 to 2.0248 |
-| delay_mismatch | pass | 1.59625 ms (at least 1, at most 4) at typical sample 4; 10 values from 1.5962 to 1.9097 |
-| function_typical | pass | 3 (at least 3, at most 3) at typical |
-| function | pass | 3 (at least 3, at most 3) at typical; 3 values from 3 to 3 |
-| hold_ramp_10us | pass | 8.64645e-06 of VDD (at most 0.1) at fast_hot; 3 values from 5.9907e-06 to 8.6464e-06 |
-| hold_ramp_10ms | pass | 3.05515e-06 of VDD (at most 0.1) at fast_hot; 3 values from 1.3008e-07 to 3.0551e-06 |
-| assert_time | pass | 6.17979 us (at most 50) at typical; 3 values from 2.8151 to 6.1798 |
-| supply_current | pass | 0.584078 uA (at most 1) at typical |
-| iref_startup | pass | 1 of settled value (at least 0.95, at most 1.05) at typical; 3 values from 1 to 1 |
-| cc1_phase_margin | pass | 72.3514 deg (at least 45) at typical; 3 values from 72.351 to 82.368 |
-| cc2_phase_margin | pass | 73.0134 deg (at least 45) at typical; 3 values from 73.013 to 82.804 |
-| model_delay | fail | there is no [[bench]] named model yet |
-| restart_after_dip | pass | 1.70612 ms (at least 1, at most 4) at fast_hot; 3 values from 1.7061 to 2.0469 |
-| delay_after_power_loss | pass | 1.81243 ms (at least 1, at most 4) at typical; 3 values from 1.8124 to 2.096 |
-| function_power_loss | pass | 3 (at least 3, at most 3) at typical; 3 values from 3 to 3 |
-| z2_sink_at_pedestal | pass | 0.9826518 of the R_n current (at least 0.95) at slow_cold; 3 values from 0.98265 to 1.0718 |
-| supply_current_hot (stretch) | printed | met on the schematic: 0.99377 uA (at most 1) at fast_hot |
+| row | limit | least to greatest | smallest margin, where | verdict | netlists |
+|---|---|---|---|---|---|
+| vth_fall | ≥ 0.915 and ≤ 1.005 V | 0.9526 to 0.9823 (30 values) | 0.0227 V at fast_hot sample 8 | pass | schematics, extracted core |
+| hysteresis | ≥ 20 and ≤ 50 mV | 30.95 to 40.49 (3 values) | 9.51 mV at fast_hot | pass | schematics, extracted core |
+| vth_rise | ≤ 1.06 V | 0.9982 to 1.009 (3 values) | 0.0514 V at slow_cold | pass | schematics, extracted core |
+| delay | ≥ 1 and ≤ 4 ms | 1.572 to 2.24 (3 values) | 0.572 ms at fast_hot | pass | schematics, extracted core |
+| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.574 to 2.212 (3 values) | 0.574 ms at fast_hot | pass | schematics, extracted core |
+| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.723 to 2.085 (10 values) | 0.723 ms at typical sample 9 | pass | schematics, extracted core |
+| function_typical | ≥ 3 and ≤ 3  | 3 to 3 (1 values) | 0  at typical | pass | schematics, extracted core |
+| function | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
+| hold_ramp_10us | ≤ 0.1 of VDD | 5.863e-06 to 8.563e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| hold_ramp_10ms | ≤ 0.1 of VDD | 3.768e-07 to 3.055e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| assert_time | ≤ 50 us | 2.478 to 8.357 (3 values) | 41.6 us at fast_hot | pass | schematics, extracted core |
+| supply_current | ≤ 1 uA | 0.5732 to 0.5732 (1 values) | 0.427 uA at typical | pass | schematics, extracted core |
+| supply_current_hot | ≤ 1 uA | 0.9634 to 0.9634 (1 values) | 0.0366 uA at fast_hot | printed (stretch) | schematics, extracted core |
+| iref_startup | ≥ 0.95 and ≤ 1.05 of settled value | 1 to 1 (3 values) | 0.05 of settled value at fast_hot | pass | lw_iref schematic |
+| cc1_phase_margin | ≥ 45 deg | 56.74 to 69.84 (3 values) | 11.7 deg at fast_hot | pass | schematics, extracted core |
+| cc2_phase_margin | ≥ 45 deg | 57.18 to 70.29 (3 values) | 12.2 deg at fast_hot | pass | schematics, extracted core |
+| model_delay | ≤ 10 % | not run | | fail | |
+| restart_after_dip | ≥ 1 and ≤ 4 ms | 1.495 to 2.206 (3 values) | 0.495 ms at fast_hot | pass | schematics, extracted core |
+| delay_after_power_loss | ≥ 1 and ≤ 4 ms | 1.597 to 2.207 (3 values) | 0.597 ms at fast_hot | pass | schematics, extracted core |
+| function_power_loss | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
+| z2_sink_at_pedestal | ≥ 0.95 of the R_n current | 0.9783 to 1.051 (3 values) | 0.0283 of the R_n current at slow_cold | pass | schematics, extracted core |
+| pedestal_first | ≤ 5 mV | 1.296 to 2.678 (3 values) | 2.32 mV at typical | pass | schematics, extracted core |
+| pedestal_second | ≤ 5 mV | 1.652 to 3.032 (3 values) | 1.97 mV at fast_hot | pass | schematics, extracted core |
+| start_first | ≤ 50 us | 19.37 to 35.52 (3 values) | 14.5 us at slow_cold | pass | schematics, extracted core |
+| start_second | ≤ 50 us | 21.47 to 35.4 (3 values) | 14.6 us at slow_cold | pass | schematics, extracted core |
+| hold_phase_margin | ≥ 45 deg | 65.58 to 68.32 (3 values) | 20.6 deg at typical | pass | schematics, extracted core |
+| vref_step | ≤ 2 mV | 0.5931 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
+| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 29.75 to 42.38 (30 values) | 7.62 mV at fast_hot sample 4 | pass | schematics, extracted core |
+| vth_rise_mismatch | ≤ 1.06 V | 0.9826 to 1.024 (30 values) | 0.0356 V at fast_hot sample 8 | pass | schematics, extracted core |
 
-The trim search picked codes 6 (typical), 11 (slow_cold) and 1 (fast_hot) without mismatch. The
-untrimmed falling threshold (code 1000, at each corner's temperature) is 0.930, 1.016 and 0.845 V
-at typical, slow_cold and fast_hot; each sample's untrimmed figure is in its trim folder as
-vth_fall_raw_v. The reset delay spreads from 1.79 to
-2.07 ms over the corners.
+The multiplier core's own configuration, `signoff run signoff/lw_mult_core.toml` in the same CI
+run, ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and
+C_eq of 294.5 to 363.5 pF over the three corners and three TMR levels against 278.8 to 377.2 pF.
+
+The trim search picked codes 6 (typical), 11 (slow_cold) and 1 (fast_hot) without mismatch; the
+untrimmed falling threshold at code 1000 and each corner's temperature is 0.934, 1.020 and 0.843 V
+(trim bench, design notes "Threshold after trim"). The crossings, the forced trim codes and the
+100-sample mismatch run are recorded in doc/verification.md.
 
 ## Layout
 
@@ -108,10 +124,14 @@ and the wide-metal spacing rules of the specification on the GDS with our own sc
 ## CPU time
 
 CPU time of each bench at the typical corner, as `signoff sim signoff/lode_warden.toml BENCH
---corner typical --samples 0` measured it on 2026-12-25 (user time of the whole command, one
-ngspice thread, schematic netlists). A whole `signoff run` repeats the circuit benches at three
-corners, trim at 30 mismatch samples and por at 10; it took 13.4 minutes on 8 cores (101
-CPU-minutes).
+--corner typical --samples 0` measured it (user time of the whole command, one ngspice thread).
+The figures were measured on 2026-12-25 at commit 07fd0a2, on schematic netlists, before the core
+was drawn and before the changes to lw_mult and the threshold path; hold_loop was measured at
+commit 9c2d8a4 while other runs shared the machine. They have not been measured again. A whole
+`signoff run` repeats the circuit benches at three corners, trim at 30 mismatch samples and por
+at 10. The CI run behind the results took 28.3 minutes (1,700 s) on 8 cores, wall time of `.ci/run` on a clean
+clone, unit tests and both configurations included, while the 100-sample mismatch run shared the
+machine for most of it.
 
 | bench | what it simulates | CPU s |
 |---|---|---|
@@ -125,6 +145,7 @@ CPU-minutes).
 | iref_start | lw_iref, three runs | 4 |
 | cc_loop | lw_mult's blocks, 12 AC sweeps | 7 |
 | z2_sink | second conveyor, DC sweep | 2 |
+| hold_loop | V0 hold buffer with its loads, one AC sweep | 3 |
 | op | whole circuit, 6 ms (not a row) | 47 |
 
 ## Commands

@@ -304,7 +304,7 @@ iref_start at the three corners (ratio 0.0012 or less).
   GOOD rises at the three corners. The por bench now prints the pedestal and the start of each
   delay.
 
-  | figure (por, extracted core, 2026-12-25) | typical | slow_cold | fast_hot |
+  | figure (por, extracted core, 2026-12-25, before the ICHG entries below) | typical | slow_cold | fast_hot |
   |---|---|---|---|
   | pedestal at power-up / after the dropout, mV | 3.04 / 1.97 | 2.18 / 1.67 | 1.52 / 3.27 |
   | start at power-up / after the dropout, us | 29.2 / 28.8 | 36.0 / 35.9 | 19.6 / 21.6 |
@@ -343,13 +343,19 @@ iref_start at the three corners (ratio 0.0012 or less).
   2. XMD1 and XMD2 five to seven times longer, and the ICHG pass switch and the hold buffer's
      tail switch 4 um long: 12.3 nA;
   3. the return switch made a pMOS, whose gate at VDD sits above SLOW while DONE: 1.7 nA 0.5 ms
-     after release and under 0.5 nA after 2 ms, at every corner.
+     after release and under 0.5 nA after 2 ms, at every corner. But outside DONE that pMOS can
+     take SLOW only down to |V_TP| and then leaves it with no DC path, so every operating point
+     failed gmin and source stepping and fell back to a pseudo-transient: cc_loop at the
+     crossings ran for more than 20 minutes where it had taken seconds, and the VREF step grew
+     from 0.90 to 1.49 mV (por at fast_hot, 2026-12-25);
+  4. the return switch made a stack of two 0.15/4 um nMOS, which holds SLOW at VSS outside DONE
+     and leaks far less than one device while DONE: 5.6 nA at fast_hot from 1 ms after release
+     on, and under 1 nA at slow_cold after 2 ms; cc_loop at fast_hot takes seconds again.
 
-  The third stands, with the first two kept. SLOW now rests near |V_TP| rather than VSS outside
-  DONE, so ICHG's node steps up a little further at the next DONE, and the largest VREF step
-  grew from 0.90 to 1.49 mV (por at fast_hot, 2026-12-25). iq's monitoring current at fast_hot
-  fell from 0.575 to 0.562 uA. The crossings and the 100-sample mismatch run in
-  doc/verification.md were made before this change.
+  The fourth stands, with the first two kept. It leaves about a tenth of ICHG flowing at
+  fast_hot while monitoring, against the 66 nA that was dumped before (op at fast_hot,
+  2026-12-25). The crossings and the 100-sample mismatch run in doc/verification.md were made
+  before these four changes.
 - **ramp_10ms stopped at the edges of the comparators' feedback inputs (extracted core,
   2026-12-25).** With the new filter the run stopped with 'timestep too small' at 8.02 ms at
   typical, as LOWOK began to rise, and, once LOWOK had an edge capacitor, at 2.07 ms at fast_hot,
