@@ -8,16 +8,7 @@ Lode-Warden brown-out: find the falling threshold, then step 50 mV below it
 Vsup vin 0 pwl(0 0 100u {vdd} {tstep} {vdd} {tstep+tlow} {vlow} {tstep+tlow+200u} {vlow})
 Rsup vin vdd 10
 
-* trim code 1000, unless a corner of verify/crossings.toml sets code
-.param code=8
-Et3 s3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
-Et2 s2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
-Et1 s1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
-Et0 s0 0 vdd 0 {code - 2*floor(code/2)}
-Rt3 t3 s3 1k
-Rt2 t2 s2 1k
-Rt1 t1 s1 1k
-Rt0 t0 s0 1k
+.include benches/trim_code.inc
 
 XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
 

@@ -16,14 +16,13 @@ Lode-Warden multiplier loops: each conveyor's own loop and the ring, broken at e
 
 Vdd vdd 0 {vdd}
 Vac ac 0 dc 0 ac 1
-Ib vdd ib 20n
-Ichg vdd ichg 50n
 Vdis dis 0 0
 Vdone done 0 0
 Vv0 v0 0 0.2
 Vtmr vt 0 {vtmr}
 Lfeed vt tmr 1e12
 Isink xm 0 {ic}
+.include benches/iref_bias.inc
 
 * the drawn core by its paired pins, and lw_mult for its bias and its loads on TMR and the top of C_m
 XCORE vdd 0 y1 tmr xm xs1 b y2 xn xs2 pb ib lw_mult_core

@@ -24,16 +24,7 @@ Lfeed vt tmr 1e12
 Isink xm 0 {ic}
 Iac 0 tmr dc 0 ac 1
 
-* bias from lw_iref, its other outputs loaded as in iref_start
-XIREF vdd 0 ib_cmp ib ib_out ichg_ref itrip vref lw_iref
-Vichg ichg_ref ichg 0
-XLCMP ib_cmp ib_cmp 0 0 sg13_lv_nmos w=0.5u l=10u
-XLOUT ib_out ib_out 0 0 sg13_lv_nmos w=0.5u l=10u
-XRT1 itrip trip_1 0 rppd w=0.5u l=5300u b=0
-XRT2 trip_1 trip_2 0 rppd w=0.5u l=5300u b=0
-XRT3 trip_2 trip_3 0 rppd w=0.5u l=5300u b=0
-XRT4 trip_3 0 0 rppd w=0.5u l=5300u b=0
-XLREF 0 vref 0 0 sg13_lv_nmos w=2u l=2u
+.include benches/iref_bias.inc
 
 XCORE vdd 0 tmr tmr xm xm b b xn xn pb ib lw_mult_core
 XCTL vdd 0 ichg tmr xm v0 dis done ib pb lw_mult

@@ -4,20 +4,20 @@ Lode-Warden V0 hold loop, broken at the buffer's sense input, with C_TMR and the
 
 * The DIS state: a bench copy of the hold buffer has its switches on and ICHG as its tail. lw_mult
 * runs with DIS low for its bias, C_TMR and the core's loads, so its own buffer is off, and its ICHG
-* pin is tied to TMR. T = -v(out)/v(os), broken by 1e12 H and driven at the sense input through 1 F.
+* pin is tied to TMR. lw_iref gives the tail and IB the corner's own currents.
+* T = -v(out)/v(os), broken by 1e12 H and driven at the sense input through 1 F.
 Vdd vdd 0 {vdd}
 Vac ac 0 dc 0 ac 1
-Ib vdd ib 20n
-Itail vdd tail 50n
 Vdis dis 0 {vdd}
 Vdisn disn 0 0
 Vlow low 0 0
 Vv0 v0 0 0.2
+.include benches/iref_bias.inc
 
 * the drawn core by its pins, joined as at the top level
 XCORE vdd 0 tmr tmr xm xm b b xn xn pb ib lw_mult_core
 XCTL vdd 0 tmr tmr xm v0 low low ib pb lw_mult
-XHOLD vdd 0 v0 out os tmr xm tail dis disn lw_mult_hold
+XHOLD vdd 0 v0 out os tmr xm ichg dis disn lw_mult_hold
 
 Lbreak out os 1e12
 Cinject ac os 1

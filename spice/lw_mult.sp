@@ -3,25 +3,25 @@
 * V0 hold buffer and its switches, biased only while DIS
 * ICHG is the tail of a pMOS pair with a replica device on each input. Each side's drain carries a
 * sink of 1.5 times the replica's current, so only the excess reaches the diode beside it, and the
-* outputs copy that excess: both pulls reach about 0.5 uA for a large error and rest near 100 nA.
+* outputs copy that excess: both pulls reach about 1 uA for a large error and rest near 0.3 uA.
 * The 64 pF on OUT is the dominant pole, so there is no Miller capacitor to slew.
 .subckt lw_mult_hold VDD VSS IN OUT OS TMR XM TAIL DIS DISN
 XMT T DISN TAIL VDD sg13_lv_pmos w=1u l=4u ; tail switch, drops a few mV at 50 nA; long, as its leak at ff, 70 C kept ICHG on while DONE
-XMA A OS T VDD sg13_lv_pmos w=4u l=2u ng=4 ; pMOS pair at 0.2 V, 20 nA a side
-XMB B IN T VDD sg13_lv_pmos w=4u l=2u ng=4
-XMR1 R IN T VDD sg13_lv_pmos w=1u l=2u ng=1 ; replica, a quarter of a side on each input
-XMR2 R OS T VDD sg13_lv_pmos w=1u l=2u ng=1
-XRD R R VSS VSS sg13_lv_nmos w=0.3u l=20u ng=2 ; 5 nA a finger, dense enough for V_GS near 0.1 V at ff, 70 C
-XLA A R VSS VSS sg13_lv_nmos w=0.45u l=20u ng=3 ; sink, three fingers of XRD: 15 nA of a side's 20 nA
-XLB B R VSS VSS sg13_lv_nmos w=0.45u l=20u ng=3
+XMA A OS T VDD sg13_lv_pmos w=8u l=4u ng=8 ; pMOS pair at 0.2 V, 20 nA a side; 32 um^2 a side, as its offset is the pedestal's largest part under mismatch
+XMB B IN T VDD sg13_lv_pmos w=8u l=4u ng=8
+XMR1 R IN T VDD sg13_lv_pmos w=2u l=4u ng=2 ; replica, a quarter of a side on each input
+XMR2 R OS T VDD sg13_lv_pmos w=2u l=4u ng=2
+XRD R R VSS VSS sg13_lv_nmos w=0.6u l=40u ng=2 ; 5 nA a finger, dense enough for V_GS near 0.1 V at ff, 70 C; long and wide, as the sinks' mismatch reaches the output as offset
+XLA A R VSS VSS sg13_lv_nmos w=0.9u l=40u ng=3 ; sink, three fingers of XRD: 15 nA of a side's 20 nA
+XLB B R VSS VSS sg13_lv_nmos w=0.9u l=40u ng=3
 XNA A A VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ; the excess, 5 nA; twice the length of XRD's fingers doubles the gain of the copies below without more gate area on B
 XNB B B VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1
-XMS SS B VSS VSS sg13_lv_nmos w=2.4u l=20u ng=16 ; sink, 32 times XNB: 160 nA at rest
-XMSS OUT DIS SS VSS sg13_lv_nmos w=0.5u l=2u ; cuts the sink outside DIS; long, as its leak would pull the V0 tap
+XMS SS B VSS VSS sg13_lv_nmos w=4.8u l=20u ng=32 ; sink, 64 times XNB: 320 nA at rest, for a crossover near 55 kHz (hold_loop), so TMR follows V0's settling after a power-up
+XMSS OUT DIS SS VSS sg13_lv_nmos w=1u l=2u ; cuts the sink outside DIS; long, as its leak would pull the V0 tap
 XNU PG A VSS VSS sg13_lv_nmos w=0.45u l=20u ng=3 ; 30 nA at rest into the pull-up mirror
-XPG PG PG VDD VDD sg13_lv_pmos w=1u l=1u ; pull-up mirror, 1:6, 20 nA over the sink for the core's standing sink at TMR
-XPU PU PG VDD VDD sg13_lv_pmos w=6u l=1u ng=6 ; six of XPG
-XPUS OUT DISN PU VDD sg13_lv_pmos w=0.5u l=2u ; as XMSS
+XPG PG PG VDD VDD sg13_lv_pmos w=1u l=1u ; pull-up mirror, 1:11, 10 nA over the sink, near the core's standing sink at TMR
+XPU PU PG VDD VDD sg13_lv_pmos w=11u l=1u ng=11 ; eleven of XPG: 330 nA
+XPUS OUT DISN PU VDD sg13_lv_pmos w=1u l=2u ; as XMSS
 XTIE OUT DISN IN VSS sg13_lv_nmos w=0.3u l=4u ; OUT rests at the V0 tap outside DIS, so the switches see no drain-source voltage at the start
 XST TMR DIS OUT VSS sg13_lv_nmos w=1u l=1u ; long L, its leak at ff, 70 C stays under 1% of ICHG
 XSM XM DIS OUT VSS sg13_lv_nmos w=1u l=1u ; as XST, for the top of C_m

@@ -54,6 +54,7 @@ XR0E R04 R05 VSS rppd w=0.5u l=1000u b=0 ; R_0
 XR0F R05 R06 VSS rppd w=0.5u l=1000u b=0 ; R_0
 XR0G R06 R07 VSS rppd w=0.5u l=1000u b=0 ; R_0
 XR0H R07 V0 VSS rppd w=0.5u l=1000u b=0 ; R_0
+XCV0 V0 VSS cap_cmim w=26u l=26u ; 1 pF, 2.4 us with the string: it takes the hold pair's gate charge at DIS's end, which moved V0 by a millivolt
 XRS V0 V1 VSS rppd w=0.5u l=1000u b=0 ; R_s, V1 sits 25 mV above V0
 XRTA V1 RT1 VSS rppd w=0.5u l=1000u b=0 ; R_t, 11 units and R_s give VTRIP - V0 = 0.3 V
 XRTB RT1 RT2 VSS rppd w=0.5u l=1000u b=0 ; R_t
@@ -136,7 +137,6 @@ CW12 DONESN VSS 5f
 CW13 DONEB VSS 5f
 CW3 DIS VSS 5f
 CW4 DONE VSS 5f
-CW5 V0 VSS 5f
 CW6 ITRIP VSS 5f
 CW7 RSTB VSS 2f
 .ends

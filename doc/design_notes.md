@@ -370,6 +370,21 @@ iref_start at the three corners (ratio 0.0012 or less).
   pulls GOOD down until lw_comp's output recovers. With GOOD fed to that input through an ideal
   buffer in the same copy the dip is 1.3 mV. The dip stays far from every gate's threshold, so it
   is left as it is.
+- **The pedestal passed 5 mV in 5 of 100 mismatch samples.** In the 100-sample run of
+  doc/verification.md (por at typical, commit 029e210) pedestal_first reached 5.94 mV and
+  pedestal_second 5.09 mV. Read with its sign from the saved waveforms, the first pedestal was
+  +2.84 mV on average (TMR above V0) with a spread of 1.53 mV. Two causes, from scratch copies
+  (2026-12-25): a static offset of 0.6 mV with a spread of 1.63 mV (the buffer and its loads at
+  their operating point, 100 seeds, schematic), and about 2 mV of motion at the end of the hold.
+  V0 falls 5 mV in the 15 us after the supply's ramp ends while lw_iref settles, and the buffer
+  follows it about 1.5 mV behind. Then the hold pair's gate charge pulls the V0 tap down by a
+  millivolt as DIS falls, before the tap's 2.4 Mohm recharges it. Attempt 1 changes the V0 buffer
+  and the tap together. The pair grows to 8/4 um and the sinks to 0.9/40 um, which cuts the
+  static spread to 0.98 mV (same 100 seeds). The output copies are doubled, to 320 nA of sink and
+  330 nA of pull-up at rest, and the crossover moves from 35 to 40 kHz to about 56 kHz, with phase
+  margin 57 to 61 degrees (hold_loop, three corners, schematic of lw_mult). V0 carries 1 pF. The
+  nominal pedestals fall to 0.76 to 1.77 mV at the three corners (por, extracted core,
+  2026-12-25). The 100 samples are in doc/verification.md.
 
 ### lw_mult_core layout
 
