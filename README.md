@@ -124,29 +124,28 @@ and the wide-metal spacing rules of the specification on the GDS with our own sc
 ## CPU time
 
 CPU time of each bench at the typical corner, as `signoff sim signoff/lode_warden.toml BENCH
---corner typical --samples 0` measured it (user time of the whole command, one ngspice thread).
-The figures were measured on 2026-12-25 at commit 07fd0a2, on schematic netlists, before the core
-was drawn and before the changes to lw_mult and the threshold path; hold_loop was measured at
-commit 9c2d8a4 while other runs shared the machine. They have not been measured again. A whole
-`signoff run` repeats the circuit benches at three corners, trim at 30 mismatch samples and por
-at 10. The CI run behind the results took 28.3 minutes (1,700 s) on 8 cores, wall time of `.ci/run` on a clean
-clone, unit tests and both configurations included, while the 100-sample mismatch run shared the
-machine for most of it.
+--corner typical --samples 0` measured it (user and system time of the whole command, one ngspice
+thread). The figures were measured on 2026-12-25 at commit edcc270, on the extracted core, one
+bench after another while the crossings and the 100-sample mismatch run kept every core busy, so
+they may read high (ramp_10us took 261 s at commit 07fd0a2, measured without other runs). A
+whole `signoff run` repeats the circuit benches at three corners, trim at 30 mismatch samples and
+por at 10.
 
 | bench | what it simulates | CPU s |
 |---|---|---|
-| por | whole circuit, 12.3 ms | 94 |
-| ramp_10us | whole circuit, 12.2 ms with a power loss | 261 |
-| ramp_10ms | whole circuit, 15 ms | 53 |
-| brownout | whole circuit, 1.4 ms and 5.2 ms | 135 |
-| iq | whole circuit | 62 |
-| dip | whole circuit, 18 ms | 130 |
-| trim | threshold path, 5 to 8 ramps; whole circuit, one or two triangles | 112 |
-| iref_start | lw_iref, three runs | 4 |
-| cc_loop | lw_mult's blocks, 12 AC sweeps | 7 |
-| z2_sink | second conveyor, DC sweep | 2 |
+| por | whole circuit, 12.3 ms | 112 |
+| ramp_10us | whole circuit, 12.2 ms with a power loss | 466 |
+| ramp_10ms | whole circuit, 15 ms | 69 |
+| brownout | whole circuit, 1.4 ms and 5.2 ms | 202 |
+| iq | whole circuit | 76 |
+| dip | whole circuit, 18 ms | 203 |
+| trim | threshold path, 5 to 8 ramps; whole circuit, one or two triangles | 111 |
+| iref_start | lw_iref, three runs | 3 |
+| cc_loop | lw_mult's blocks, 12 AC sweeps | 16 |
+| z2_sink | second conveyor, DC sweep | 3 |
 | hold_loop | V0 hold buffer with its loads, one AC sweep | 3 |
-| op | whole circuit, 6 ms (not a row) | 47 |
+| op | whole circuit, 6 ms (not a row) | 51 |
+| ceq | multiplier core with lw_mult's loads, three AC points (lw_mult_core.toml) | 7 |
 
 ## Commands
 

@@ -384,7 +384,10 @@ iref_start at the three corners (ratio 0.0012 or less).
   330 nA of pull-up at rest, and the crossover moves from 35 to 40 kHz to about 56 kHz, with phase
   margin 57 to 61 degrees (hold_loop, three corners, schematic of lw_mult). V0 carries 1 pF. The
   nominal pedestals fall to 0.76 to 1.77 mV at the three corners (por, extracted core,
-  2026-12-25). The 100 samples are in doc/verification.md.
+  2026-12-25). In the 100-sample run of `make mismatch` on commit edcc270 the pedestals are at
+  most 3.68 mV at power-up and 3.45 mV after the dropout (sample 40 for both), with means of 1.39
+  and 1.17 mV, so the first attempt meets the row. Project rows now hold the pedestals of the ten
+  mismatch samples that CI runs at typical.
 
 ### lw_mult_core layout
 

@@ -12,10 +12,8 @@ schematic blocks with the extracted lw_mult_core, as in CI.
 ## Crossings
 
 `make crossings` (`signoff run verify/crossings.toml`, then the op bench at each crossing), run on
-2026-12-25 on the design of commit 029e210. The later commits 3fd5c6d and 9c2d8a4 change only how
-lw_mult switches ICHG off while DONE (design notes, "ICHG stayed at 21 nA"). A rerun on 3fd5c6d
-was stopped when that commit's DC failure showed, and no crossings run has been made on 9c2d8a4,
-the design that CI judges; the figures below are therefore those of 029e210.
+2026-12-25 on the design of commit edcc270, the V0 hold buffer as it now stands. The run ended
+SIGNOFF PASS.
 
 | corner | transistors | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -35,49 +33,50 @@ por's 0.8 V dropout.
 
 | row | unit | ss_cold_108_passives_bcs | ff_hot_108 | ss_cold_132 | tt_passives_wcs | tt_passives_bcs | slow_cold_code1111 | fast_hot_code0000 | fast_hot_code1111 | slow_cold_code0000 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| assert_time | us | 1.689 | 5.525 | 6.838 | 9.942 | 6.122 | 2.685 | 4.121 | 12.73 | - |
-| hysteresis | mV | 28.24 | 40.48 | 32.14 | 31.2 | 30.48 | 32.07 | 42.1 | 25.83 | 29.37 |
-| delay | ms | 1.526 | 1.504 | 2.268 | 2.321 | 1.525 | - | - | - | - |
-| delay_after_dropout | ms | 1.46 | 1.507 | 2.285 | 2.329 | 1.536 | - | - | - | - |
+| assert_time | us | 1.69 | 5.294 | 6.86 | 9.942 | 6.118 | 2.693 | 3.769 | 12.68 | - |
+| hysteresis | mV | 28.24 | 40.47 | 32.14 | 31.19 | 30.48 | 32.07 | 42.09 | 25.86 | 29.36 |
+| delay | ms | 1.529 | 1.485 | 2.269 | 2.317 | 1.524 | - | - | - | - |
+| delay_after_dropout | ms | 1.46 | 1.491 | 2.28 | 2.321 | 1.53 | - | - | - | - |
 | function |  | 3 | 3 | 3 | 3 | 3 | - | - | - | - |
-| pedestal_first | mV | 1.783 | 2.203 | 2.516 | 2.448 | 3.178 | - | - | - | - |
-| pedestal_second | mV | 1.964 | 3.195 | 1.551 | 1.836 | 2.26 | - | - | - | - |
-| start_first | us | 23.9 | 18.23 | 43.22 | 34.6 | 23.39 | - | - | - | - |
+| pedestal_first | mV | 0.7083 | 1.39 | 1.209 | 0.999 | 1.399 | - | - | - | - |
+| pedestal_second | mV | 0.8359 | 1.542 | 0.7174 | 0.8707 | 1.138 | - | - | - | - |
+| start_first | us | 23.9 | 18.23 | 43.22 | 34.61 | 23.39 | - | - | - | - |
 | start_second | us | 23.84 | 17.81 | 42.7 | 34.17 | 22.99 | - | - | - | - |
-| vref_step | mV | 0.9936 | 1.084 | 0.7075 | 0.8767 | 1.237 | - | - | - | - |
-| delay_after_50us_dropout | ms | 1.457 | 1.507 | 2.283 | 2.327 | 1.534 | - | - | - | - |
-| pedestal_after_50us_dropout | mV | 2.366 | 3.194 | 1.752 | 2.056 | 2.54 | - | - | - | - |
+| vref_step | mV | 0.5887 | 1.298 | 0.6161 | 0.65 | 0.901 | - | - | - | - |
+| delay_after_50us_dropout | ms | 1.458 | 1.491 | 2.278 | 2.321 | 1.529 | - | - | - | - |
+| pedestal_after_50us_dropout | mV | 1.027 | 1.542 | 0.7904 | 0.8408 | 1.154 | - | - | - | - |
 | function_50us_dropout |  | 3 | 3 | 3 | 3 | 3 | - | - | - | - |
-| vth_fall | V | 0.9745 | 0.9662 | 0.9764 | 0.9546 | 0.9659 | - | - | - | - |
+| vth_fall | V | 0.9745 | 0.9662 | 0.9764 | 0.9546 | 0.9658 | - | - | - | - |
 | vth_rise | V | 1.003 | 1.007 | 1.009 | 0.9858 | 0.9963 | - | - | - | - |
 | iref_startup |  | 1 | 1 | 1 | 1 | 1 | - | - | - | - |
-| cc1_phase_margin | deg | 69.22 | 59.66 | 66.12 | 64.91 | 63.17 | - | - | - | - |
-| cc2_phase_margin | deg | 69.61 | 60.11 | 66.55 | 65.34 | 63.59 | - | - | - | - |
+| cc1_phase_margin | deg | 68.45 | 55.33 | 68.97 | 66.19 | 60.74 | - | - | - | - |
+| cc2_phase_margin | deg | 68.86 | 55.8 | 69.4 | 66.63 | 61.17 | - | - | - | - |
 | z2_sink_at_pedestal |  | 0.9823 | 1.051 | 0.9783 | 0.9999 | 0.9942 | - | - | - | - |
-| hold_phase_margin | deg | 64.98 | 68.66 | 67.2 | 66.94 | 64.03 | - | - | - | - |
-| ceq | pF | 296.7 to 297.1 (3) | 294 to 295.5 (3) | 363.3 to 363.8 (3) | 361.6 to 362.1 (3) | 296 to 296.4 (3) | - | - | - | - |
+| hold_phase_margin | deg | 57.81 | 57.75 | 59.85 | 59.72 | 56.79 | - | - | - | - |
+| ceq | pF | 296.7 to 297.1 (3) | 294 to 295.5 (3) | 363.3 to 363.8 (3) | 361.6 to 362.1 (3) | 296 to 296.5 (3) | - | - | - | - |
 
 The op bench at each crossing (bias branches of lw_iref, 0.6 ms after power-up and 0.5 ms after
 release, same commit):
 
 | branch, nA (delay / monitoring) | ss_cold_108_passives_bcs | ff_hot_108 | ss_cold_132 | tt_passives_wcs | tt_passives_bcs |
 |---|---|---|---|---|---|
-| supply, nA | 541.5 / 329.3 | 869.9 / 492.4 | 454.7 / 309.7 | 520.2 / 283.8 | 636.7 / 334.3 |
+| supply | 541.5 / 332.4 | 872.7 / 478.8 | 455.0 / 331.9 | 521.2 / 285.8 | 637.6 / 335.1 |
 | IB_CMP | 20.8 / 20.8 | 26.3 / 26.3 | 17.0 / 16.9 | 18.5 / 18.5 | 22.8 / 22.8 |
 | IB_CC | 20.8 / 20.8 | 26.4 / 26.3 | 17.0 / 17.0 | 18.5 / 18.5 | 22.8 / 22.9 |
 | IB_OUT | 10.4 / 10.4 | 13.2 / 13.2 | 8.5 / 8.5 | 9.3 / 9.3 | 11.4 / 11.4 |
-| ICHG | 51.9 / 2.0 | 65.7 / 19.4 | 42.3 / 10.2 | 46.2 / 4.5 | 57.0 / 2.2 |
-| ITRIP | 51.9 / 51.8 | 65.5 / 65.4 | 42.4 / 42.3 | 46.2 / 46.1 | 56.9 / 56.9 |
+| ICHG | 51.8 / 5.1 | 65.7 / 5.6 | 42.3 / 32.6 | 46.2 / 6.5 | 56.9 / 3.1 |
+| ITRIP | 51.9 / 51.8 | 65.5 / 65.4 | 42.4 / 42.2 | 46.2 / 46.1 | 56.9 / 56.9 |
 
-ICHG 0.5 ms after release is the tail of its slow switch-off, which at ff, 70 C and 1.08 V
-stopped at 19 nA on that commit; this is the leak that the later commits cut to 5.6 nA at
-fast_hot.
+ICHG 0.5 ms after release is the tail of its slow switch-off (about 300 us at typical). At ss,
+0 C and 1.32 V it is still 32.6 nA at that moment, because the slow node charges from the
+smallest ICHG against the largest swing; the op bench does not follow it further, so how low it
+settles there was not measured.
 
-Every row holds at every crossing where it has a subject, and the run ended SIGNOFF PASS. The
-lowest margins are the start at ss, 0 C and 1.32 V (about 43 us against 50 us), the conveyors'
-phase margin at ff, 70 C and 1.08 V (about 60 degrees against 45) and the hysteresis at
-fast_hot with code 0000 (42.1 mV against 50 mV). C_eq follows the cap corner: about 363 pF with
-wcs passives and 295 pF with bcs, both inside 278.8 to 377.2 pF.
+Every row holds at every crossing where it has a subject. The lowest margins are the start at
+ss, 0 C and 1.32 V (43.2 us against 50 us), the conveyors' phase margin at ff, 70 C and 1.08 V
+(55.3 degrees against 45) and the hysteresis at fast_hot with code 0000 (42.1 mV against 50 mV).
+The pedestals are at most 1.54 mV. C_eq follows the cap corner: about 363 pF with wcs passives and
+295 pF with bcs, both inside 278.8 to 377.2 pF.
 
 The forced codes, from the trim bench at each corner (falling threshold at 27 C, and both
 thresholds at the corner's temperature):
@@ -104,15 +103,16 @@ The crossings' searches picked codes 13 (ss, 0 C, 1.08 V, bcs passives), 1 (ff, 
 ## Operating point at the three corners
 
 The op bench (`signoff sim signoff/lode_warden.toml op --corner typical,slow_cold,fast_hot`, the
-design of commit 9c2d8a4, extracted core, 2026-12-25) puts an ammeter in each bias output of
+design of commit edcc270, extracted core, 2026-12-25) puts an ammeter in each bias output of
 lw_iref and reads it 0.6 ms after power-up, while the delay runs, and 0.5 ms after release, while
 monitoring. Every branch is present at every corner. ICHG 0.5 ms after release is still the tail
-of its slow switch-off; at fast_hot it settles at 5.6 nA from 1 ms on, and at slow_cold it is
-under 1 nA after 2 ms.
+of its slow switch-off. Longer op runs on commit 9c2d8a4, whose switch-off path is the same, saw
+it settle at 5.6 nA from 1 ms on at fast_hot and fall under 1 nA after 2 ms at slow_cold (design
+notes, "ICHG stayed at 21 nA").
 
 | branch, nA (delay / monitoring) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| supply | 573.4 / 307.4 | 440.7 / 289.0 | 963.8 / 565.6 |
+| supply | 573.4 / 307.4 | 440.7 / 289.0 | 963.9 / 565.9 |
 | IB_CMP | 20.4 / 20.4 | 16.9 / 16.9 | 26.5 / 26.4 |
 | IB_CC | 20.5 / 20.5 | 16.9 / 16.9 | 26.5 / 26.5 |
 | IB_OUT | 10.2 / 10.2 | 8.4 / 8.4 | 13.2 / 13.2 |
@@ -122,36 +122,29 @@ under 1 nA after 2 ms.
 ## Mismatch, 100 samples at typical
 
 `make mismatch` (`signoff run verify/mismatch.toml`), run on 2026-12-25 on the design of commit
-029e210, with the seeds that signoff fixes for samples 1 to 100. It took 6,552 s of the spec
-check while other runs shared the machine. Like the crossings it predates the ICHG switch-off
-changes of 3fd5c6d and 9c2d8a4, which act only while DONE, after every figure of por but the VREF
-step has been taken.
+edcc270, with the seeds that signoff fixes for samples 1 to 100. Its spec check took 3,685 s on six
+cores while the crossings and other runs shared the machine. The run ended SIGNOFF PASS.
 
 | row | unit | typical |
 |---|---|---|
-| delay | ms | 1.642 to 2.286 (100) |
-| delay_after_dropout | ms | 1.655 to 2.296 (100) |
+| delay | ms | 1.642 to 2.272 (100) |
+| delay_after_dropout | ms | 1.65 to 2.279 (100) |
 | function |  | 3 to 3 (100) |
-| pedestal_first | mV | 0.2076 to 5.944 (100) |
-| pedestal_second | mV | 0.06643 to 5.089 (100) |
-| start_first | us | 24.84 to 32.57 (100) |
-| start_second | us | 24.43 to 32.06 (100) |
-| vref_step | mV | 0.857 to 1.274 (100) |
-| vth_fall | V | 0.951 to 0.9678 (100) |
-| hysteresis | mV | 27.97 to 32.45 (100) |
+| pedestal_first | mV | 0.006588 to 3.678 (100) |
+| pedestal_second | mV | 0.003466 to 3.446 (100) |
+| start_first | us | 24.8 to 32.38 (100) |
+| start_second | us | 24.37 to 31.93 (100) |
+| vref_step | mV | 0.6644 to 0.863 (100) |
+| vth_fall | V | 0.9511 to 0.9678 (100) |
+| hysteresis | mV | 27.97 to 32.43 (100) |
 | vth_rise | V | 0.9797 to 0.9991 (100) |
 | untrimmed_fall | V | 0.9078 to 0.9538 (100) |
 
-The run ended SIGNOFF FAIL on two rows, and both misses stand:
-
-- **pedestal_first: 5 of 100 samples above 5 mV**, the worst 5.94 mV (sample 13).
-- **pedestal_second: 1 of 100 samples above 5 mV**, 5.09 mV (sample 13).
-
-Without mismatch the pedestals are 1.5 to 3.3 mV at the three corners, so the hold buffer's own
-offset under mismatch (its pMOS pair and the copies that feed its output) takes the rest. Neither
-is mended yet; the miss is listed in signoff/pending as pedestal_mismatch. The start of each delay
-moves with the pedestal by about pedestal / (VTRIP - V0), under 2% of the delay at 5.9 mV, and the
-delay rows hold in every sample (1.64 to 2.29 ms).
+The pedestals are at most 3.68 mV at power-up and 3.45 mV after the dropout, both in sample 40.
+The previous run, on commit 029e210 before the V0 hold buffer was enlarged, had 5 samples above
+5 mV at power-up (5.94 mV at worst) and 1 after the dropout (5.09 mV); design notes, "The pedestal
+passed 5 mV in 5 of 100 mismatch samples", give the cause and the change. The delay rows hold in
+every sample (1.64 to 2.28 ms).
 
 The untrimmed falling threshold (code 1000, printed by the stretch row untrimmed_fall) spreads
 from 0.908 to 0.954 V, so 2 of 100 samples fall below the plan's -5% about 0.96 V (0.912 V). Its
