@@ -26,7 +26,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - V0 and VTRIP are taps of an rppd string carried by ITRIP, a copy of ICHG from the same
        mirror, and the reference resistor is rppd too, so t_d = C_eq R_t.
      - por at three corners; delay_mismatch; crossings outside CI
-     - exists; passes at three corners (delay 1.57 to 2.24 ms, mismatch 1.72 to 2.09 ms, CI run of 9c2d8a4, extracted core); crossings in doc/verification.md (commit 029e210)
+     - exists; passes at three corners (delay 1.55 to 2.25 ms, mismatch 1.73 to 2.08 ms, CI run of 9b4f9a9, extracted core); crossings in doc/verification.md (commit edcc270)
    * - R2
      - After release ICHG keeps pushing TMR up, CCII1 saturates and Z2 yanks TMR back through the
        Schmitt's lower trip, so RESET_N toggles at a steady supply.
@@ -34,7 +34,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - The DONE latch in lw_out steers ICHG away from TMR and turns the conveyors' and the V0
        buffer's bias off until the next DIS.
      - iq after release; por, 6 ms of monitoring after each release (edges = 3)
-     - exists; passes (edges = 3 at three corners, CI run of 9c2d8a4, extracted core)
+     - exists; passes (edges = 3 at three corners, CI run of 9b4f9a9, extracted core)
    * - R3
      - TMR held at VSS leaves Z2 with no drain voltage, so the first 0.1 to 0.2 V run on C_TMR alone
        and cost about 0.44 ms.
@@ -44,7 +44,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
        buffer, and CCII1 is a transconductor with no standing offset, so release leaves nothing to
        settle.
      - z2_sink (Z2 current against TMR, row z2_sink_at_pedestal); por
-     - exists; passes (Z2 0.98 to 1.05 of the R_n current at TMR = V0, CI run of 9c2d8a4, extracted core)
+     - exists; passes (Z2 0.98 to 1.05 of the R_n current at TMR = V0, CI run of 9b4f9a9, extracted core)
    * - R4
      - With C_TMR = 5 pF the ring's flat loop gain C_eq/C_TMR leaves 0 to 30 degrees of margin.
      - serious
@@ -54,7 +54,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
        term.
      - cc_loop at three corners, TMR at 0.2, 0.4 and 0.6 V, each conveyor's own loop and the ring
        broken at each conveyor
-     - exists; passes (lowest margin 56.7 degrees, CI run of 9c2d8a4, extracted core)
+     - exists; passes (lowest margin 52.4 degrees, CI run of 9b4f9a9, extracted core, with the biases from lw_iref)
    * - R5
      - Width-made trim steps are PTAT, so a full-scale correction drifts 14 mV over temperature, and
        a binary search leaves a one-sided residue.
@@ -62,14 +62,14 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - The search takes the nearest code and measures both neighbours of it. The untrimmed spread
        is kept small so that full-scale trim is never needed.
      - trim at three corners with mismatch; codes 0000 and 1111 at the corner temperatures outside CI
-     - exists; passes (vth_fall 0.953 to 0.982 V over 30 samples, CI run of 9c2d8a4, extracted core); forced codes in doc/verification.md
+     - exists; passes (vth_fall 0.953 to 0.982 V over 30 samples, CI run of 9b4f9a9, extracted core); forced codes in doc/verification.md
    * - R6
      - A self-biased stack's current grows exponentially with VDD and temperature (0.5 to 1.1 uA at
        fast_hot for 30 nA at typical), and starves at ss, 0 C, 0.91 V.
      - serious
      - The stack runs at 5 to 10 nA at typical.
      - iq at fast_hot; brownout at slow_cold
-     - exists; passes (assert 2.5 to 8.4 us; 0.963 uA at fast_hot, stretch row; CI run of 9c2d8a4, extracted core)
+     - exists; passes (assert 2.5 to 8.4 us; 0.964 uA at fast_hot, stretch row; CI run of 9b4f9a9, extracted core)
    * - R7
      - lw_out took a bias that no block produced, so the Schmitt comparator never switched.
      - minor
@@ -81,7 +81,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - minor
      - rppd reference, conveyors off while monitoring.
      - iq at fast_hot
-     - exists; met at 0.963 uA (stretch row, CI run of 9c2d8a4, extracted core)
+     - exists; met at 0.964 uA (stretch row, CI run of 9b4f9a9, extracted core)
    * - R9
      - Long transients in the trim search cost about 200 CPU-minutes a run.
      - minor
@@ -96,7 +96,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - serious
      - TMR is held through a switch fed by a buffer of V0.
      - por's second delay at three corners; dip
-     - exists; passes (second delay 1.57 to 2.21 ms, CI run of 9c2d8a4, extracted core); the 50 us dropout passes at the crossings (doc/verification.md)
+     - exists; passes (second delay 1.55 to 2.21 ms, CI run of 9b4f9a9, extracted core); the 50 us dropout passes at the crossings (doc/verification.md)
    * - C1
      - A GOOD pulse of a few microseconds clears DONE, but DIS ends before TMR is back at V0 and the
        Schmitt output is still high, so DONE sets again at once and RESET_N pulses for 2 us.
@@ -104,7 +104,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - DIS is a latch in lw_out. It is set while GOOD is low and cleared only when GOOD is high and
        a second comparator sees TMR below V1, a tap 25 mV above V0. DONE cannot set while DIS is high.
      - dip (2, 10 and 60 us dips, row restart_after_dip)
-     - exists; passes (shortest delay after a dip 1.49 ms, CI run of 9c2d8a4, extracted core)
+     - exists; passes (shortest delay after a dip 1.47 ms, CI run of 9b4f9a9, extracted core)
    * - C2
      - After a 10 us fall to 0 V, 200 us off and a 10 us ramp back, TMR keeps a few hundred
        millivolts while VTRIP is still charging, so DONE could set within microseconds.
@@ -112,7 +112,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - The same DIS latch holds until TMR is below V1, and both comparators read a discharged
        output as "not yet", so neither clears DIS nor sets DONE before they are biased.
      - ramp_10us through both releases (rows delay_after_power_loss, function_power_loss)
-     - exists; passes (delay after the power loss 1.60 to 2.21 ms, edges = 3, CI run of 9c2d8a4, extracted core)
+     - exists; passes (delay after the power loss 1.57 to 2.22 ms, edges = 3, CI run of 9b4f9a9, extracted core)
    * - C3
      - A class-AB CCII1 with 1 nA of quiescent current leaves the top of C_m 120 mV high after 20 us
        of DIS, which cuts 0.7 ms from the next delay.
@@ -121,7 +121,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
        output of a transconductor that idles at balance while both of its inputs sit at V0, so it
        needs no disable and takes over without a step at release.
      - dip and por's second delay
-     - exists; passes through dip and por's second delay (CI run of 9c2d8a4, extracted core)
+     - exists; passes through dip and por's second delay (CI run of 9b4f9a9, extracted core)
    * - D1
      - With ITRIP off while DONE the string falls to 0 V and TMR is parked at 0 V, so the window
        comparator reads "at V0" and TRIP stays high at rest; a 2 us dip would clear DIS and set DONE
@@ -131,7 +131,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
        bias lines go to their off rails. IB_CC's 20 nA is still sunk at NB, because lw_iref has no
        DONE input (design notes, "ICHG was dumped").
      - dip at three corners (restart_after_dip); iq's monitoring state
-     - exists; passes (shortest delay after a dip 1.49 ms, CI run of 9c2d8a4, extracted core); ICHG about 6 nA at fast_hot while monitoring, 66 nA before (op)
+     - exists; passes (shortest delay after a dip 1.47 ms, CI run of 9b4f9a9, extracted core); ICHG about 6 nA at fast_hot while monitoring, 66 nA before (op)
    * - D2
      - C_m as one cap_cmim of 16,002 um^2 breaks MIM.g (at most 5,625 um^2 for one MIM).
      - serious
@@ -162,9 +162,12 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - serious
      - TMR and the top of C_m wait at the V0 tap while DONE; the hold buffer runs on ICHG while
        DIS with its load as the dominant pole; LOWOK waits for a full swing of its filter node.
-     - por (pedestal_first, pedestal_second, start_first, start_second); hold_loop
+       Against its offset under mismatch the buffer's pair and sinks were enlarged, its output
+       copies doubled, and V0 carries 1 pF.
+     - por (pedestal_first, pedestal_second and both on ten mismatch samples, start_first,
+       start_second); hold_loop
        (hold_phase_margin); por with --at vdd=1.32 at slow_cold in the crossings
-     - exists; passes (pedestals at most 3.03 mV, starts at most 35.5 us, hold loop at least 65.6 degrees, CI run of 9c2d8a4, extracted core); ss, 0 C, 1.32 V in doc/verification.md
+     - exists; passes (pedestals at most 1.77 mV at three corners and 3.12 mV over ten mismatch samples, starts at most 35.5 us, hold loop at least 56.9 degrees, CI run of 9b4f9a9, extracted core); ss, 0 C, 1.32 V and 100 samples (pedestals at most 3.68 mV) in doc/verification.md
    * - P2
      - The note on GOOD when DONE sets gave a 0.1 V dip lasting microseconds.
      - minor
@@ -177,13 +180,13 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - serious
      - VREF's temperature coefficient at ff flattened, HYS a smaller ratio, code 1000 centred.
      - trim at three corners with ten samples (vth_fall, hysteresis_mismatch, vth_rise_mismatch)
-     - exists; passes (vth_fall 0.953 to 0.982 V, hysteresis 29.8 to 42.4 mV over 30 samples, CI run of 9c2d8a4, extracted core); step 16 mV (1.65%), not 1.5%
+     - exists; passes (vth_fall 0.953 to 0.982 V, hysteresis 29.7 to 42.4 mV over 30 samples, CI run of 9b4f9a9, extracted core); step 16 mV (1.65%), not 1.5%
    * - P4
      - ICHG was dumped into a diode while monitoring, not switched off.
      - serious
      - ICHG ends at a switch that opens through a slow edge of about 300 us.
      - iq (i_monitor_ua fell from 0.344 to 0.284 uA at typical); por (vref_step)
-     - exists; passes (VREF step at most 1.32 mV, CI run of 9c2d8a4, extracted core); ICHG about 6 nA at fast_hot after release
+     - exists; passes (VREF step at most 1.32 mV, CI run of 9b4f9a9, extracted core); ICHG about 6 nA at fast_hot after release
    * - P5
      - op ran at typical only.
      - minor

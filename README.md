@@ -45,7 +45,7 @@ C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9c2d8a4 (`.ci/run` on a clean clone with an
+Every figure below comes from the CI run of commit 9b4f9a9 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-25), which ran `signoff run signoff/lode_warden.toml` at the three corners
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
 70 C, bcs passives), with ten mismatch samples where a row asks for them. Every whole-circuit
@@ -56,38 +56,42 @@ except its netlists column: signoff's values.csv calls every such figure schemat
 other blocks are, so the column was rewritten from the run's notes, which list lw_mult_core among
 the extracted cells and every other block as simulated from its SPICE netlist.
 The margin is the distance to the nearer limit, at the corner or sample where it is smallest.
+The CI run took 17.6 minutes (1,057 s) of wall time on 8 cores, unit tests and both
+configurations included, while a three-corner run of the model bench shared the machine for about ten minutes.
 model_delay is open: the model and its bench come next, and signoff/pending lists them.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |
 |---|---|---|---|---|---|
-| vth_fall | ≥ 0.915 and ≤ 1.005 V | 0.9526 to 0.9823 (30 values) | 0.0227 V at fast_hot sample 8 | pass | schematics, extracted core |
-| hysteresis | ≥ 20 and ≤ 50 mV | 30.95 to 40.49 (3 values) | 9.51 mV at fast_hot | pass | schematics, extracted core |
+| vth_fall | ≥ 0.915 and ≤ 1.005 V | 0.9526 to 0.9822 (30 values) | 0.0228 V at fast_hot sample 8 | pass | schematics, extracted core |
+| hysteresis | ≥ 20 and ≤ 50 mV | 30.94 to 40.47 (3 values) | 9.53 mV at fast_hot | pass | schematics, extracted core |
 | vth_rise | ≤ 1.06 V | 0.9982 to 1.009 (3 values) | 0.0514 V at slow_cold | pass | schematics, extracted core |
-| delay | ≥ 1 and ≤ 4 ms | 1.572 to 2.24 (3 values) | 0.572 ms at fast_hot | pass | schematics, extracted core |
-| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.574 to 2.212 (3 values) | 0.574 ms at fast_hot | pass | schematics, extracted core |
-| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.723 to 2.085 (10 values) | 0.723 ms at typical sample 9 | pass | schematics, extracted core |
+| delay | ≥ 1 and ≤ 4 ms | 1.551 to 2.245 (3 values) | 0.551 ms at fast_hot | pass | schematics, extracted core |
+| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.552 to 2.21 (3 values) | 0.552 ms at fast_hot | pass | schematics, extracted core |
+| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.725 to 2.083 (10 values) | 0.725 ms at typical sample 9 | pass | schematics, extracted core |
 | function_typical | ≥ 3 and ≤ 3  | 3 to 3 (1 values) | 0  at typical | pass | schematics, extracted core |
 | function | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
-| hold_ramp_10us | ≤ 0.1 of VDD | 5.863e-06 to 8.563e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
-| hold_ramp_10ms | ≤ 0.1 of VDD | 3.768e-07 to 3.055e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| hold_ramp_10us | ≤ 0.1 of VDD | 5.932e-06 to 8.562e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| hold_ramp_10ms | ≤ 0.1 of VDD | 3.747e-07 to 3.056e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
 | assert_time | ≤ 50 us | 2.478 to 8.357 (3 values) | 41.6 us at fast_hot | pass | schematics, extracted core |
 | supply_current | ≤ 1 uA | 0.5732 to 0.5732 (1 values) | 0.427 uA at typical | pass | schematics, extracted core |
-| supply_current_hot | ≤ 1 uA | 0.9634 to 0.9634 (1 values) | 0.0366 uA at fast_hot | printed (stretch) | schematics, extracted core |
+| supply_current_hot | ≤ 1 uA | 0.9636 to 0.9636 (1 values) | 0.0364 uA at fast_hot | printed (stretch) | schematics, extracted core |
 | iref_startup | ≥ 0.95 and ≤ 1.05 of settled value | 1 to 1 (3 values) | 0.05 of settled value at fast_hot | pass | lw_iref schematic |
-| cc1_phase_margin | ≥ 45 deg | 56.74 to 69.84 (3 values) | 11.7 deg at fast_hot | pass | schematics, extracted core |
-| cc2_phase_margin | ≥ 45 deg | 57.18 to 70.29 (3 values) | 12.2 deg at fast_hot | pass | schematics, extracted core |
+| cc1_phase_margin | ≥ 45 deg | 52.43 to 73.21 (3 values) | 7.43 deg at fast_hot | pass | schematics, extracted core |
+| cc2_phase_margin | ≥ 45 deg | 52.88 to 73.39 (3 values) | 7.88 deg at fast_hot | pass | schematics, extracted core |
 | model_delay | ≤ 10 % | not run | | fail | |
-| restart_after_dip | ≥ 1 and ≤ 4 ms | 1.495 to 2.206 (3 values) | 0.495 ms at fast_hot | pass | schematics, extracted core |
-| delay_after_power_loss | ≥ 1 and ≤ 4 ms | 1.597 to 2.207 (3 values) | 0.597 ms at fast_hot | pass | schematics, extracted core |
+| restart_after_dip | ≥ 1 and ≤ 4 ms | 1.471 to 2.191 (3 values) | 0.471 ms at fast_hot | pass | schematics, extracted core |
+| delay_after_power_loss | ≥ 1 and ≤ 4 ms | 1.573 to 2.215 (3 values) | 0.573 ms at fast_hot | pass | schematics, extracted core |
 | function_power_loss | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
 | z2_sink_at_pedestal | ≥ 0.95 of the R_n current | 0.9783 to 1.051 (3 values) | 0.0283 of the R_n current at slow_cold | pass | schematics, extracted core |
-| pedestal_first | ≤ 5 mV | 1.296 to 2.678 (3 values) | 2.32 mV at typical | pass | schematics, extracted core |
-| pedestal_second | ≤ 5 mV | 1.652 to 3.032 (3 values) | 1.97 mV at fast_hot | pass | schematics, extracted core |
+| pedestal_first | ≤ 5 mV | 0.7582 to 1.21 (3 values) | 3.79 mV at typical | pass | schematics, extracted core |
+| pedestal_second | ≤ 5 mV | 0.7008 to 1.771 (3 values) | 3.23 mV at fast_hot | pass | schematics, extracted core |
+| pedestal_first_mismatch | ≤ 5 mV | 0.1428 to 3.12 (10 values) | 1.88 mV at typical sample 9 | pass | schematics, extracted core |
+| pedestal_second_mismatch | ≤ 5 mV | 0.03928 to 2.806 (10 values) | 2.19 mV at typical sample 9 | pass | schematics, extracted core |
 | start_first | ≤ 50 us | 19.37 to 35.52 (3 values) | 14.5 us at slow_cold | pass | schematics, extracted core |
 | start_second | ≤ 50 us | 21.47 to 35.4 (3 values) | 14.6 us at slow_cold | pass | schematics, extracted core |
-| hold_phase_margin | ≥ 45 deg | 65.58 to 68.32 (3 values) | 20.6 deg at typical | pass | schematics, extracted core |
-| vref_step | ≤ 2 mV | 0.5931 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
-| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 29.75 to 42.38 (30 values) | 7.62 mV at fast_hot sample 4 | pass | schematics, extracted core |
+| hold_phase_margin | ≥ 45 deg | 56.94 to 60.58 (3 values) | 11.9 deg at fast_hot | pass | schematics, extracted core |
+| vref_step | ≤ 2 mV | 0.581 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
+| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 29.71 to 42.36 (30 values) | 7.64 mV at fast_hot sample 4 | pass | schematics, extracted core |
 | vth_rise_mismatch | ≤ 1.06 V | 0.9826 to 1.024 (30 values) | 0.0356 V at fast_hot sample 8 | pass | schematics, extracted core |
 
 The multiplier core's own configuration, `signoff run signoff/lw_mult_core.toml` in the same CI
