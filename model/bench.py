@@ -17,7 +17,11 @@ POWER_UP_STOP = 4e-3
 
 
 def power_up_deck(root):
-    """Whole circuit from 0 V: 100 us ramp to VDD, trim code 1000, RESET_N on its load."""
+    """Whole circuit from 0 V: 100 us ramp to VDD, trim code 1000, RESET_N on its load.
+
+    uic starts from the same all-zero state that the por bench's operating point finds, without
+    the first Newton pass, which met singular matrices in the block decks.
+    """
     return f"""{top_level(root)}
 .options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 Vsup vin 0 pwl(0 0 100u {{vdd}} {POWER_UP_STOP:g} {{vdd}})
@@ -28,7 +32,7 @@ Cload rstn 0 1p
 XLOAD load rstn vdd 0 sg13g2_inv_1
 .save {" ".join(post.POR_COLUMNS[1:])}
 .control
-tran 1u {POWER_UP_STOP:g}
+tran 1u {POWER_UP_STOP:g} uic
 set wr_singlescale
 set wr_vecnames
 wrdata power_up.txt {" ".join(post.POR_COLUMNS[1:])}

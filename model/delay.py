@@ -32,10 +32,20 @@ XRT2 trip_1 trip_2 0 rppd w=0.5u l=5300u b=0
 XRT3 trip_2 trip_3 0 rppd w=0.5u l=5300u b=0
 XRT4 trip_3 0 0 rppd w=0.5u l=5300u b=0
 """
-# noopiter goes straight to gmin stepping: the plain first Newton pass met a singular matrix at
-# an inner node of R_n's extraction at some TMR levels, and then recovered
-OPTIONS = ".options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13 noopiter"
+OPTIONS = ".options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13"
+
+# The AC decks go straight to gmin stepping: the plain first Newton pass met a singular matrix at
+# an inner node of R_n's extraction at some TMR levels, and only then recovered.
+AC_OPTIONS = OPTIONS + " noopiter"
+
 SUPPLY = "Vsup vin 0 {vdd}\nRsup vin vdd 10"
+
+# The transient decks start from 0 V with uic and ramp the supply, as a power-up does. A DC
+# operating point of lw_out fell back to a transient one or failed, and even the all-zero point
+# met a singular matrix at an rppd node before gmin stepping recovered.
+RAMP = 10e-6
+SETTLE = 150e-6
+RAMPED_SUPPLY = f"Vsup vin 0 pwl(0 0 {RAMP:g} {{vdd}})\nRsup vin vdd 10"
 
 
 # equations
@@ -120,9 +130,10 @@ def number(figures, name, low=None, high=None):
 # block decks
 
 def _bias_deck():
-    """lw_iref into lw_out's trip string, ICHG held near mid-ramp."""
+    """lw_iref into lw_out's trip string, ICHG held near mid-ramp, read once everything has settled."""
+    window = f"from={SETTLE - 20e-6:g} to={SETTLE:g}"
     return f"""{OPTIONS}
-{SUPPLY}
+{RAMPED_SUPPLY}
 XIREF vdd 0 ib_cmp ib_cc ib_out ichg_ref itrip_ref vref lw_iref
 Vichg ichg_ref ichg 0
 Vhold ichg 0 {MID_RAMP_V}
@@ -134,18 +145,21 @@ Vtmr tmr 0 {MID_RAMP_V}
 XOUT vdd 0 tmr itrip ib_out good v0 dis done rstn lw_out
 Cload rstn 0 1p
 XLOAD load rstn vdd 0 sg13g2_inv_1
+.save i(Vichg) i(Vitrip) v(v0) v(xout.v1) v(itrip)
 .control
-op
-let f_ichg = i(Vichg) * 1e9
-let f_itrip = i(Vitrip) * 1e9
-let f_v0 = v(v0)
-let f_v1 = v(xout.v1)
-let f_vtrip = v(itrip)
+tran 1u {SETTLE:g} uic
+meas tran m_ichg avg i(Vichg) {window}
+meas tran m_itrip avg i(Vitrip) {window}
+meas tran m_v0 avg v(v0) {window}
+meas tran m_v1 avg v(xout.v1) {window}
+meas tran m_vtrip avg v(itrip) {window}
+let f_ichg = m_ichg * 1e9
+let f_itrip = m_itrip * 1e9
 echo "ichg_na = $&f_ichg"
 echo "itrip_na = $&f_itrip"
-echo "v0_v = $&f_v0"
-echo "v1_v = $&f_v1"
-echo "vtrip_v = $&f_vtrip"
+echo "v0_v = $&m_v0"
+echo "v1_v = $&m_v1"
+echo "vtrip_v = $&m_vtrip"
 .endc"""
 
 
@@ -167,7 +181,7 @@ ac lin 1 10 10
 let f_ceq = imag(1 / v(tmr)) / (2 * pi * real(frequency)) * 1e12
 echo "ceq_{k}_pf = $&f_ceq"
 """)
-    return f"""{OPTIONS}
+    return f"""{AC_OPTIONS}
 .param vtmr=0.35 ic=0
 {SUPPLY}
 Vdis dis 0 0
@@ -195,7 +209,7 @@ def _split_deck(v0, level):
     conductance, which the fit drops. A parked core (DONE) would need no 1 F, but its operating
     point failed at slow_cold, where every node of the unbiased core floats.
     """
-    return f"""{OPTIONS}
+    return f"""{AC_OPTIONS}
 .param ic=0 actmr=1 acxm=0 cb=1 ctmr=1e-18
 {SUPPLY}
 Vdis dis 0 0
@@ -238,7 +252,7 @@ def _trip_deck(v0, vtrip, slope, timing):
     rise = (ramp_to - ramp_from) / slope
     stop = jump + 20e-6 + rise
     return f"""{OPTIONS}
-{SUPPLY}
+{RAMPED_SUPPLY}
 XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
 XLCC ib_cc ib_cc 0 0 sg13_lv_nmos w=4u l=4u
 XLCHG ichg ichg 0 0 sg13_lv_nmos w=0.5u l=10u
@@ -250,7 +264,7 @@ Cload rstn 0 1p
 XLOAD load rstn vdd 0 sg13g2_inv_1
 .save v(tmr) v(good) v(dis) v(done) v(rstn)
 .control
-tran 0.2u {stop:.6g}
+tran 0.2u {stop:.6g} uic
 set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(tmr) v(good) v(dis) v(done) v(rstn)
@@ -260,8 +274,8 @@ wrdata trip.txt v(tmr) v(good) v(dis) v(done) v(rstn)
 def _lag_deck(v0, release, stop):
     """lw_iref, lw_mult_core and lw_mult: TMR held at V0 while DIS, then charged by ICHG."""
     return f"""{OPTIONS}
-{SUPPLY}
-Vdis dis 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 1e-6:.6g} 0)
+{RAMPED_SUPPLY}
+Vdis dis 0 pwl(0 0 {RAMP:g} {{vdd}} {release:.6g} {{vdd}} {release + 1e-6:.6g} 0)
 Vdone done 0 0
 Vv0 v0 0 {v0:.5f}
 XIREF vdd 0 ib_cmp ib ib_out ichg itrip vref lw_iref
@@ -270,7 +284,7 @@ XCORE vdd 0 tmr tmr xm xm b b xn xn pb ib lw_mult_core
 XCTL vdd 0 ichg tmr xm v0 dis done ib pb lw_mult
 .save v(tmr) v(dis) v(xm) v(b)
 .control
-tran 1u {stop:.6g}
+tran 1u {stop:.6g} uic
 set wr_singlescale
 set wr_vecnames
 wrdata lag.txt v(tmr) v(dis) v(xm) v(b)
@@ -339,14 +353,14 @@ def figures(sim, corner):
 
     # trip point at the corner's own slope
     slope = ichg / c_eq
-    timing = (20e-6, 120e-6, vtrip - 0.03, vtrip + 0.04)
+    timing = (SETTLE, SETTLE + 100e-6, vtrip - 0.03, vtrip + 0.04)
     sim.run("delay_trip", "Lode-Warden model: lw_out start wait, trip point and output delay",
             _trip_deck(v0, vtrip, slope, timing))
     start, v_trip, out = trip_waveform(sim.path("trip.txt"), vdd, timing[1])
 
     # lag of the ring from a block transient
     ramp = ramp_time(c_eq, v0, v_trip, ichg)
-    release = 20e-6
+    release = SETTLE + 100e-6
     sim.run("delay_lag", "Lode-Warden model: ring lag, TMR charged from V0 by ICHG",
             _lag_deck(v0, release, release + 1.3 * ramp + 100e-6))
     measured = ramp_waveform(sim.path("lag.txt"), vdd, v_trip)
