@@ -461,3 +461,73 @@ iref_start at the three corners (ratio 0.0012 or less).
   gives 292.0 pF (same measure, por at fast_hot, extracted core) against 292.6 to 294.2 pF from the
   bench, and the fast_hot delay falls from 1.86 to 1.68 ms, closer to typical's 1.76 ms.
 
+
+### Delay model
+
+The delay part of the model (model/delay.py, run by the model bench) builds the reset delay from
+four block runs at the bench's corner and compares it with a 4 ms power-up of the whole circuit:
+
+    t_d = t_start + C_eq (V_trip - V0) / ICHG + t_lag + t_out
+
+ICHG, ITRIP, V0 and VTRIP come from lw_iref driving lw_out's string, with ICHG's node held at
+0.35 V. C_eq is the ceq bench's fit at three TMR levels between V0 and VTRIP, averaged. The trip
+point V_trip is TMR at DONE's rise in lw_out alone, with TMR ramped through VTRIP at ICHG / C_eq,
+and the same run gives the start wait (GOOD to DIS) and the output delay (DONE to RESET_N). t_lag
+is what a block transient of lw_iref, lw_mult_core and lw_mult takes from DIS falling to TMR at
+V_trip, less the ramp term. We read the lag as CCII1's pole: once the ramp is steady the top of C_m
+trails TMR by tau times the slope, so the ramp leads by tau K C_m / C_eq, and against K the lag is
+scaled by K C_m / C_eq. Written with R_t = (VTRIP - V0) / ITRIP, the ramp term is
+N (K C_m + C_TMR) R_t plus C_eq (V_trip - VTRIP) / ICHG for the comparator's own offset.
+
+Figures from `signoff sim signoff/lode_warden.toml model --corner typical,slow_cold,fast_hot
+--samples 0` (commit 617e9bd, 2026-12-25), on the extracted core with the other blocks'
+schematics. The model's figures come from block runs, the delay it is judged against from the
+whole circuit.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| model delay, ms | 1.931 | 2.224 | 1.608 |
+| whole circuit's delay, ms | 1.901 | 2.245 | 1.551 |
+| delay_err_pct (row model_delay, at most 10) | 1.61 | 0.92 | 3.68 |
+| ICHG / ITRIP, nA | 51.06 / 50.98 | 42.16 / 42.10 | 66.09 / 65.95 |
+| N (row mirror_ratio, 0.98 to 1.02) | 0.9984 | 0.9986 | 0.9979 |
+| V0 / VTRIP / V_trip, V | 0.2072 / 0.5179 / 0.5192 | 0.1874 / 0.4685 / 0.4698 | 0.2432 / 0.6078 / 0.6043 |
+| C_eq / C_TMR / C_m, pF | 328.5 / 40.06 / 23.98 | 363.2 / 44.05 / 26.40 | 296.0 / 36.10 / 21.58 |
+| K_eff | 12.03 | 12.09 | 12.04 |
+| ramp / lag, ms / us | 2.007 / -112.0 | 2.433 / -250.4 | 1.617 / -38.3 |
+| tau of CCII1 from the lag, us | 128 | 285 | 44 |
+| start wait, model / whole circuit, us | 36.1 / 28.7 | 41.7 / 35.5 | 29.2 / 19.4 |
+| delay at K = 5, 15, 25, ms | 0.92, 2.36, 3.82 | 1.01, 2.73, 4.49 | 0.78, 1.96, 3.13 |
+
+The model stops holding where the ring leaves its range. The drop on R_n during a ramp is
+ICHG R_n K C_m / C_eq (122, 134 and 107 mV at K = 12), and below 100 mV the conveyors' offsets
+pass 5% of ICHG: that sets the smallest K at 5, 4 and 8. CCII1's pair follows TMR up to about
+0.65 V, 131, 180 and 46 mV above V_trip, and Z2 sinks fully from 0.18 V, 27, 7 and 63 mV below
+V0. Neither depends on K. The upper end of K is set by the ring's stability (the cc_loop rows),
+which the model does not cover.
+
+Failures met while building the bench:
+
+- **The start wait of lw_out alone is 6 to 10 us longer than the whole circuit's.** The LOWOK
+  filter swings LOWN from the supply, and in the power-up GOOD rises with the supply near 1.0 V
+  and still ramping, not at VDD. The difference is at most 0.6% of the delay and is left in.
+- **At fast_hot V0 sits 6 mV higher in the whole circuit (0.249 V at DIS's fall) than in the block
+  run (0.243 V), and TMR trips 3 mV lower.** The swing is then 2.7% smaller, which is most of the
+  3.7% at that corner. The cause is not traced yet.
+- **The first bias run went to a transient operating point at fast_hot.** lw_out held with GOOD
+  high had its latches undecided, and gmin and source stepping both failed. Every transient deck of
+  the model now starts from 0 V with uic and ramps the supply in 10 us, as a power-up does, and the
+  bias run reads its figures over 130 to 150 us. Even the all-zero point met a singular matrix at
+  an rppd node before gmin stepping recovered it, which the deck runner rightly treats as a failure.
+- **C_TMR read 142 pF at fast_hot with the core's bias merely unfed.** The core multiplied on its
+  leakage. Parking it as DONE does (PB at VDD, NB at VSS) gave a failed operating point at
+  slow_cold, where every node of the unbiased core floats. Holding the top of C_m with 1 F read
+  2.4 pF, because Z1 copies CCII1's output current whatever carries it. B held by 1 F stops the
+  multiplication and gives C_TMR (40.06 pF at typical), and TMR held by 1 F gives C_m at the top
+  of C_m (23.98 pF). The AC decks go straight to gmin stepping (noopiter), because the first
+  Newton pass met a singular matrix at an inner node of R_n's extraction at some TMR levels.
+- **The planted fault tests/faults/iref_itrip_finger_missing.patch** (ITRIP's mirror with four
+  fingers) gives N = 0.7995, 0.7998 and 0.7992 at typical, slow_cold and fast_hot, so mirror_ratio
+  fails at every corner, while model_delay still passes (1.74, 1.16 and 3.89%), because the model
+  follows N. The whole circuit's delay falls to 1.51, 1.77 and 1.23 ms, inside the delay rows.
+  Run on a patched copy of the worktree with the same command, 2026-12-25.
