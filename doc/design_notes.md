@@ -461,3 +461,53 @@ iref_start at the three corners (ratio 0.0012 or less).
   gives 292.0 pF (same measure, por at fast_hot, extracted core) against 292.6 to 294.2 pF from the
   bench, and the fast_hot delay falls from 1.86 to 1.68 ms, closer to typical's 1.76 ms.
 
+
+### Comparator noise
+
+The noise part of the model (model/noise.py) is an estimate from .noise, because ngspice's devices
+are silent in transient. At each corner it first checks that one rppd unit of lw_iref
+(0.5 x 1460 um) makes thermal noise: its output density between 100 Hz and 10 kHz, fed from a
+current source, must be within 20% of 4kTR with R from the same run. Then lw_comp runs with lw_iref
+supplying IB_CMP and VREF, and a bench-only feed holds GOOD at half the supply, which puts VDIV at
+the comparator's own trip point. The output density at GOOD is divided by the comparator's
+low-frequency gain and integrated from 1 Hz to 100 MHz, so the comparator's own response sets the
+bandwidth. A second run with VREF from an ideal source at the same level gives the comparator
+alone. The rms is taken to the supply through the slope of lw_div at code 1000 with GOOD high, and
+Rice's formula gives the rate of false trips with the rail 15 mV above the falling threshold.
+
+We met two simulator problems on the way, and neither is a fault of the circuit. DC sweeps of
+lw_iref with lw_comp lost their first point to a failed gmin stepping, and repeated op runs of the
+same deck met a singular matrix now and then (in lw_iref's rppd units), so the trip point is found
+in the single op of the noise run. The first stage's output (D2 in lw_comp) was tried as the output
+node first, but its low-frequency gain read 0.9, 36 and 73 at operating points a few microvolts
+apart, depending on where OUT2 sat. We did not look for the cause. GOOD, held at mid-rail by the
+feed, has the whole comparator in its linear range and a gain of 2 to 5 million.
+
+| figure (model bench part noise) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| rppd density against 4kTR | +0.04% | +0.05% | +0.03% |
+| trip point of VDIV, V | 0.5318 | 0.5712 | 0.4940 |
+| input rms, VREF from lw_iref, uV | 419 | 334 | 321 |
+| input rms, ideal VREF (lw_comp alone), uV | 66 | 66 | 70 |
+| part from VREF, uV | 413 | 327 | 313 |
+| lw_div slope dVDIV/dVDD at the threshold | 0.519 | 0.501 | 0.586 |
+| falling threshold's rms at VDD, mV | 0.81 | 0.67 | 0.55 |
+| f_rms, kHz | 21.3 | 20.5 | 27.2 |
+| false trips 15 mV above the threshold, log10 per s | -70.6 | -105.6 | -158.8 |
+| mean time between false trips, log10 years | 63 | 98 | 151 |
+
+The figures come from `signoff sim build/noise.toml noise --corner C --samples 0`, a scratch
+configuration with the locked corners and one command bench (`python3 -m model.noise`), since the
+model bench does not exist yet. They were run at commit 6a605ec on 2026-12-25, on the schematics
+of lw_iref, lw_comp and lw_div (the extracted core takes no part in these decks), without mismatch.
+
+VREF's own noise is 97 to 98% of the variance, and most of it is flicker noise below a few kHz,
+so a quieter threshold would start in lw_iref, not in the comparator. Even so the falling
+threshold moves by under 1 mV rms, against the specification's 45 mV window, and a false trip
+15 mV above it is beyond any product life.
+
+Note what these figures leave out. lw_div's own noise is not counted, because VDIV is driven by a
+source. The slope is taken at code 1000, while the trimmed codes differ at each corner. Flicker
+noise below 1 Hz is counted as threshold drift, not as noise. We use the divider's incremental
+ratio, not the DC ratio VDIV / VDD (0.566, 0.558 and 0.581), because a small step at VDIV
+corresponds to a supply step divided by the slope.
