@@ -481,7 +481,7 @@ same deck met a singular matrix now and then (in lw_iref's rppd units), so the t
 in the single op of the noise run. The first stage's output (D2 in lw_comp) was tried as the output
 node first, but its low-frequency gain read 0.9, 36 and 73 at operating points a few microvolts
 apart, depending on where OUT2 sat. We did not look for the cause. GOOD, held at mid-rail by the
-feed, has the whole comparator in its linear range and a gain of 2 to 5 million.
+feed, has the whole comparator in its linear range and a gain of 2.3 to 5.7 million.
 
 | figure (model bench part noise) | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -501,8 +501,9 @@ configuration with the locked corners and one command bench (`python3 -m model.n
 model bench does not exist yet. They were run at commit 6a605ec on 2026-12-25, on the schematics
 of lw_iref, lw_comp and lw_div (the extracted core takes no part in these decks), without mismatch.
 
-VREF's own noise is 97 to 98% of the variance, and most of it is flicker noise below a few kHz,
-so a quieter threshold would start in lw_iref, not in the comparator. Even so the falling
+VREF's own noise is 95 to 98% of the variance, so a quieter threshold would start in lw_iref, not
+in the comparator. Only 10 to 17% of the variance lies below 1 kHz and about half lies above
+10 kHz, up to the comparator's own bandwidth. Even so the falling
 threshold moves by under 1 mV rms, against the specification's 45 mV window, and a false trip
 15 mV above it is beyond any product life.
 
