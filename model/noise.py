@@ -92,7 +92,7 @@ def comparator_noise(freq, output, referred):
 
     The output density at GOOD is divided by the comparator's low-frequency gain, which is the
     input-referred density weighted by |A(f) / A(0)|^2. The comparator's own response sets the
-    bandwidth (its gain to GOOD is about 20 dB down at 100 kHz): noise above it never moves
+    bandwidth (its gain to GOOD is 15 to 20 dB down at 100 kHz): noise above it never moves
     the decision, and a flat integral of the input-referred density to 100 MHz would count it.
     Below the 1 Hz floor the flicker noise is slow wander of the threshold, which belongs to the
     offset and drift budget rather than to noise.
