@@ -8,10 +8,10 @@ from lwmeas import post
 from lwmeas.trim import top_level
 from lwmeas.wave import MeasureError, crossings, read_table, value_at
 
-from . import delay
+from . import delay, noise
 from .spice import Simulator
 
-PARTS = [delay]
+PARTS = [delay, noise]
 
 POWER_UP_STOP = 4e-3
 
