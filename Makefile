@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := ramp_10us ramp_10ms brownout iq trim iref_start cc_loop dip z2_sink hold_loop op
 CROSSINGS := ss_cold_108_passives_bcs,ff_hot_108,ss_cold_132,tt_passives_wcs,tt_passives_bcs
 
-.PHONY: test por unit pending layout layout_plot rules crossings mismatch $(BENCHES)
+.PHONY: test por unit pending layout layout_plot rules crossings mismatch trim_codes $(BENCHES)
 
 # every configuration simulates the drawn core, so the GDS comes first
 test: unit layout rules pending
@@ -62,3 +62,13 @@ crossings: $(GDS)
 
 mismatch: $(GDS)
 	-signoff run verify/mismatch.toml | tee build/mismatch.log
+
+# outside CI: every trim code at typical on the transistors, then the threshold model's table, and
+# both code by code in $(TRIM_CODES_OUT)/trim_codes.csv
+TRIM_CODES_OUT ?= build/signoff/trim_codes
+TRIM_CODES := $(shell for code in $$(seq 0 15); do printf 'typical_code%02d,' $$code; done | sed 's/,$$//')
+
+trim_codes: $(GDS)
+	signoff sim -j 1 verify/trim_codes.toml trim --corner $(TRIM_CODES) --out $(TRIM_CODES_OUT)
+	signoff sim -j 1 verify/trim_codes.toml threshold --corner typical --out $(TRIM_CODES_OUT)_model
+	python3 -m model.threshold compare $(TRIM_CODES_OUT) $(TRIM_CODES_OUT)_model/spec/threshold/typical/threshold_table.csv $(TRIM_CODES_OUT)/trim_codes.csv
