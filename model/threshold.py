@@ -18,9 +18,11 @@ SWEEP_START_V = 0.6
 SWEEP_STOP_V = 1.4
 SWEEP_STEP_V = 0.002
 
-# comparator sweep around VREF
-OFFSET_SPAN_V = 0.04
-OFFSET_STEP_V = 0.0001
+# comparator ramp around VREF at 5 V/s, slow enough that GOOD lags by well under 0.1 mV
+OFFSET_SPAN_V = 0.03
+RAMP_SETTLE_S = 100e-6
+RAMP_S = 12e-3
+RAMP_STEP_S = 2e-6
 
 ITERATIONS = 50
 TOLERANCE_V = 1e-7
@@ -36,10 +38,7 @@ Vichg ichg_out ichg 0
 XLCC ib_cc ib_cc 0 0 sg13_lv_nmos w=0.5u l=10u ; diode in place of lw_mult's bias input
 XLOUT ib_out ib_out 0 0 sg13_lv_nmos w=0.5u l=10u ; diode in place of lw_out's bias input
 XLCHG ichg ichg 0 0 sg13_lv_nmos w=0.5u l=10u ; diode in place of lw_mult's hold buffer
-XRT1 itrip trip_1 0 rppd w=0.5u l=5300u b=0 ; trip string of lw_out, so ITRIP sits near VTRIP
-XRT2 trip_1 trip_2 0 rppd w=0.5u l=5300u b=0 ; trip string of lw_out
-XRT3 trip_2 trip_3 0 rppd w=0.5u l=5300u b=0 ; trip string of lw_out
-XRT4 trip_3 0 0 rppd w=0.5u l=5300u b=0 ; trip string of lw_out
+XLTRIP itrip itrip 0 0 sg13_lv_nmos w=0.5u l=10u ; diode in place of lw_out's trip string, which left a singular first point
 XCOMP vdd 0 vdiv vref ib_cmp good lw_comp
 CLGOOD good 0 10f
 """
@@ -178,12 +177,12 @@ def reference_curve(path):
 
 
 def trip_offset(path, direction):
-    """VDIV - VREF where GOOD crosses half the supply in a DC sweep of VDIV."""
-    vdiv, good, vref, vdd = columns(path, ["v(vdiv)", "v(good)", "v(vref)", "v(vdd)"])
-    found = crossings(vdiv, [g - v / 2 for g, v in zip(good, vdd)], 0.0, direction)
+    """VDIV - VREF where GOOD crosses half the supply on a slow ramp of VDIV."""
+    time, vdiv, good, vref, vdd = columns(path, ["time", "v(vdiv)", "v(good)", "v(vref)", "v(vdd)"])
+    found = crossings(time, [g - v / 2 for g, v in zip(good, vdd)], 0.0, direction)
     if len(found) != 1:
         raise MeasureError(f"{path}: GOOD crosses {len(found)} times, not once, with direction {direction}")
-    return found[0] - interpolate(*rising(vdiv, vref), found[0])
+    return interpolate(time, vdiv, found[0]) - interpolate(time, vref, found[0])
 
 
 # decks
@@ -236,12 +235,16 @@ set wr_vecnames
 
 
 def comparator_deck(supply, start, stop, data):
-    """lw_comp on lw_iref's VREF and IB_CMP at a fixed supply, VDIV swept from start to stop."""
-    step = OFFSET_STEP_V if stop > start else -OFFSET_STEP_V
+    """lw_comp on lw_iref's VREF and IB_CMP at a fixed supply, VDIV ramped from start to stop.
+
+    We ramp VDIV rather than sweep it, because DC sweeps failed to converge at GOOD's edge. VREF
+    moves by about 70 uV as GOOD switches, which feeds back on the input pair there.
+    """
+    ramp = f"pwl(0 {start:.6f} {RAMP_SETTLE_S:g} {start:.6f} {RAMP_SETTLE_S + RAMP_S:g} {stop:.6f})"
     return f"""{OPTIONS}
-{IREF_LOADED.format(supply=f'{supply:.6f}')}Vdiv vdiv 0 {start:.6f}
+{IREF_LOADED.format(supply=f'{supply:.6f}')}Vdiv vdiv 0 {ramp}
 .control
-dc Vdiv {start:.6f} {stop:.6f} {step:g}
+tran {RAMP_STEP_S:g} {RAMP_SETTLE_S + RAMP_S:g}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(vdiv) v(good) v(vref) v(vdd)
@@ -268,7 +271,9 @@ def figures(sim, corner):
     names = {(code, good): divider_name(code, good) for code in range(CODES) for good in (1, 0)}
     paths = run_sweep(sim, "threshold_div", "Lode-Warden threshold model: lw_div ratio at every code",
                       divider_deck(), list(names.values()))
-    ratios = {key: interpolate_onto(vdd, path) for key, path in zip(names, paths)}
+    sweeps = {key: ratio_curve(path) for key, path in zip(names, paths)}
+    vdd, vref = common_range(vdd, vref, sweeps.values())
+    ratios = {key: [interpolate(*sweep, v) for v in vdd] for key, sweep in sweeps.items()}
 
     # a first pass without offset places the comparator runs at the supplies where GOOD switches
     first = table(vdd, vref, {"fall": 0.0, "rise": 0.0}, ratios)[MID_CODE]
@@ -281,7 +286,7 @@ def figures(sim, corner):
             start, stop = stop, start
         data = f"threshold_comp_{direction}.txt"
         path, = run_sweep(sim, f"threshold_comp_{direction}",
-                          f"Lode-Warden threshold model: lw_comp trip, GOOD {edge}ing",
+                          f"Lode-Warden threshold model: lw_comp trip, GOOD {'falling' if edge == 'fall' else 'rising'}",
                           comparator_deck(supply, start, stop, data), [data])
         offsets[direction] = trip_offset(path, edge)
 
@@ -290,12 +295,24 @@ def figures(sim, corner):
     return summary(rows, interpolate(vdd, vref, rows[MID_CODE]["vth_fall_v"]), offsets)
 
 
-def interpolate_onto(vdd, path):
-    """The divider's ratio from one sweep, on the supply points of the VREF sweep."""
-    own_vdd, vdiv = columns(path, ["v(vdd)", "v(vdiv)"])
-    own_vdd, vdiv = rising(own_vdd, vdiv)
-    ratio = [d / v for d, v in zip(vdiv, own_vdd)]
-    return [interpolate(own_vdd, ratio, v) for v in vdd]
+def ratio_curve(path):
+    """VDIV / VDD against VDD from one divider sweep."""
+    vdd, vdiv = rising(*columns(path, ["v(vdd)", "v(vdiv)"]))
+    return vdd, [d / v for d, v in zip(vdiv, vdd)]
+
+
+def common_range(vdd, vref, sweeps):
+    """The VREF curve cut to the supplies that every divider sweep covers.
+
+    The sweeps share their source's steps, but each sees its own drop on the 10 ohm supply
+    resistor, so the end points differ by microvolts.
+    """
+    low = max(sweep[0][0] for sweep in sweeps)
+    high = min(sweep[0][-1] for sweep in sweeps)
+    kept = [(v, r) for v, r in zip(vdd, vref) if low <= v <= high]
+    if len(kept) < 2:
+        raise MeasureError(f"the divider sweeps ({low:.3f} to {high:.3f} V) miss the reference's range")
+    return [v for v, _ in kept], [r for _, r in kept]
 
 
 def write_table(path, rows):

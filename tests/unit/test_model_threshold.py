@@ -132,8 +132,8 @@ class BlockResults(unittest.TestCase):
             solve_threshold(vdd, [0.6] * len(vdd), vref, 0.0)
 
     def comparator(self, levels, trip):
-        rows = [(x, good_level(x, trip, 1.0), 0.5, 1.0) for x in levels]
-        return write(os.path.join(self.folder, "comp.txt"), ["v(vdiv)", "v(good)", "v(vref)", "v(vdd)"], rows)
+        rows = [(k * 1e-5, x, good_level(x, trip, 1.0), 0.5, 1.0) for k, x in enumerate(levels)]
+        return write(os.path.join(self.folder, "comp.txt"), ["time", "v(vdiv)", "v(good)", "v(vref)", "v(vdd)"], rows)
 
     def test_offset_both_directions(self):
         down = [0.54 - 0.0001 * k for k in range(801)]
@@ -175,13 +175,12 @@ class FakeSimulator:
                 write(self.path(threshold.divider_name(code, good)), ["v(vdd)", "v(vdiv)"],
                       [(v, v * r) for v, r in zip(SUPPLY, ratio)])
         else:
-            start, stop, step = (float(x) for x in re.search(r"dc Vdiv (\S+) (\S+) (\S+)", body).groups())
-            count = round((stop - start) / step) + 1
-            levels = [start + step * k for k in range(count)]
+            start, stop = (float(x) for x in re.search(r"pwl\(0 (\S+) \S+ \S+ \S+ (\S+)\)", body).groups())
+            levels = [start + (stop - start) * k / 3000 for k in range(3001)]
             supply = float(re.search(r"Vsup vin 0 (\S+)", body).group(1))
             trip = self.vref + self.offset
-            write(self.path(name + ".txt"), ["v(vdiv)", "v(good)", "v(vref)", "v(vdd)"],
-                  [(x, good_level(x, trip, supply), self.vref, supply) for x in levels])
+            write(self.path(name + ".txt"), ["time", "v(vdiv)", "v(good)", "v(vref)", "v(vdd)"],
+                  [(k * 4e-6, x, good_level(x, trip, supply), self.vref, supply) for k, x in enumerate(levels)])
         if self.garble and name == self.garble[0]:
             with open(self.path(self.garble[1]), "w") as handle:
                 handle.write("v(vdd) v(vdiv)\n0.6 0.3\n0.602 nan\n")
