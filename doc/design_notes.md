@@ -461,3 +461,56 @@ iref_start at the three corners (ratio 0.0012 or less).
   gives 292.0 pF (same measure, por at fast_hot, extracted core) against 292.6 to 294.2 pF from the
   bench, and the fast_hot delay falls from 1.86 to 1.68 ms, closer to typical's 1.76 ms.
 
+
+### Threshold model
+
+model/threshold.py builds the threshold table from three block runs at the corner. A supply sweep
+of lw_iref, with lw_comp on VREF and IB_CMP and the other outputs on diodes, gives VREF against
+VDD. A sweep of lw_div alone at each of the 16 codes and both GOOD states gives VDIV / VDD. A slow
+ramp of VDIV into lw_comp gives the input offset where GOOD switches, once falling and once rising.
+Each threshold then solves vth = (VREF + V_os) / ratio with VREF and the ratio taken at vth itself,
+because the self-biased stack's ratio moves with the supply. GOOD high selects the falling threshold
+and GOOD low, which switches the HYS element into B2, the rising one. A table that is not monotonic
+in code, or a rising threshold that is not above the falling one, stops the bench.
+
+- **A DC sweep of VDIV did not converge at GOOD's edge.** With 0.1 mV and 20 uV steps, ngspice fell
+  back to gmin stepping at the edge and reported it failed, and the block runner voids a run on such
+  a line. VREF moves by about 70 uV as GOOD switches (0.53034 to 0.53041 V at typical). The offset
+  now comes from a 5 V/s ramp of VDIV, which reads +0.03 mV (falling) and +0.12 mV (rising) at
+  typical. A ramp five times faster moved the reading by 0.07 mV (scratch deck, outside signoff).
+- **lw_out's trip string on ITRIP made the first point singular.** The four rppd segments that
+  load ITRIP left a singular matrix at the first point of the comparator run. A diode load takes
+  their place, since ITRIP's drain level does not reach VREF at DC.
+- **slow_cold and fast_hot do not run yet.** At slow_cold the lw_div sweeps and at fast_hot the
+  lw_iref sweep print gmin-stepping and singular-matrix warnings on their way to a solution, and
+  the block runner stops on them. Sweeping downward from 1.4 V and raising itl1 and itl2 to 500
+  did not help (`signoff sim build/threshold.toml threshold --corner typical,slow_cold,fast_hot`,
+  scratch configuration, 2026-12-25). Only typical has figures.
+
+The model at typical (threshold bench of verify/trim_codes.toml, `make trim_codes`, 2026-12-25,
+commit e2f7a8d, schematic lw_iref, lw_div and lw_comp):
+
+| figure | model |
+|---|---|
+| VREF at the code-1000 falling threshold, V | 0.5303 |
+| comparator offset, falling / rising, mV | 0.03 / 0.12 |
+| falling / rising threshold at code 1000, V | 0.9396 / 0.9624 |
+| hysteresis at code 1000, mV | 22.8 |
+| trim step, mean / largest, mV | 15.7 / 20.6 (1.63% / 2.15% of 0.96 V) |
+| range, code 0000 / 1111 from code 1000, % | +13.7 / -11.3 |
+| code nearest 0.96 V | 0111 |
+
+![thresholds against trim code](threshold_code.png)
+
+The transistor side is the trim bench with the code forced at each of the 16 typical_codeNN corners
+of verify/trim_codes.toml (`signoff sim verify/trim_codes.toml trim`, 2026-12-25, commit 3a1272b,
+schematic blocks with the extracted lw_mult_core). Its falling and rising thresholds come from the
+whole circuit on a 0.3 mV/us supply triangle. The model's rising threshold lies within 1.1 mV of
+the transistors' at every code. Its falling threshold lies 3.4 to 7.9 mV above, largest at code
+1010. The error grows by about 2 mV with TRIM3 and by about 1 mV with TRIM1, and the model's
+hysteresis (22.4 to 26.6 mV) is 3 to 6 mV below the bench's (28.1 to 31.4 mV). This is in line
+with "Hysteresis" under "Threshold after trim" above, where the triangle adds about 4 mV to the DC
+hysteresis at typical because the stack settles slowly against the ramp. The reduced path's
+falling ramp at 27 C agrees with the triangle within 0.23 mV, so the whole circuit's loading does
+not explain the difference. The model picks code 0111 at typical where the trim search picks 0110
+(0.9673 V). The figure above is drawn by tools/plot_trim.py from the two runs.
