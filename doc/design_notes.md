@@ -508,7 +508,7 @@ schematic blocks with the extracted lw_mult_core). Its falling and rising thresh
 whole circuit on a 0.3 mV/us supply triangle. The model's rising threshold lies within 1.1 mV of
 the transistors' at every code. Its falling threshold lies 3.4 to 7.9 mV above, largest at code
 1010. The error grows by about 2 mV with TRIM3 and by about 1 mV with TRIM1, and the model's
-hysteresis (22.4 to 26.6 mV) is 3 to 6 mV below the bench's (28.1 to 31.4 mV). This is in line
+hysteresis (22.4 to 26.6 mV) is 4.1 to 6.9 mV below the bench's (28.1 to 31.4 mV). This is in line
 with "Hysteresis" under "Threshold after trim" above, where the triangle adds about 4 mV to the DC
 hysteresis at typical because the stack settles slowly against the ramp. The reduced path's
 falling ramp at 27 C agrees with the triangle within 0.23 mV, so the whole circuit's loading does
