@@ -8,10 +8,10 @@ from lwmeas import post
 from lwmeas.trim import top_level
 from lwmeas.wave import MeasureError, crossings, read_table, value_at
 
-from . import delay, noise
+from . import delay, noise, threshold
 from .spice import Simulator
 
-PARTS = [delay, noise]
+PARTS = [delay, threshold, noise]
 
 POWER_UP_STOP = 4e-3
 

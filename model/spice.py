@@ -7,7 +7,10 @@ import subprocess
 from lwmeas.wave import MeasureError
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILED = re.compile(r"^\s*error\b|failed|singular matrix|timestep too small", re.IGNORECASE)
+# ngspice reports a singular matrix or a failed gmin step on its way to an operating point that it
+# then finds, so those lines pass; a run that it cannot finish prints an error line or an abort,
+# or leaves a figure unprinted, which expect catches
+FAILED = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
 
 
 def printed_figures(text):

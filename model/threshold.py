@@ -130,7 +130,7 @@ def summary(rows, vref_v, offsets):
     step_mean, step_max = trim_steps(falls)
     low, high = trim_range(falls)
     return {
-        "vref_v": vref_v,
+        "vref_at_fall_v": vref_v,
         "offset_fall_mv": offsets["fall"] * 1e3,
         "offset_rise_mv": offsets["rise"] * 1e3,
         "vth_fall_code08_v": mid["vth_fall_v"],

@@ -198,8 +198,8 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["vth_rise_code08_v"], 0.5015 / 0.505, places=5)
         self.assertAlmostEqual(figures["offset_fall_mv"], 1.5, places=4)
         self.assertAlmostEqual(figures["offset_rise_mv"], 1.5, places=4)
-        self.assertAlmostEqual(figures["vref_v"], 0.5, places=6)
-        self.assertEqual(list(figures)[:3], ["vref_v", "offset_fall_mv", "offset_rise_mv"])
+        self.assertAlmostEqual(figures["vref_at_fall_v"], 0.5, places=6)
+        self.assertEqual(list(figures)[:3], ["vref_at_fall_v", "offset_fall_mv", "offset_rise_mv"])
         self.assertLess(figures["range_high_pct"], 0)
         self.assertGreater(figures["range_low_pct"], 0)
         with open(os.path.join(folder, "threshold_table.csv"), newline="") as handle:
