@@ -602,11 +602,14 @@ in code, or a rising threshold that is not above the falling one, stops the benc
 - **lw_out's trip string on ITRIP made the first point singular.** The four rppd segments that
   load ITRIP left a singular matrix at the first point of the comparator run. A diode load takes
   their place, since ITRIP's drain level does not reach VREF at DC.
-- **slow_cold and fast_hot do not run yet.** At slow_cold the lw_div sweeps and at fast_hot the
-  lw_iref sweep print gmin-stepping and singular-matrix warnings on their way to a solution, and
-  the block runner stops on them. Sweeping downward from 1.4 V and raising itl1 and itl2 to 500
-  did not help (`signoff sim build/threshold.toml threshold --corner typical,slow_cold,fast_hot`,
-  scratch configuration, 2026-12-25). Only typical has figures.
+- **slow_cold and fast_hot did not run at first.** At slow_cold the lw_div sweeps and at fast_hot
+  the lw_iref sweep print gmin-stepping and singular-matrix warnings on their way to a solution,
+  and the block runner stopped on any such line. Sweeping downward from 1.4 V and raising itl1 and
+  itl2 to 500 did not help (`signoff sim build/threshold.toml threshold --corner
+  typical,slow_cold,fast_hot`, scratch configuration, 2026-12-25). The runner now stops on error
+  lines, aborts and 'timestep too small' only, and on a figure or data file that a deck fails to
+  write. The model bench then ran at the three corners (`signoff sim signoff/lode_warden.toml model
+  --corner typical,slow_cold,fast_hot`, 2026-12-25, the design of edcc270).
 
 The model at typical (threshold bench of verify/trim_codes.toml, `make trim_codes`, 2026-12-25,
 commit e2f7a8d, schematic lw_iref, lw_div and lw_comp):
