@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := ramp_10us ramp_10ms brownout iq trim iref_start cc_loop dip z2_sink hold_loop op
 CROSSINGS := ss_cold_108_passives_bcs,ff_hot_108,ss_cold_132,tt_passives_wcs,tt_passives_bcs
 
-.PHONY: test por unit pending layout layout_plot rules crossings mismatch trim_codes $(BENCHES)
+.PHONY: test por unit pending layout layout_plot rules crossings mismatch trim_codes datasheet_plots $(BENCHES)
 
 # every configuration simulates the drawn core, so the GDS comes first
 test: unit layout rules pending
@@ -45,7 +45,20 @@ layout_plot: $(GDS)
 
 por: $(VENV)/bin/python $(GDS)
 	$(SIM) por --corner $(CORNER)
-	$(VENV)/bin/python tools/plot_por.py build/signoff/lode_warden.sim.por/spec/por/$(CORNER)/por.txt doc/por_$(CORNER).png
+	$(VENV)/bin/python tools/plot_por.py build/signoff/lode_warden.sim.por/spec/por/$(CORNER)/por.txt doc/por_$(CORNER).png \
+	  "por bench, $(CORNER) corner, schematic blocks with the extracted core"
+
+# the datasheet's plots, from a whole signoff run of each configuration (RUN) and make trim_codes
+RUN ?= build/signoff/lode_warden
+datasheet_plots: $(VENV)/bin/python
+	$(VENV)/bin/python tools/plot_por.py $(RUN)/spec/por/typical/por.txt doc/por_typical.png \
+	  "por bench, typical corner, schematic blocks with the extracted core"
+	$(VENV)/bin/python tools/plot_timing.py $(RUN)/spec/por/typical/por.txt doc/timing.png \
+	  "por bench, typical corner, schematic blocks with the extracted core"
+	$(VENV)/bin/python tools/plot_delay.py $(RUN) doc/delay_corners.png \
+	  "reset delay: whole circuit with the extracted core, and the model"
+	$(VENV)/bin/python tools/plot_trim.py $(TRIM_CODES_OUT) $(TRIM_CODES_OUT)_model/spec/threshold/typical/threshold_table.csv \
+	  doc/threshold_code.png
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)

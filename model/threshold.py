@@ -13,10 +13,11 @@ CODES = 16
 MID_CODE = 8
 TABLE = "threshold_table.csv"
 
-# supply sweeps of lw_iref and lw_div, wide enough for code 0000 rising at slow_cold
-SWEEP_START_V = 0.6
-SWEEP_STOP_V = 1.4
-SWEEP_STEP_V = 0.002
+# supply sweeps of lw_iref and lw_div, from code 1111 falling at fast_hot to code 0000 rising at
+# slow_cold
+SWEEP_START_V = 0.68
+SWEEP_STOP_V = 1.36
+SWEEP_STEP_V = 0.004
 
 # comparator ramp around VREF at 5 V/s, slow enough that GOOD lags by well under 0.1 mV
 OFFSET_SPAN_V = 0.03
@@ -205,10 +206,15 @@ def divider_name(code, good):
 
 
 def divider_deck():
-    """lw_div alone at every code and GOOD state, TRIM and GOOD from the supply through 1 kohm."""
+    """lw_div alone at every code and GOOD state, TRIM and GOOD from the supply through 1 kohm.
+
+    The sweeps run downward: each point then starts from a stack that still carries current, and
+    at slow_cold an upward sweep from the bottom fell back to a transient operating point at
+    hundreds of points and took minutes.
+    """
     sweeps = "\n".join(
         f"alterparam div_code = {code}\nalterparam div_good = {good}\nreset\n"
-        f"dc Vsup {SWEEP_START_V} {SWEEP_STOP_V} {SWEEP_STEP_V}\nwrdata {divider_name(code, good)} v(vdd) v(vdiv)"
+        f"dc Vsup {SWEEP_STOP_V} {SWEEP_START_V} {-SWEEP_STEP_V}\nwrdata {divider_name(code, good)} v(vdd) v(vdiv)"
         for code in range(CODES) for good in (1, 0))
     return f"""{OPTIONS}
 .param div_code=8 div_good=1

@@ -19,6 +19,7 @@ LOGS = ("command.log", "post.log", "run.log")
 
 EXTRACTED = "schematics, extracted core"
 MODEL = "model, from block runs (schematics, extracted core)"
+MODEL_SCHEMATIC = "model, from block runs (schematics)"
 NOISE = "model, .noise estimate (schematics)"
 
 # parameter, condition, bench, figure, which runs, scale, unit, source
@@ -27,11 +28,10 @@ LINES = [
     ("Rising threshold after trim", "3 corners, 10 mismatch samples each", "trim", "vth_rise_v", "samples", 1, "V", EXTRACTED),
     ("Hysteresis after trim", "3 corners, 10 mismatch samples each", "trim", "hyst_mv", "samples", 1, "mV", EXTRACTED),
     ("Falling threshold untrimmed (code 1000)", "3 corners, 10 mismatch samples each", "trim", "vth_fall_raw_v", "samples", 1, "V", EXTRACTED),
-    ("Trim code chosen at 27 C", "3 corners, 10 mismatch samples each", "trim", "code", "samples", 1, "", EXTRACTED),
-    ("Trim step, mean over the 16 codes", "3 corners", "model", "step_mean_mv", "corners", 1, "mV", MODEL),
-    ("Trim step, largest", "3 corners", "model", "step_max_mv", "corners", 1, "mV", MODEL),
-    ("Trim range, code 0000 against 1000", "3 corners", "model", "range_low_pct", "corners", 1, "%", MODEL),
-    ("Trim range, code 1111 against 1000", "3 corners", "model", "range_high_pct", "corners", 1, "%", MODEL),
+    ("Trim step, mean over the 16 codes", "3 corners", "model", "step_mean_mv", "corners", 1, "mV", MODEL_SCHEMATIC),
+    ("Trim step, largest", "3 corners", "model", "step_max_mv", "corners", 1, "mV", MODEL_SCHEMATIC),
+    ("Trim range, code 0000 against 1000", "3 corners", "model", "range_low_pct", "corners", 1, "%", MODEL_SCHEMATIC),
+    ("Trim range, code 1111 against 1000", "3 corners", "model", "range_high_pct", "corners", 1, "%", MODEL_SCHEMATIC),
     ("Reset delay after the rising crossing", "3 corners", "por", "delay1_ms", "corners", 1, "ms", EXTRACTED),
     ("Reset delay after a 200 us dropout to 0.8 V", "3 corners", "por", "delay2_ms", "corners", 1, "ms", EXTRACTED),
     ("Reset delay with mismatch", "typical, 10 samples", "por", "delay1_ms", "samples", 1, "ms", EXTRACTED),
@@ -41,11 +41,13 @@ LINES = [
     ("RESET_N assertion after a 50 mV step below the falling threshold", "3 corners", "brownout", "assert_us", "corners", 1, "us", EXTRACTED),
     ("RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold", "3 corners", "ramp_10us", "rst_peak", "corners", 1, "of VDD", EXTRACTED),
     ("RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold", "3 corners", "ramp_10ms", "rst_peak", "corners", 1, "of VDD", EXTRACTED),
-    ("Supply current while the delay runs", "3 corners", "iq", "i_delay_ua", "corners", 1000, "nA", EXTRACTED),
-    ("Supply current while monitoring", "3 corners", "iq", "i_monitor_ua", "corners", 1000, "nA", EXTRACTED),
-    ("ICHG", "3 corners", "model", "ichg_na", "corners", 1, "nA", MODEL),
-    ("V0", "3 corners", "model", "v0_v", "corners", 1, "V", MODEL),
-    ("VTRIP", "3 corners", "model", "vtrip_v", "corners", 1, "V", MODEL),
+    ("Supply current while the delay runs", "typical", "iq", "i_delay_ua", "at:typical", 1000, "nA", EXTRACTED),
+    ("Supply current while monitoring", "typical", "iq", "i_monitor_ua", "at:typical", 1000, "nA", EXTRACTED),
+    ("Supply current while the delay runs", "fast_hot (stretch row)", "iq", "i_delay_ua", "at:fast_hot", 1000, "nA", EXTRACTED),
+    ("Supply current while monitoring", "fast_hot (stretch row)", "iq", "i_monitor_ua", "at:fast_hot", 1000, "nA", EXTRACTED),
+    ("ICHG", "3 corners", "model", "ichg_na", "corners", 1, "nA", MODEL_SCHEMATIC),
+    ("V0", "3 corners", "model", "v0_v", "corners", 1, "V", MODEL_SCHEMATIC),
+    ("VTRIP", "3 corners", "model", "vtrip_v", "corners", 1, "V", MODEL_SCHEMATIC),
     ("C_eq at TMR (C_TMR + K C_m)", "3 corners, 3 TMR levels", "ceq", "ceq_pf", "core", 1, "pF", "extracted core"),
     ("Conveyor loop phase margin, lowest", "3 corners, 3 TMR levels", "cc_loop", "pm1_deg", "corners", 1, "deg", EXTRACTED),
     ("V0 hold loop phase margin", "3 corners", "hold_loop", "pm_deg", "corners", 1, "deg", EXTRACTED),
@@ -65,6 +67,8 @@ def runs_of(folder, bench, which):
         if which == "samples" and not sample:
             continue
         if which in ("corners", "core") and where not in CORNERS:
+            continue
+        if which.startswith("at:") and where != which[3:]:
             continue
         figures = []
         for log in LOGS:
@@ -97,6 +101,8 @@ def line(folder, core_folder, parameter, condition, bench, figure, which, scale,
             typical += kept
     # typ: the typical corner, or the median of its samples
     typ = statistics.median(typical) if typical else None
+    if len(values) == 1:
+        return f"| {parameter} | {condition} | | {cell(values[0])} | | {unit} | {source} |"
     return f"| {parameter} | {condition} | {cell(min(values))} | {cell(typ)} | {cell(max(values))} | {unit} | {source} |"
 
 

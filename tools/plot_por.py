@@ -13,7 +13,7 @@ from lwmeas.wave import read_table  # noqa: E402
 TRACES = [("v(vdd)", "VDD"), ("v(xdut.tmr)", "TMR"), ("v(xdut.good)", "GOOD"), ("v(rstn)", "RESET_N")]
 
 
-def main(source, target):
+def main(source, target, title):
     table = read_table(source, ["time"] + [name for name, _ in TRACES])
     time_ms = [t * 1e3 for t in table["time"]]
     figure, axes = plt.subplots(len(TRACES), 1, sharex=True, figsize=(7, 5.5))
@@ -22,12 +22,12 @@ def main(source, target):
         axis.set_ylabel(f"{label} (V)")
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time (ms)")
-    axes[0].set_title("por bench, typical corner, schematic", fontsize=10)
+    axes[0].set_title(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90, metadata={"Software": "tools/plot_por.py from the por bench"})
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_por.py POR_TXT PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_por.py POR_TXT PNG TITLE")
+    main(*sys.argv[1:])

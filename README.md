@@ -45,8 +45,8 @@ C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9b4f9a9 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-25), which ran `signoff run signoff/lode_warden.toml` at the three corners
+Every figure below comes from `signoff run` of both configurations on commit bfc5df0 (2026-12-25),
+the commands that `make test` runs in CI. It judges signoff/lode_warden.toml at the three corners
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
 70 C, bcs passives), with ten mismatch samples where a row asks for them. Every whole-circuit
 bench and the two multiplier benches simulate the extracted lw_mult_core with the other blocks'
@@ -56,9 +56,9 @@ except its netlists column: signoff's values.csv calls every such figure schemat
 other blocks are, so the column was rewritten from the run's notes, which list lw_mult_core among
 the extracted cells and every other block as simulated from its SPICE netlist.
 The margin is the distance to the nearer limit, at the corner or sample where it is smallest.
-The CI run took 17.6 minutes (1,057 s) of wall time on 8 cores, unit tests and both
-configurations included, while a three-corner run of the model bench shared the machine for about ten minutes.
-model_delay is open: the model and its bench come next, and signoff/pending lists them.
+The run ended SIGNOFF PASS on both configurations: every row below passes, and both planted
+circuit faults are caught. CI_TIME
+The datasheet, doc/datasheet.md, takes its figures from the same run.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ model_delay is open: the model and its bench come next, and signoff/pending list
 | iref_startup | ≥ 0.95 and ≤ 1.05 of settled value | 1 to 1 (3 values) | 0.05 of settled value at fast_hot | pass | lw_iref schematic |
 | cc1_phase_margin | ≥ 45 deg | 52.43 to 73.21 (3 values) | 7.43 deg at fast_hot | pass | schematics, extracted core |
 | cc2_phase_margin | ≥ 45 deg | 52.88 to 73.39 (3 values) | 7.88 deg at fast_hot | pass | schematics, extracted core |
-| model_delay | ≤ 10 % | not run | | fail | |
+| model_delay | ≤ 10 % | 0.9166 to 3.677 (3 values) | 6.32 % at fast_hot | pass | model against schematics, extracted core |
 | restart_after_dip | ≥ 1 and ≤ 4 ms | 1.471 to 2.191 (3 values) | 0.471 ms at fast_hot | pass | schematics, extracted core |
 | delay_after_power_loss | ≥ 1 and ≤ 4 ms | 1.573 to 2.215 (3 values) | 0.573 ms at fast_hot | pass | schematics, extracted core |
 | function_power_loss | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
@@ -93,8 +93,9 @@ model_delay is open: the model and its bench come next, and signoff/pending list
 | vref_step | ≤ 2 mV | 0.581 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
 | hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 29.71 to 42.36 (30 values) | 7.64 mV at fast_hot sample 4 | pass | schematics, extracted core |
 | vth_rise_mismatch | ≤ 1.06 V | 0.9826 to 1.024 (30 values) | 0.0356 V at fast_hot sample 8 | pass | schematics, extracted core |
+| mirror_ratio | ≥ 0.98 and ≤ 1.02  | 0.9979 to 0.9986 (3 values) | 0.0179  at fast_hot | pass | model against schematics, extracted core |
 
-The multiplier core's own configuration, `signoff run signoff/lw_mult_core.toml` in the same CI
+The multiplier core's own configuration, `signoff run signoff/lw_mult_core.toml` in the same
 run, ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and
 C_eq of 294.5 to 363.5 pF over the three corners and three TMR levels against 278.8 to 377.2 pF.
 
@@ -102,6 +103,32 @@ The trim search picked codes 6 (typical), 11 (slow_cold) and 1 (fast_hot) withou
 untrimmed falling threshold at code 1000 and each corner's temperature is 0.934, 1.020 and 0.843 V
 (trim bench, design notes "Threshold after trim"). The crossings, the forced trim codes and the
 100-sample mismatch run are recorded in doc/verification.md.
+
+## Model
+
+model/ is a Python model of the three things that the specification asks for, each as its
+equations with the parameters taken from block runs at the same corner:
+
+- threshold against trim code (model/threshold.py): VREF from lw_iref, the comparator's trip offset
+  from lw_comp, and the ratio VDIV / VDD of lw_div at each of the 16 codes in both GOOD states give
+  vth = (VREF + V_os) / ratio, with the trim step and range and the untrimmed point;
+- reset delay against K (model/delay.py): t_d = t_start + C_eq (V_trip - V0) / ICHG + t_lag + t_out,
+  which is N (K C_m + C_TMR) R_t + t_lag once the string is written out, with ICHG, ITRIP, C_eq,
+  C_TMR, C_m, V0, VTRIP, the Schmitt trip point, the start wait and the lag from block runs, and the
+  delay for K from 5 to 25;
+- comparator noise (model/noise.py): lw_comp's input-referred noise integrated from a .noise run,
+  the threshold's rms spread at VDD, and the rate of false trips with the rail 15 mV above the
+  falling threshold. It is an estimate from .noise, because ngspice's devices are silent in
+  transient, and its figures are named noise_est_*.
+
+The model bench (`model` in signoff/lode_warden.toml, `python3 -m model.bench`) runs those block
+decks through the corner's header and netlist, so C_eq comes from the extracted core, then runs the
+whole circuit's power-up itself and prints delay_err_pct for the row model_delay. The planted fault
+tests/faults/iref_itrip_finger_missing.patch gives ITRIP's mirror one finger fewer than ICHG's:
+the model follows it (its N falls to 0.80) and the project row mirror_ratio catches it, while every
+delay row would still pass. `make trim_codes` compares the threshold model with the trim bench at
+each of the 16 codes at typical. doc/datasheet.md collects the figures for a designer who places
+the IP.
 
 ## Layout
 
@@ -131,7 +158,8 @@ CPU time of each bench at the typical corner, as `signoff sim signoff/lode_warde
 --corner typical --samples 0` measured it (user and system time of the whole command, one ngspice
 thread). The figures were measured on 2026-12-25 at commit edcc270, on the extracted core, one
 bench after another while the crossings and the 100-sample mismatch run kept every core busy, so
-they may read high (ramp_10us took 261 s at commit 07fd0a2, measured without other runs). A
+they may read high (ramp_10us took 261 s at commit 07fd0a2, measured without other runs); model
+was measured alone on 2026-12-25, with the threshold sweeps as they now stand. A
 whole `signoff run` repeats the circuit benches at three corners, trim at 30 mismatch samples and
 por at 10.
 
@@ -149,6 +177,7 @@ por at 10.
 | z2_sink | second conveyor, DC sweep | 3 |
 | hold_loop | V0 hold buffer with its loads, one AC sweep | 3 |
 | op | whole circuit, 6 ms (not a row) | 51 |
+| model | blocks for the model's parameters, .noise, and the whole circuit's power-up (4 ms) | 77 |
 | ceq | multiplier core with lw_mult's loads, three AC points (lw_mult_core.toml) | 7 |
 
 ## Commands
@@ -162,6 +191,8 @@ make layout_plot   # doc/lw_mult_core.png and the passive area against its budge
 make por           # the por bench at typical and doc/por_typical.png (installs matplotlib in build/venv)
 make crossings     # the crossings and forced trim codes of verify/crossings.toml (outside CI)
 make mismatch      # por and trim with 100 mismatch samples at typical (outside CI)
+make trim_codes    # the trim bench at each of the 16 codes at typical, against the threshold model (outside CI)
+make datasheet_plots  # the datasheet's plots from build/signoff/lode_warden and make trim_codes
 ```
 
 `make BENCH` runs one bench at the typical corner (`make BENCH CORNER=slow_cold` at another).
@@ -178,11 +209,12 @@ Magic and Netgen (for signoff's extraction, DRC and LVS) and Python 3 are needed
 | layout/ | the KLayout script that draws lw_mult_core, and our own rule measurement |
 | benches/ | ngspice decks run by signoff |
 | lwmeas/ | measurement code: waveform edges and thresholds, the trim search, the bench scripts |
+| model/ | the Python model: threshold against code, delay against K, comparator noise, and its bench |
 | signoff/ | the two configurations, the locked limits (byte-equal copies) and the pending list |
-| verify/ | configurations run outside CI: crossings and the long mismatch run |
+| verify/ | configurations run outside CI: crossings, the long mismatch run, the 16 trim codes |
 | tests/ | unit tests, generated rule cases, planted faults |
-| doc/ | design notes, the review table, the verification record, plots |
-| tools/ | the plot scripts and the script that prints the results table |
+| doc/ | the datasheet, design notes, the review table, the verification record, plots |
+| tools/ | the plot scripts and the scripts that print the results and datasheet tables |
 
 ## Logic
 

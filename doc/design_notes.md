@@ -641,3 +641,19 @@ hysteresis at typical because the stack settles slowly against the ramp. The red
 falling ramp at 27 C agrees with the triangle within 0.23 mV, so the whole circuit's loading does
 not explain the difference. The model picks code 0111 at typical where the trim search picks 0110
 (0.9673 V). The figure above is drawn by tools/plot_trim.py from the two runs.
+
+- **The trim step is not uniform at fast_hot.** The model bench's threshold table at fast_hot
+  (`signoff run signoff/lode_warden.toml`, commit bfc5df0, 2026-12-25) has a 30.0 mV step from
+  1011 to 1100 and only 1.2 mV from 0111 to 1000, against 12.5 to 20.6 mV at typical. The
+  binary-weighted elements of lw_div do not scale alike at ff and 70 C. The trim search measures
+  both neighbours of its guess, so it still picks the nearest code, and every sample lands within
+  0.953 to 0.982 V. It is left as it is and stated in the datasheet.
+- **The divider sweeps took 5.5 minutes at slow_cold.** In the same run the 32 lw_div sweeps,
+  0.6 to 1.4 V upward in 2 mV steps, fell back to a transient operating point at 385 points,
+  where the stack near 0.6 V at ss and 0 C carries almost nothing, and the model bench took
+  6.5 minutes at slow_cold against 1.3 at typical. Its planted fault reran it, so CI would have
+  come close to 30 minutes. The sweeps now run downward from 1.36 to 0.68 V in 4 mV steps, which
+  still covers code 1111 falling at fast_hot and code 0000 rising at slow_cold. A scratch copy of
+  the slow_cold deck then took 28 s, with VDIV / VDD within 1e-5 of the old sweeps, and the model
+  bench's threshold figures moved by under 0.02 mV at the three corners (`signoff sim
+  signoff/lode_warden.toml model`, 2026-12-25).
