@@ -57,7 +57,7 @@ other blocks are, so the column was rewritten from the run's notes, which list l
 the extracted cells and every other block as simulated from its SPICE netlist.
 The margin is the distance to the nearer limit, at the corner or sample where it is smallest.
 The run ended SIGNOFF PASS on both configurations: every row below passes, and both planted
-circuit faults are caught. CI_TIME
+circuit faults are caught.
 The datasheet, doc/datasheet.md, takes its figures from the same run.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |

@@ -1,19 +1,18 @@
 # Lode-Warden datasheet
 
 Lode-Warden is a power-on reset and brown-out monitor for a 1.2 V core rail in IHP SG13G2, built
-from sg13_lv devices, rppd, rhigh and cap_cmim only. It runs from the rail that it watches and
-draws 0.57 uA at 1.2 V and 27 C while the delay runs and 0.29 uA while it monitors. RESET_N stays low while the rail is below its threshold,
-and for 1.5 to 2.3 ms after the rail rises above it. A fall of the rail below the falling
-threshold pulls RESET_N low within microseconds. The threshold is trimmed at 27 C through four
-static pins.
+from sg13_lv devices, rppd, rhigh and cap_cmim only. It runs from the rail that it watches and draws
+0.57 uA at 1.2 V and 27 C while the delay runs and 0.29 uA while it monitors. RESET_N stays low
+while the rail is below its threshold, and for 1.5 to 2.3 ms after the rail rises above it. A fall
+of the rail below the falling threshold pulls RESET_N low within microseconds. The threshold is
+trimmed at 27 C through four static pins.
 
 The delay comes from a reference current charging a capacitor that is mostly synthesised. Two
 second-generation current conveyors form a metamutator terminated in one cap_cmim (C_m, 24 pF) and
-two rhigh resistors (R_k of twelve units over R_n of one), so the timing node TMR sees
-C_eq = C_TMR + K C_m with K = R_k / R_n = 12, about 328 pF at typical, from 64 pF of drawn
-capacitance. The charging current, the start level V0 and the trip level VTRIP all come from the
-same reference through one rppd string, so the delay is C_eq R_t and depends on neither the
-current nor VDD.
+two rhigh resistors (R_k of twelve units over R_n of one), so the timing node TMR sees C_eq = C_TMR
++ K C_m with K = R_k / R_n = 12, about 328 pF at typical, from 64 pF of MIM capacitance. The
+charging current, the start level V0 and the trip level VTRIP all come from the same reference
+through one rppd string, so the delay is C_eq R_t and depends on neither the current nor VDD.
 
 ## Block diagram
 
@@ -56,12 +55,12 @@ The IP holds 2 pF of decoupling between VDD and VSS. TRIM pins must not toggle w
 
 ## Operation
 
-While VDD is below the rising threshold, GOOD is low, the DIS latch is set, and RESET_N is low.
-The V0 hold buffer holds TMR and the top of C_m at V0 (about 0.2 V). Once VDD crosses the rising
-threshold, GOOD rises, and after TMR has sat between V0 - 25 mV and V1 for 20 to 36 us the DIS
-latch clears. ICHG (about 50 nA) then charges TMR. When TMR passes VTRIP (about 0.52 V at
-typical) the DONE latch sets and RESET_N rises. ICHG and the conveyors' bias are then switched off
-through a slow edge, so the reference sees no step, and TMR waits at V0 for the next reset.
+While VDD is below the rising threshold, GOOD is low, the DIS latch is set, and RESET_N is low. The
+V0 hold buffer holds TMR and the top of C_m at V0 (about 0.2 V). Once VDD crosses the rising
+threshold, GOOD rises, and after TMR has sat between V0 - 25 mV and V1 for 20 to 36 us the DIS latch
+clears. ICHG (about 50 nA) then charges TMR. When TMR passes VTRIP (about 0.52 V at typical) the
+DONE latch sets and RESET_N rises. ICHG and the conveyors' bias are then switched off through a slow
+edge, so the reference sees no step, and TMR waits at V0 for the next reset.
 
 When VDD falls below the falling threshold, GOOD falls and takes RESET_N low through a gate, with no
 wait on anything else. DIS sets, DONE clears, and the hold buffer takes TMR back to V0. A dropout of
@@ -78,13 +77,13 @@ The whole run, with both ramps of TMR from V0 to the trip point:
 
 Every figure below comes from one `signoff run` of each configuration on commit bfc5df0
 (2026-12-25): signoff/lode_warden.toml for the whole circuit, its blocks and the model, and
-signoff/lw_mult_core.toml for C_eq. The corners are typical (tt, 1.2 V, 27 C, typical
-passives), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows marked with mismatch samples use
-ten fixed-seed samples a corner. typ is the typical corner, or the median of its samples where a
-figure runs with samples only. "schematics, extracted core" means the whole circuit simulated from
-the blocks' SPICE netlists with lw_mult_core's extracted layout in place of its schematic; "model"
-means a figure of the Python model. The table is printed by `python3 tools/datasheet_table.py
-build/signoff/lode_warden build/signoff/lw_mult_core` from those runs.
+signoff/lw_mult_core.toml for C_eq. The corners are typical (tt, 1.2 V, 27 C, typical passives),
+slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows marked
+with mismatch samples use ten fixed-seed samples a corner. typ is the typical corner, or the median
+of its samples where a figure runs with samples only. "schematics, extracted core" means the whole
+circuit simulated from the blocks' SPICE netlists with lw_mult_core's extracted layout in place of
+its schematic; "model" means a figure of the Python model. The table is printed by `python3
+tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` from those runs.
 
 | parameter | condition | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
@@ -118,14 +117,14 @@ build/signoff/lode_warden build/signoff/lw_mult_core` from those runs.
 | Threshold noise at VDD, rms | 3 corners | 0.547 | 0.8073 | 0.8073 | mV | model, .noise estimate (schematics) |
 | False trips 15 mV above the falling threshold, log10 per second | 3 corners | -158.8 | -70.65 | -70.65 |  | model, .noise estimate (schematics) |
 
-The thresholds are taken after the trim code has been found at 27 C for each corner and sample
-and then held at the corner's temperature. RESET_N's level during the ramps is its highest value
-as a fraction of VDD while VDD climbs from 0.6 V to the rising threshold, so RESET_N stays at
-VSS. The specification's limits that these rows meet, and the margins, are in the README's results
-table. A longer mismatch run (100 samples of por and trim at typical) and the crossings of process,
-supply, temperature and passives are recorded in doc/verification.md: there the pedestal stays
-under 3.7 mV, the delay within 1.64 to 2.28 ms, and the untrimmed falling threshold spreads from
-0.908 to 0.954 V at typical.
+The thresholds are taken after the trim code has been found at 27 C for each corner and sample and
+then held at the corner's temperature. RESET_N's level during the ramps is its highest value as a
+fraction of VDD while VDD climbs from 0.6 V to the rising threshold, so RESET_N stays within about
+10 uV of VSS. The specification's limits that these rows meet, and the margins, are in the README's
+results table. A longer mismatch run (100 samples of por and trim at typical) and the crossings of
+process, supply, temperature and passives are recorded in doc/verification.md: there the pedestal
+stays under 3.7 mV, the delay within 1.64 to 2.28 ms, and the untrimmed falling threshold spreads
+from 0.908 to 0.954 V at typical.
 
 ## Reset delay
 
@@ -134,12 +133,11 @@ start wait, the ramp of TMR from V0 to the trip point and the output's own delay
 
     t_d = t_start + C_eq (V_trip - V0) / ICHG + t_lag + t_out
 
-With V0 and VTRIP taken from ITRIP on the rppd string, the ramp is N (K C_m + C_TMR) R_t, where
-N = ITRIP / ICHG is 1 by design and R_t is the string between V0 and VTRIP. t_lag is negative: the
-first conveyor drives C_m through a pole of its own, so the top of C_m trails TMR and the ramp
-ends early by about tau K C_m / C_eq. The model takes every term from block runs at the corner
-and is compared with the whole circuit's power-up at the same corner (model bench, same run as
-the table):
+With V0 and VTRIP taken from ITRIP on the rppd string, the ramp is N (K C_m + C_TMR) R_t, where N =
+ITRIP / ICHG is 1 by design and R_t is the string between V0 and VTRIP. t_lag is negative: the first
+conveyor drives C_m through a pole of its own, so the top of C_m trails TMR and the ramp ends early
+by about tau K C_m / C_eq. The model takes every term from block runs at the corner and is compared
+with the whole circuit's power-up at the same corner (model bench, same run as the table):
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -154,18 +152,18 @@ the table):
 | delay, model / transistors, ms | 1.931 / 1.901 | 2.224 / 2.245 | 1.608 / 1.551 |
 | error, % (row model_delay, at most 10) | 1.61 | 0.92 | 3.68 |
 
-The start wait of the model comes from lw_out alone with GOOD stepped at full VDD, and reads 6 to
-10 us longer than in the power-up, where GOOD rises with VDD still near 1.0 V. At fast_hot the
-whole circuit holds V0 about 6 mV higher and trips about 3 mV lower than the blocks on their own,
-which takes most of the 3.7%; the cause has not been traced.
+The start wait of the model comes from lw_out alone with GOOD stepped at full VDD, and reads 6 to 10
+us longer than in the power-up, where GOOD rises with VDD still near 1.0 V. At fast_hot the whole
+circuit holds V0 about 6 mV higher and trips about 3 mV lower than the blocks on their own, which
+takes most of the 3.7%; the cause has not been traced.
 
 The left plot shows the delays of the whole circuit at each corner, the ten mismatch samples at
-typical and the model. The right plot is the model's delay against K, with the lag scaled by
-K C_m / C_eq. The design's K = 12 sits near the middle of the window. Below K = 5 at typical, 4 at
-slow_cold and 8 at fast_hot the drop across R_n and R_k falls under the 100 mV that keeps the
-conveyors' offsets under 5% of ICHG in the design's budget. Between K = 20 and 25 the delay at
-slow_cold leaves the window. The ring's stability at other
-values of K was not simulated, so the curve is the model alone.
+typical and the model. The right plot is the model's delay against K, with the lag scaled by K C_m /
+C_eq. The design's K = 12 sits near the middle of the window. Below K = 5 at typical, 4 at slow_cold
+and 8 at fast_hot the drop across R_n and R_k falls under the 100 mV that keeps the conveyors'
+offsets under 5% of ICHG in the design's budget. Between K = 20 and 25 the delay at slow_cold leaves
+the window. The ring's stability at other values of K was not simulated, so the curve is the model
+alone.
 
 ![delay over the corners](delay_corners.png)
 
@@ -178,21 +176,21 @@ whose falling threshold lies nearest 0.96 V, measuring both neighbours of the gu
 1000 and stepping by the measured slope, the bench needs five to eight such ramps. Tie the pins to
 VDD or VSS with the chosen code, and keep it across temperature.
 
-The step is 14.4 to 17.5 mV on average over the codes (1.5 to 1.8% of 0.96 V), from the model at
-the three corners. It is not uniform. At fast_hot the step from 1011 to 1100 is 30 mV, while 0111
-and 1000 lie only 1.2 mV apart, so the widths of the binary-weighted elements do not scale alike
-at ff and 70 C; at typical the steps lie between 12.5 and 20.6 mV. The range from code 1000 is
-+11.6 to +17.0% (code 0000) and -9.5 to -14.0% (code 1111).
-Untrimmed, the falling threshold at code 1000 spreads from 0.823 to 1.037 V over the three corners
-with mismatch, and the trim brings every sample to 0.953 to 0.982 V.
+The step is 14.4 to 17.5 mV on average over the codes (1.5 to 1.8% of 0.96 V), from the model at the
+three corners. It is not uniform. At fast_hot the step from 1011 to 1100 is 30 mV, while 0111 and
+1000 lie only 1.2 mV apart, so the widths of the binary-weighted elements do not scale alike at ff
+and 70 C; at typical the steps lie between 12.5 and 20.6 mV. The range from code 1000 is +11.6 to
++17.0% (code 0000) and -9.5 to -14.0% (code 1111). Untrimmed, the falling threshold at code 1000
+spreads from 0.823 to 1.037 V over the three corners with mismatch, and the trim brings every sample
+to 0.953 to 0.982 V.
 
-At typical the model and the transistors agree code by code within 8 mV on the falling threshold
-and 1.1 mV on the rising one (`make trim_codes`, 2026-12-25, on commit 3a1272b, whose circuits are those of bfc5df0: the trim bench
-at each forced code on the whole circuit with the extracted core, and the threshold model from
-schematic blocks). The model's falling threshold sits 3.4 to 7.9 mV above the transistors', and
-its hysteresis is correspondingly 4 to 7 mV smaller. The transistors read the thresholds on a
-0.3 mV/us supply ramp, which the diode stack follows with some lag, while the model solves for
-them at DC.
+At typical the model and the transistors agree code by code within 8 mV on the falling threshold and
+1.1 mV on the rising one (`make trim_codes`, 2026-12-25, on commit 3a1272b, whose circuits are those
+of bfc5df0: the trim bench at each forced code on the whole circuit with the extracted core, and the
+threshold model from schematic blocks). The model's falling threshold sits 3.4 to 7.9 mV above the
+transistors', and its hysteresis is correspondingly 4 to 7 mV smaller. The transistors read the
+thresholds on a 0.3 mV/us supply ramp while the model solves for them at DC. We take the difference
+to be the diode stack settling slowly against the ramp, but that has not been shown.
 
 | code | falling, model / transistors, V | rising, model / transistors, V |
 |---|---|---|
@@ -217,10 +215,10 @@ them at DC.
 
 ## Noise
 
-This is an estimate from .noise, because ngspice's devices are silent in transient. lw_comp is
-held at its own trip point with VREF and its bias from lw_iref, its input-referred noise is
-integrated from 1 Hz to 100 MHz, and the result is referred to VDD through the divider's slope at
-code 1000. A first run checks that rppd gives its thermal noise (4kTR within 0.05%).
+This is an estimate from .noise, because ngspice's devices are silent in transient. lw_comp is held
+at its own trip point with VREF and its bias from lw_iref, its input-referred noise is integrated
+from 1 Hz to 100 MHz, and the result is referred to VDD through the divider's slope at code 1000. A
+first run checks that rppd gives its thermal noise (4kTR within 0.05%).
 
 | estimate (model bench, same run) | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -230,32 +228,30 @@ code 1000. A first run checks that rppd gives its thermal noise (4kTR within 0.0
 | rms frequency of the noise, kHz | 21.3 | 20.5 | 27.2 |
 | false trips with VDD 15 mV above the falling threshold, log10 per second | -70.6 | -105.6 | -158.8 |
 
-VREF's own noise is over 95% of the total. The threshold moves by under 1 mV rms, far inside the
-30 mV hysteresis, and Rice's formula gives no false trip in any product's life with the rail 15 mV
+VREF's own noise is over 95% of the total. The threshold moves by under 1 mV rms, far inside the 30
+mV hysteresis, and Rice's formula gives no false trip in any product's life with the rail 15 mV
 above the threshold. lw_div's own noise and mismatch samples were not included.
 
 ## Layout
 
 lw_mult_core is drawn by layout/lw_mult_core.py from the kit's PCells: each conveyor's input pair
 common-centroid (ABBA) with end dummies, the Z mirrors interdigitated with dummies, the thirteen
-rhigh units in one row with R_n in the middle, and C_m as four cap_cmim units. It is 204.7 by
-215.8 um. Its DRC is clean and its LVS matches (signoff/lw_mult_core.toml), and every
-whole-circuit figure above uses its extracted capacitance. lw_mult, with C_TMR, and the other
-blocks are not drawn. The passives (C_m, C_TMR, R_k and R_n) take 54,134 um^2, under a quarter
-of a plain cap_cmim of the same C_eq (54,667 um^2).
+rhigh units in one row with R_n in the middle, and C_m as four cap_cmim units. It is 204.7 by 215.8
+um. Its DRC is clean and its LVS matches (signoff/lw_mult_core.toml), and every whole-circuit figure
+above uses its extracted capacitance. lw_mult, with C_TMR, and the other blocks are not drawn. The
+passives (C_m, C_TMR, R_k and R_n) take 54,134 um^2, under a quarter of a plain cap_cmim of the same
+C_eq (54,667 um^2).
 
 ![lw_mult_core](lw_mult_core.png)
 
 ## What was not run
 
-- Layout of every block but lw_mult_core: the other blocks are simulated from their schematics
-  with junction areas and estimated wire loads.
-- Noise in transient: ngspice's devices are silent there, so the noise figures are .noise
-  estimates only, without mismatch.
-- The specification's logic items (a bench around a logic model, an Icarus reset test, the
-  OpenROAD flow and its slack, a logic fault) have no subject here, because the IP has no
-  synthesised logic. Its sequencing is two latches and a few gates drawn as transistors and
-  simulated with the rest.
+- Layout of every block but lw_mult_core: the other blocks are simulated from their schematics with
+  junction areas and estimated wire loads.
+- Noise in transient: ngspice's devices are silent there, so the noise figures are .noise estimates
+  only, without mismatch.
+- The specification's logic items (a bench around a logic model, an Icarus reset test, the OpenROAD
+  flow and its slack, a logic fault) have no subject here, because the IP has no synthesised logic.
+  Its sequencing is two latches and a few gates drawn as transistors and simulated with the rest.
 - Mismatch at slow_cold and fast_hot for the delay: the delay's mismatch samples run at typical
   only, and the thresholds' at all three corners.
-- The trim step is wider than the plan's 1.5% (design notes, "Threshold after trim").
