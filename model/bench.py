@@ -76,13 +76,16 @@ def collect(parts, sim, corner):
     return found
 
 
-def run(environ, root):
+def run(environ, root, parts=PARTS, judged=True):
+    """The parts' figures; judged also runs the power-up and compares the delays."""
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if key not in environ:
             raise MeasureError(f"{key} is not set")
     corner = corner_from(environ)
     sim = Simulator(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"])
-    model = collect(PARTS, sim, corner)
+    model = collect(parts, sim, corner)
+    if not judged:
+        return model
     if "delay_model_ms" not in model:
         raise MeasureError("the delay part gave no delay_model_ms")
 
@@ -98,9 +101,17 @@ def run(environ, root):
     return figures
 
 
-def main():
+def main(argv):
+    """The whole bench, or with a part's name that part alone (verify/trim_codes.toml)."""
+    names = {part.__name__.rsplit(".", 1)[-1]: part for part in PARTS}
+    if len(argv) > 2 or argv[1:] and argv[1] not in names:
+        print(f"usage: python3 -m model.bench [{'|'.join(names)}]", file=sys.stderr)
+        return 2
     try:
-        figures = run(os.environ, os.getcwd())
+        if argv[1:]:
+            figures = run(os.environ, os.getcwd(), [names[argv[1]]], judged=False)
+        else:
+            figures = run(os.environ, os.getcwd())
     except (MeasureError, ValueError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
@@ -110,4 +121,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -27,11 +27,13 @@ IREF_LOADS = """XLCMP ib_cmp ib_cmp 0 0 sg13_lv_nmos w=0.5u l=10u
 XLOUT ib_out ib_out 0 0 sg13_lv_nmos w=0.5u l=10u
 XLREF 0 vref 0 0 sg13_lv_nmos w=2u l=2u
 """
-ITRIP_LOAD = """XRT1 itrip trip_1 0 rppd w=0.5u l=5300u b=0
-XRT2 trip_1 trip_2 0 rppd w=0.5u l=5300u b=0
-XRT3 trip_2 trip_3 0 rppd w=0.5u l=5300u b=0
-XRT4 trip_3 0 0 rppd w=0.5u l=5300u b=0
+# the core and lw_mult joined as at the top level, biased by lw_iref as the ceq bench does
+IREF_BIAS = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "benches", "iref_bias.inc")
+RING = f""".include {os.path.normpath(IREF_BIAS)}
+XCORE vdd 0 tmr tmr xm xm b b xn xn pb ib lw_mult_core
+XCTL vdd 0 ichg tmr xm v0 dis done ib pb lw_mult
 """
+
 OPTIONS = ".options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13"
 
 # The AC decks go straight to gmin stepping: the plain first Newton pass met a singular matrix at
@@ -191,12 +193,7 @@ Vtmr vt 0 {{vtmr}}
 Lfeed vt tmr 1e12
 Isink xm 0 {{ic}}
 Iac 0 tmr dc 0 ac 1
-XIREF vdd 0 ib_cmp ib ib_out ichg_ref itrip vref lw_iref
-Vichg ichg_ref ichg 0
-{IREF_LOADS}{ITRIP_LOAD}
-XCORE vdd 0 tmr tmr xm xm b b xn xn pb ib lw_mult_core
-XCTL vdd 0 ichg tmr xm v0 dis done ib pb lw_mult
-.control
+{RING}.control
 {"".join(runs)}.endc"""
 
 
@@ -222,12 +219,7 @@ Iac 0 tmr dc 0 ac {{actmr}}
 Iacm 0 xm dc 0 ac {{acxm}}
 Cholda b 0 {{cb}}
 Cholds tmr 0 {{ctmr}}
-XIREF vdd 0 ib_cmp ib ib_out ichg_ref itrip vref lw_iref
-Vichg ichg_ref ichg 0
-{IREF_LOADS}{ITRIP_LOAD}
-XCORE vdd 0 tmr tmr xm xm b b xn xn pb ib lw_mult_core
-XCTL vdd 0 ichg tmr xm v0 dis done ib pb lw_mult
-.control
+{RING}.control
 op
 let f_sink = i(Vichg) * {C_M_SHARE:.6f}
 alterparam ic = $&f_sink
@@ -278,11 +270,7 @@ def _lag_deck(v0, release, stop):
 Vdis dis 0 pwl(0 0 {RAMP:g} {{vdd}} {release:.6g} {{vdd}} {release + 1e-6:.6g} 0)
 Vdone done 0 0
 Vv0 v0 0 {v0:.5f}
-XIREF vdd 0 ib_cmp ib ib_out ichg itrip vref lw_iref
-{IREF_LOADS}{ITRIP_LOAD}
-XCORE vdd 0 tmr tmr xm xm b b xn xn pb ib lw_mult_core
-XCTL vdd 0 ichg tmr xm v0 dis done ib pb lw_mult
-.save v(tmr) v(dis) v(xm) v(b)
+{RING}.save v(tmr) v(dis) v(xm) v(b)
 .control
 tran 1u {stop:.6g} uic
 set wr_singlescale

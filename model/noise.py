@@ -2,11 +2,9 @@
 
 import math
 import os
-import sys
 from collections import OrderedDict
 
 from lwmeas.wave import MeasureError, read_table
-from model.spice import Simulator
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -288,29 +286,3 @@ def figures(sim, corner):
     if log10_years < 300:
         result["noise_est_mtbf_years"] = 10 ** log10_years
     return result
-
-
-def main():
-    try:
-        sim = Simulator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        corner = {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "process": os.environ["SIGNOFF_PROCESS"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-    except KeyError as missing:
-        print(f"model.noise: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        result = figures(sim, corner)
-    except MeasureError as error:
-        print(f"model.noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -6,7 +6,7 @@ import sys
 
 from lwmeas.wave import MeasureError, crossings, read_table
 
-from .spice import Simulator, printed_figures
+from .spice import printed_figures
 
 TARGET_FALL_V = 0.96
 CODES = 16
@@ -393,37 +393,15 @@ def compare(trim_folder, model_table, target):
         print(f"{key.replace('_mv', '')}_max_mv = {error:.3f}  (code {code:04b})")
 
 
-def corner_from_environment(environ):
-    return {
-        "name": environ["SIGNOFF_CORNER"],
-        "process": environ["SIGNOFF_PROCESS"],
-        "vdd": float(environ["SIGNOFF_VDD"]),
-        "temp": float(environ["SIGNOFF_TEMP"]),
-    }
-
-
 def main(argv):
-    if argv[1:2] == ["compare"] and len(argv) == 5:
-        try:
-            compare(*argv[2:])
-        except MeasureError as error:
-            print(f"model.threshold: {error}", file=sys.stderr)
-            return 1
-        return 0
-
-    try:
-        sim = Simulator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        corner = corner_from_environment(os.environ)
-    except KeyError as missing:
-        print(f"model.threshold: {missing.args[0]} is not set", file=sys.stderr)
+    if argv[1:2] != ["compare"] or len(argv) != 5:
+        print("usage: python3 -m model.threshold compare TRIM_FOLDER MODEL_TABLE CSV", file=sys.stderr)
         return 2
     try:
-        results = figures(sim, corner)
+        compare(*argv[2:])
     except MeasureError as error:
         print(f"model.threshold: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

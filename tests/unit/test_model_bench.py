@@ -91,8 +91,13 @@ class Environment(unittest.TestCase):
 
     def test_main_exits_non_zero(self):
         with mock.patch.dict(os.environ, {}, clear=True), redirect_stderr(io.StringIO()) as error:
-            self.assertEqual(bench.main(), 1)
+            self.assertEqual(bench.main(["model.bench"]), 1)
         self.assertIn("SIGNOFF_DIR", error.getvalue())
+
+    def test_unknown_part_is_refused(self):
+        with redirect_stderr(io.StringIO()) as error:
+            self.assertEqual(bench.main(["model.bench", "nopart"]), 2)
+        self.assertIn("usage", error.getvalue())
 
 
 if __name__ == "__main__":

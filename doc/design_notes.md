@@ -570,9 +570,11 @@ feed, has the whole comparator in its linear range and a gain of 2.3 to 5.7 mill
 | mean time between false trips, log10 years | 63 | 98 | 151 |
 
 The figures come from `signoff sim build/noise.toml noise --corner C --samples 0`, a scratch
-configuration with the locked corners and one command bench (`python3 -m model.noise`), since the
-model bench does not exist yet. They were run at commit 6a605ec on 2026-12-25, on the schematics
+configuration with the locked corners and one command bench that ran the noise part alone, made
+before the model bench existed. They were run at commit 6a605ec on 2026-12-25, on the schematics
 of lw_iref, lw_comp and lw_div (the extracted core takes no part in these decks), without mismatch.
+The model bench now runs the part (`python3 -m model.bench noise` runs it alone), and in the
+`signoff run` of commit bfc5df0 it printed the same figures to the digits above.
 
 VREF's own noise is 95 to 98% of the variance, so a quieter threshold would start in lw_iref, not
 in the comparator. Only 10 to 17% of the variance lies below 1 kHz and about half lies above
