@@ -53,8 +53,8 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
        80 kHz. R_k and R_n return to VSS, so the V0 buffer stays out of the ring. The lag is a model
        term.
      - cc_loop at three corners, TMR at 0.2, 0.4 and 0.6 V, each conveyor's own loop and the ring
-       broken at each conveyor
-     - exists; passes (lowest margin 52.4 degrees, CI run of 9b4f9a9, extracted core, with the biases from lw_iref)
+       broken at each conveyor; model (model_delay), whose lag term comes from a block transient
+     - exists; passes (lowest margin 52.4 degrees, CI run of 9b4f9a9, extracted core, with the biases from lw_iref); the lag is -38 to -250 us and the model's delay is within 0.9 to 3.7% of the whole circuit's (signoff run of bfc5df0)
    * - R5
      - Width-made trim steps are PTAT, so a full-scale correction drifts 14 mV over temperature, and
        a binary search leaves a one-sided residue.

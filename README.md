@@ -59,6 +59,10 @@ The margin is the distance to the nearer limit, at the corner or sample where it
 The run ended SIGNOFF PASS on both configurations: every row below passes, and both planted
 circuit faults are caught.
 The datasheet, doc/datasheet.md, takes its figures from the same run.
+The CI run of commit 566c492 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), whose
+circuits and benches are those of bfc5df0, ended SIGNOFF PASS on both configurations with the
+same figures for the rows checked (delay, model_delay, mirror_ratio). It took 14.3 minutes (858 s)
+of wall time on 8 cores with the machine to itself, unit tests and both configurations included.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |
 |---|---|---|---|---|---|
