@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from .trim import top_level
-from .wave import MeasureError, first_at_or_after, logic_edges, read_table, value_at
+from .wave import MeasureError, first_at_or_after, logic_edges, print_figures, read_table, value_at
 
 BRANCHES = ["IB_CMP", "IB_CC", "IB_OUT", "ICHG", "ITRIP"]
 STOP_MS = 6.0
@@ -100,8 +100,7 @@ def main():
     except MeasureError as error:
         print(f"lwmeas.oppoint: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(values, 4)
     return 0
 
 

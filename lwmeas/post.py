@@ -10,7 +10,7 @@ import re
 import sys
 
 from .wave import (MeasureError, average, crossings, farthest_from, first_at_or_after,
-                   logic_edges, phase_margin, read_table, value_at)
+                   logic_edges, phase_margin, print_figures, read_table, value_at)
 
 VTH_RISE_MAX = 1.06
 RAMP_START_V = 0.6
@@ -282,8 +282,7 @@ def main(argv):
     except MeasureError as error:
         print(f"lwmeas.post {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

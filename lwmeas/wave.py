@@ -146,3 +146,9 @@ def phase_margin(frequency, real, imag):
             crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
             margins.append(180 + crossing if crossing <= 0 else abs(crossing - 180))
     return min(margins) if margins else 180.0
+
+
+def print_figures(figures, digits=6):
+    """Each figure as a "name = number" line, the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")

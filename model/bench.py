@@ -6,7 +6,7 @@ from collections import OrderedDict
 
 from lwmeas import post
 from lwmeas.trim import top_level
-from lwmeas.wave import MeasureError, crossings, read_table, value_at
+from lwmeas.wave import MeasureError, crossings, print_figures, read_table, value_at
 
 from . import delay, noise, threshold
 from .spice import Simulator
@@ -115,8 +115,7 @@ def main(argv):
     except (MeasureError, ValueError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -17,11 +17,11 @@ XLB B R VSS VSS sg13_lv_nmos w=0.9u l=40u ng=3
 XNA A A VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ; the excess, 5 nA; twice the length of XRD's fingers doubles the gain of the copies below without more gate area on B
 XNB B B VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1
 XMS SS B VSS VSS sg13_lv_nmos w=4.8u l=20u ng=32 ; sink, 64 times XNB: 320 nA at rest, for a crossover near 55 kHz (hold_loop), so TMR follows V0's settling after a power-up
-XMSS OUT DIS SS VSS sg13_lv_nmos w=1u l=2u ; cuts the sink outside DIS; long, as its leak would pull the V0 tap
+XMSS OUT DIS SS VSS sg13_lv_nmos w=1u l=2u ; cuts the sink outside DIS; long, as its leak would pull the V0 tap; 1 um wide for the doubled sink
 XNU PG A VSS VSS sg13_lv_nmos w=0.45u l=20u ng=3 ; 30 nA at rest into the pull-up mirror
 XPG PG PG VDD VDD sg13_lv_pmos w=1u l=1u ; pull-up mirror, 1:11, 10 nA over the sink, near the core's standing sink at TMR
 XPU PU PG VDD VDD sg13_lv_pmos w=11u l=1u ng=11 ; eleven of XPG: 330 nA
-XPUS OUT DISN PU VDD sg13_lv_pmos w=1u l=2u ; as XMSS
+XPUS OUT DISN PU VDD sg13_lv_pmos w=1u l=2u ; as XMSS, for the doubled pull-up
 XTIE OUT DISN IN VSS sg13_lv_nmos w=0.3u l=4u ; OUT rests at the V0 tap outside DIS, so the switches see no drain-source voltage at the start
 XST TMR DIS OUT VSS sg13_lv_nmos w=1u l=1u ; long L, its leak at ff, 70 C stays under 1% of ICHG
 XSM XM DIS OUT VSS sg13_lv_nmos w=1u l=1u ; as XST, for the top of C_m

@@ -2,9 +2,11 @@ import math
 import os
 import tempfile
 import unittest
+from contextlib import redirect_stdout
+from io import StringIO
 
 from lwmeas.wave import (MeasureError, average, crossings, farthest_from, logic_edges,
-                         phase_margin, read_table, value_at)
+                         phase_margin, print_figures, read_table, value_at)
 
 
 def write(folder, name, text):
@@ -159,6 +161,14 @@ class PhaseMargin(unittest.TestCase):
         real, imag = one_pole_loop(-1e4, [1, 1000], self.frequencies)
         with self.assertRaisesRegex(MeasureError, "positive feedback"):
             phase_margin(self.frequencies, real, imag)
+
+
+
+class PrintedFigures(unittest.TestCase):
+    def test_lines_in_order_with_digits(self):
+        with redirect_stdout(StringIO()) as out:
+            print_figures({"delay_ms": 1.23456789, "edges": 3}, 4)
+        self.assertEqual(out.getvalue(), "delay_ms = 1.235\nedges = 3\n")
 
 
 if __name__ == "__main__":
