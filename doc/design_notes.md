@@ -374,8 +374,8 @@ iref_start at the three corners (ratio 0.0012 or less).
   ideal 50 nA and IB from an ideal 20 nA, where lw_iref gives 42 to 66 nA of ICHG and 17 to 26 nA
   of IB_CC over the corners (op bench, 2026-12-25). They now take both from lw_iref through
   benches/iref_bias.inc, as ceq does. The lowest conveyor margin moved from 56.7 to 52.4 degrees
-  at fast_hot and the hold loop's from 58.3 to 56.9 degrees, both above 45 (cc_loop and
-  hold_loop at three corners, extracted core, 2026-12-25, before and after).
+  at fast_hot (CI runs of 9c2d8a4 and 9b4f9a9) and the hold loop's from 58.3 to 56.9 degrees
+  (hold_loop at three corners before and after, 2026-12-25), both above 45, on the extracted core.
 - **The pedestal passed 5 mV in 5 of 100 mismatch samples.** In the 100-sample run of
   doc/verification.md (por at typical, commit 029e210) pedestal_first reached 5.94 mV and
   pedestal_second 5.09 mV. Read with its sign from the saved waveforms, the first pedestal was
