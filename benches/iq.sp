@@ -6,11 +6,7 @@ Lode-Warden supply current during the delay and after release
 Vsup vin 0 pwl(0 0 100u {vdd} 7.5m {vdd})
 Rsup vin vdd 10
 
-* trim code 1000
-Rt3 t3 vdd 1k
-Rt2 t2 0 1k
-Rt1 t1 0 1k
-Rt0 t0 0 1k
+.include benches/trim_code.inc
 
 XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
 

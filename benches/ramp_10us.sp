@@ -6,11 +6,7 @@ Lode-Warden 10 us supply ramp, release, brief power loss and second release
 Vsup vin 0 pwl(0 0 10u {vdd} 6.01m {vdd} 6.02m 0 6.22m 0 6.23m {vdd} 12.23m {vdd})
 Rsup vin vdd 10
 
-* trim code 1000
-Rt3 t3 vdd 1k
-Rt2 t2 0 1k
-Rt1 t1 0 1k
-Rt0 t0 0 1k
+.include benches/trim_code.inc
 
 XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
 

@@ -1,6 +1,9 @@
-* Trim code applied to TRIM3..TRIM0 through 1 kohm each: code 1000 unless a corner of
-* verify/crossings.toml sets the parameter code. Included by por.sp, por_50us.sp and brownout.sp.
-.param code=8
+* Trim code on TRIM3..TRIM0 through 1 kohm each, included by every whole-circuit deck.
+* Each corner runs at its nominal trimmed code, the code that the trim bench picks there without
+* mismatch (`signoff sim signoff/lode_warden.toml trim --samples 0` on commit e5db978): typical 6,
+* slow_cold 11, fast_hot 1. A plain deck sees its corner only through the supply, so the code is
+* keyed on vdd. The corners of verify/ set the parameter code where the supply would mislead.
+.param code = {(vdd < 1.14) ? 11 : ((vdd > 1.26) ? 1 : 6)}
 Et3 s3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
 Et2 s2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
 Et1 s1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}

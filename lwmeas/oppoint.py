@@ -34,7 +34,7 @@ def probed_top(top):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, top):
+def deck(header, netlist, top, trim_code):
     probes = " ".join(f"i(v.xdut.vam_{net.lower()})" for net in BRANCHES)
     return f"""Lode-Warden bias branches
 .include {header}
@@ -43,10 +43,7 @@ def deck(header, netlist, top):
 .options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 Vsup vin 0 pwl(0 0 100u {{vdd}})
 Rsup vin vdd 10
-Rt3 t3 vdd 1k
-Rt2 t2 0 1k
-Rt1 t1 0 1k
-Rt0 t0 0 1k
+.include {trim_code}
 XDUT vdd 0 t3 t2 t1 t0 rstn lode_warden
 Cload rstn 0 1p
 XLOAD load rstn vdd 0 sg13g2_inv_1
@@ -91,7 +88,8 @@ def main():
     try:
         path = os.path.join(folder, "oppoint.sp")
         with open(path, "w") as handle:
-            handle.write(deck(header, netlist, probed_top(top_level(os.getcwd()))))
+            handle.write(deck(header, netlist, probed_top(top_level(os.getcwd())),
+                             os.path.join(os.getcwd(), "benches", "trim_code.inc")))
         with open(os.path.join(folder, "oppoint.log"), "w") as log:
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         if result.returncode != 0:

@@ -17,7 +17,7 @@ POWER_UP_STOP = 4e-3
 
 
 def power_up_deck(root):
-    """Whole circuit from 0 V: 100 us ramp to VDD, trim code 1000, RESET_N on its load.
+    """Whole circuit from 0 V: 100 us ramp to VDD, the corner's nominal trim code, RESET_N on its load.
 
     uic starts from the same all-zero state that the por bench's operating point finds, without
     the first Newton pass, which met singular matrices in the block decks.

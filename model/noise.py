@@ -13,6 +13,7 @@ SECONDS_PER_YEAR = 365.25 * 86400
 RESISTOR_TOLERANCE = 0.20
 RESISTOR_CURRENT = 100e-9
 MARGIN_V = 0.015
+TRIM_CODE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "trim_code.inc")
 POINTS_PER_DECADE = 50
 LOW_HZ = 1.0
 TOP_HZ = (1e8, 1e10)
@@ -178,11 +179,8 @@ def divider_deck(trip):
     return f""".options reltol=1e-5 vntol=1e-7 abstol=1e-13
 Vsup vin 0 {{vdd}}
 Rsup vin vdd 10
-* code 1000 and GOOD high: the stack as it stands just above the falling threshold
-Rt3 t3 vdd 1k
-Rt2 t2 0 1k
-Rt1 t1 0 1k
-Rt0 t0 0 1k
+* the corner's nominal code and GOOD high: the stack as it stands just above the falling threshold
+.include {TRIM_CODE}
 Rgood good vdd 1k ; GOOD high, so the HYS element is off
 XDIV vdd 0 t3 t2 t1 t0 good vdiv lw_div
 .control
