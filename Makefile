@@ -44,7 +44,7 @@ layout_plot: $(GDS)
 	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(GDS) -rd png=doc/lw_mult_core.png
 
 por: $(VENV)/bin/python $(GDS)
-	$(SIM) por --corner $(CORNER)
+	$(SIM) por --corner $(CORNER) --samples 0
 	$(VENV)/bin/python tools/plot_por.py build/signoff/lode_warden.sim.por/spec/por/$(CORNER)/por.txt doc/por_$(CORNER).png \
 	  "por bench, $(CORNER) corner, schematic blocks with the extracted core"
 
