@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := ramp_10us ramp_10ms brownout iq trim iref_start cc_loop dip z2_sink hold_loop op
 CROSSINGS := ss_cold_108_passives_bcs,ff_hot_108,ss_cold_132,tt_passives_wcs,tt_passives_bcs
 
-.PHONY: test por unit pending layout layout_plot rules crossings mismatch trim_codes datasheet_plots $(BENCHES)
+.PHONY: test por unit pending layout layout_plot rules crossings mismatch mismatch_fast_hot trim_codes datasheet_plots $(BENCHES)
 
 # every configuration simulates the drawn core, so the GDS comes first
 test: unit layout rules pending
@@ -75,6 +75,9 @@ crossings: $(GDS)
 
 mismatch: $(GDS)
 	-signoff run verify/mismatch.toml | tee build/mismatch.log
+
+mismatch_fast_hot: $(GDS)
+	-signoff run verify/mismatch_fast_hot.toml | tee build/mismatch_fast_hot.log
 
 # outside CI: every trim code at typical on the transistors, then the threshold model's table, and
 # both code by code in $(TRIM_CODES_OUT)/trim_codes.csv
