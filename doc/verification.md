@@ -7,7 +7,8 @@ and the trim code is forced to its ends, and a 100-sample mismatch run of por an
 Their configurations are verify/crossings.toml and verify/mismatch.toml, and they repeat the
 limits of the specification and of the project's own rows. The figures below are printed by
 tools/corner_table.py from each run's spec/values.csv. Every whole-circuit figure comes from
-schematic blocks with the extracted lw_mult_core, as in CI.
+schematic blocks with the extracted lw_mult_core, as in CI, except in the last two sections, which
+compare the schematic of the core as well and say so.
 
 ## Crossings
 
@@ -150,3 +151,91 @@ The untrimmed falling threshold (code 1000, printed by the stretch row untrimmed
 from 0.908 to 0.954 V, so 2 of 100 samples fall below the plan's -5% about 0.96 V (0.912 V). Its
 nominal point sits low on purpose (design notes, "Code 1000 stays low"). After trim every sample
 lies within 0.951 to 0.968 V, with hysteresis 28.0 to 32.4 mV.
+
+## Delay model against K
+
+The model_delay row judges the delay model at K = 12 only. To see how the model follows K, R_k was
+rebuilt with 8 and 16 rhigh units instead of 12 (XRK1 to XRKn in spice/lw_mult_core.sp, R_n left at
+one unit) in scratch copies of the project, and the whole circuit and the model bench were run at
+each K. The layout was not redrawn, so every run here simulates the schematic of lw_mult_core
+(`--schematic`), K = 12 included, and every figure is a schematic figure. All runs were made on
+2026-12-25 on commit 1a6ff62, at the corners' nominal trim codes:
+
+- transistors: `signoff sim signoff/lode_warden.toml por --corner C --samples 0 --schematic`,
+  first delay (delay1_ms, the delay row's figure);
+- model at K: `signoff sim signoff/lode_warden.toml model --corner C --samples 0 --schematic` on
+  the same copy, so its block runs measure the core at that K. At K = 8 and 16 the copy's
+  model/delay.py also had C_M_SHARE set to that K's share of ICHG in C_m (24/232 and 24/424), see
+  below. The bench's own power-up gave the same transistor delay as por to five digits in every run;
+- model curve: the model's own K dependence, c_eq_of_k and lag_of_k of model/delay.py evaluated at
+  K with the block figures of the K = 12 run at the same corner (what the bench prints as
+  delay_k5_ms to delay_k25_ms, at K = 8 and 16).
+
+The error is (model - transistors) / transistors. The model_delay row allows 10% in magnitude.
+
+| K | corner | transistors, ms | model at K, ms | error, % | model curve from K = 12, ms | error, % |
+|---|---|---|---|---|---|---|
+| 8 | typical | 1.3190 | 1.3429 | +1.81 | 1.3510 | +2.43 |
+| 12 | typical | 1.9046 | 1.9341 | +1.55 | 1.9289 | +1.28 |
+| 16 | typical | 2.4876 | 2.5250 | +1.51 | 2.5096 | +0.89 |
+| 8 | slow_cold | 1.5129 | 1.5060 | -0.46 | 1.5179 | +0.33 |
+| 12 | slow_cold | 2.2308 | 2.2247 | -0.27 | 2.2091 | -0.97 |
+| 16 | slow_cold | 2.9348 | 2.9316 | -0.11 | 2.9067 | -0.96 |
+| 8 | fast_hot | 1.0990 | 1.1441 | +4.11 | 1.1575 | +5.32 |
+| 12 | fast_hot | 1.5690 | 1.6293 | +3.84 | 1.6265 | +3.66 |
+| 16 | fast_hot | 2.0383 | 2.1153 | +3.78 | 2.0957 | +2.82 |
+
+No error reaches the row's 10%. The largest is the curve at K = 8 and fast_hot, 5.3%. The
+misses are these:
+
+- **The model bench as it stands stops at K = 8 at typical and fast_hot** with "no K up to 100
+  gives 100 mV on R_n". Its C_eq deck sinks ICHG x 24/328 at the top of C_m, the K = 12 share,
+  whatever K the core has, so at K = 8 it read the drop on R_n as 81.5 mV (typical) and 71.3 mV
+  (fast_hot) where a ramp gives 115.3 and 101.0 mV, and smallest_k cannot scale that to 100 mV at
+  any K. With the share of the K in use the bench runs and gives the figures above. Unchanged,
+  it gave the same delays within 0.2 us where it ran (K = 16 at the three corners, K = 8 at
+  slow_cold). The fault is in model/delay.py, which this work does not change.
+- **The error does not grow with K between 8 and 16.** Re-measured at each K it falls slightly,
+  from 1.81 to 1.51% at typical and from 4.11 to 3.78% at fast_hot. Most of the excess is a
+  shortfall in TMR's swing in the whole circuit and a longer start wait in the model's lw_out run
+  (design notes, "Delay model"), so in time it grows with the delay (45, 60 and 77 us at fast_hot)
+  and in percent it stays nearly level. The curve's error falls faster (5.32 to 2.82% at fast_hot),
+  because its excess is nearly a fixed time (32, 24 and 22 us at typical, 58, 57 and 57 us at
+  fast_hot). The curve leaves out a term that grows with K: lag_of_k scales the whole lag as
+  CCII1's pole, while CCII1's standing offset adds a lag in proportion to K (design notes, "The lag
+  against K"). Between K = 8 and 16 the curve stays within 25 us of the model re-measured at each
+  K, and that term cancels part of the growing swing shortfall.
+- The model's own range check puts the smallest K at 8 for fast_hot (k_min, drop on R_n
+  101.0 mV at K = 8), so K = 8 is at the edge of the range the model claims there.
+
+## Multiplier loops with the schematic core
+
+Review row D3 asks for cc_loop on the extracted core and on the schematic core. Both were run at
+the three corners on 2026-12-25 on commit 1a6ff62
+(`signoff sim signoff/lode_warden.toml cc_loop --corner C`, with and without `--schematic`), with
+the bias from lw_iref as the bench now takes it. The other blocks are schematics in both.
+
+| corner | extracted core, pm1 / pm2, deg | schematic core, pm1 / pm2, deg |
+|---|---|---|
+| typical | 63.98 / 64.41 | 65.79 / 66.54 |
+| slow_cold | 73.21 / 73.39 | 74.55 / 75.21 |
+| fast_hot | 52.43 / 52.88 | no figure: the post stops (55.4 / 56.2 from the same run, see below) |
+
+The schematic run at fast_hot fails in the post again, with "loop gain starts at 143 degrees". The
+failing file is the ring broken at CCII1 at the first level, TMR = 0.2 V with no current into C_m.
+With no C_m current Z1 puts nothing into R_k, so B sits at 0.25 mV and CCII2's X at 4.6 mV. Both
+conveyors of the ring are then off, and the ring's gain is at most 1.1e-4 over the sweep (1.2e-3 on
+the extracted core). Its phase is that of leakage paths, not of the loop. It reads 143 degrees at 1
+Hz on the schematic and 120 degrees on the extracted core, which is why only the schematic trips the
+post's sign check at 135 degrees. The first level is as dead at the other corners (gain 4.5e-4 and
+5.7e-4 at typical and slow_cold, phase 45 and 6 degrees) and at fast_hot's own V0 (0.243 V, gain
+1.4e-4, 142 degrees). 1 nA into C_m already gives the ring a gain of 1.8 to 4.3 at 1 Hz (operating
+points and 1 Hz loop gains from a scratch copy of the bench's deck at fast_hot, schematic and
+extracted core). The circuit does not sit in that state while the ring is biased. While DIS, the
+buffer holds the top of C_m against CCII1's offset, so Z1 drives R_k, and at release B stood at 58
+mV (typical) and 81 mV (fast_hot) in the model's lag runs at K = 12. The margins of the schematic
+run's other files, read with the post's own phase_margin, are 55.4 (ring at CCII1) and 56.2 degrees
+(ring at CCII2), both at TMR = 0.4 V with 3 nA into C_m, against 52.4 and 52.9 degrees on the
+extracted core at the same level. The bench (benches/cc_loop.sp) and its post are not changed here.
+Either a small C_m current at the first level or a post that judges the sign only where the loop's
+gain reaches 1 would give the schematic a figure.
