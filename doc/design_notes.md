@@ -517,12 +517,17 @@ which the model does not cover.
 
 Failures met while building the bench:
 
-- **The start wait of lw_out alone is 6 to 10 us longer than the whole circuit's.** The LOWOK
-  filter swings LOWN from the supply, and in the power-up GOOD rises with the supply near 1.0 V
-  and still ramping, not at VDD. The difference is at most 0.6% of the delay and is left in.
-- **At fast_hot V0 sits 6 mV higher in the whole circuit (0.249 V at DIS's fall) than in the block
-  run (0.243 V), and TMR trips 3 mV lower.** The swing is then 2.7% smaller, which is most of the
-  3.7% at that corner. The cause is not traced yet.
+- **The start wait of lw_out alone is 6 to 7 us longer than the whole circuit's.** We first put
+  this down to GOOD rising on a supply that is still ramping. The cause is the bench's own load.
+  The bias and trip decks of model/delay.py add IREF_LOADS, whose XLOUT diode (W/L = 0.5/10 um)
+  sits on IB_OUT beside lw_out's own bias diode (2/10 um), so lw_out runs on 80% of its bias and
+  the LOWOK filter's 5 nA discharge takes 25% longer. With XLOUT left out of a copy of the trip
+  deck the wait is 28.9, 35.5 and 22.0 us at typical, slow_cold and fast_hot, against 28.7, 35.5
+  and 22.1 us in the whole circuit and 36.1, 41.7 and 29.2 us with XLOUT (schematic core, runs of
+  the next entry). model/delay.py has not been changed for it.
+- **At fast_hot TMR starts 8.5 mV higher and trips 2.8 mV lower in the whole circuit than in the
+  block runs.** The swing is then 3.1% smaller. Traced in "The whole circuit against the block runs
+  at fast_hot" below.
 - **The first bias run went to a transient operating point at fast_hot.** lw_out held with GOOD
   high had its latches undecided, and gmin and source stepping both failed. Every transient deck of
   the model now starts from 0 V with uic and ramps the supply in 10 us, as a power-up does, and the
@@ -540,6 +545,82 @@ Failures met while building the bench:
   fails at every corner, while model_delay still passes (1.74, 1.16 and 3.89%), because the model
   follows N. The whole circuit's delay falls to 1.51, 1.77 and 1.23 ms, inside the delay rows.
   Run on a patched copy of the worktree with the same command, 2026-12-25.
+
+#### The whole circuit against the block runs at fast_hot
+
+These figures come from the K = 12 runs of doc/verification.md ("Delay model against K"), por and
+the model bench at fast_hot with the schematic core on commit 1a6ff62 (2026-12-25), and from
+scratch copies of their decks with probes added. There the model gives 1.6293 ms and the whole
+circuit 1.5690 ms. In the whole circuit GOOD rises at 78.2 us, with the supply at 1.03 V on its
+100 us ramp (code 0001), and DIS clears at 100.3 us. TMR leaves at 0.2516 V and DONE rises with
+TMR at 0.6015 V, where the model takes V0 = 0.2431 V from its bias run and 0.6043 V from its trip
+run. Three causes account for it:
+
+1. **V0 has not settled when DIS clears.** V0 reads 0.2506 V at DIS's fall and settles to
+   0.2417 V within about 50 us, and VREF is then 3.5 mV above its final 0.4938 V. lw_iref and the
+   trip string take tens of microseconds to settle once the supply stops rising, and fast_hot has
+   both the earliest GOOD and the shortest filter wait (22 us). With a 10 us supply ramp V0 was
+   still 0.2543 V when DIS cleared, 22 us after the ramp's end. So the comment on lw_out's filter,
+   which says V0 has settled before DIS clears, does not hold at fast_hot. The buffer adds a
+   pedestal of 1.0 mV, and TMR starts 8.5 mV above the model's V0. This is the circuit's own
+   behaviour, which the model leaves out by reading V0 from a settled run.
+2. **The hold buffer draws 0.41 nA from the V0 tap outside DIS.** XTIE joins the buffer's output
+   to V0 outside DIS, and at fast_hot the sink switch XMSS, which is off, leaks 2.59 nA from that
+   node. The gate current of XTIE itself (its gate at VDD) supplies 2.1 nA and V0 the other
+   0.41 nA (ammeters in each branch of a copy of lw_mult_hold, 0.9 ms into the power-up). On R_0
+   that is 1.5 mV, so V0 settles at 0.2417 V instead of 0.2431 V and VTRIP at 0.6064 V instead of
+   0.6078 V, while ITRIP is 65.94 nA in both (op bench and the model's bias run). A 0.41 nA sink on
+   V0 lowers the trip run's trip point by 1.5 mV.
+3. **The model's trip run starves lw_out** (entry above). Its trip comparator switches 3.9 mV
+   below VTRIP, against 5.1 mV without XLOUT and 5.05 mV in the whole circuit.
+
+The lag run of the model with TMR starting at 0.2516 V, timed to 0.6015 V, takes 1.5498 ms from
+DIS to the trip, against 1.5469 ms in the whole circuit, so the three causes close the account:
+
+| part of the model's excess at fast_hot, K = 12 | us |
+|---|---|
+| start wait, lw_out on 80% of its bias | 7.1 |
+| trip point 2.8 mV lower (1.5 mV from the V0 tap's leak, 1.1 mV from the comparator's bias) | 12.6 |
+| TMR starting 8.5 mV above the model's V0 | 37.6 |
+| rest, the lag run against the whole circuit | 3.0 |
+| total (1.6293 against 1.5690 ms) | 60.3 |
+
+None of the other suspects takes part. The extracted core gives the same V0 at DIS's fall
+(0.2506 V), start (0.2516 V) and trip point (0.6015 V) as the schematic in por at fast_hot. The
+supply is the same 1.32 V through 10 ohm in every deck, ITRIP is the same, and the trim code acts
+only through the moment GOOD rises. At typical the same causes are smaller: DIS clears 13.5 us
+after the ramp's end with TMR at 0.2112 V against the model's 0.2072 V, the start wait differs by
+7.4 us and the whole circuit trips 0.5 mV higher, which together make about 30 us of the model's
+29.5 us excess. At slow_cold DIS clears 57 us after the ramp's end and TMR starts 0.7 mV above
+the model's V0. Leaving XLOUT out of the bias and trip decks would take about 12 us (0.8 points)
+off the error at fast_hot, and the two causes that remain are the circuit's.
+
+#### The lag against K
+
+The model writes the ring's lag as CCII1's pole. Once the ramp is steady the top of C_m trails TMR
+by tau times the slope, and lag_of_k scales the lag measured at one K by K C_m / C_eq. The runs at
+K = 8, 12 and 16 (doc/verification.md) show a second part. The trail at mid-ramp in the model's
+lag runs, TMR less the top of C_m, in mV:
+
+| corner | K = 8 | K = 12 | K = 16 | tau, us | standing offset, mV |
+|---|---|---|---|---|---|
+| typical | 24.94 | 13.43 | 7.60 | 174 | 13.4 |
+| slow_cold | 41.68 | 23.21 | 15.05 | 355 | 16.9 |
+| fast_hot | 12.87 | 4.62 | 0.22 | 89 | 15.2 |
+
+A straight line through K = 8 and 16 against the slope ICHG / C_eq predicts K = 12 within 0.3 mV
+at typical and fast_hot and 1.2 mV at slow_cold. The trail is tau times the slope less a standing
+offset V_os of 13 to 17 mV, by which CCII1's X sits above its Y when C_m carries no current
+(15 mV at fast_hot in the cc_loop deck's operating point with no sink). The lead that the trail
+gives the ramp, K C_m times the trail over ICHG, is then tau K C_m / C_eq less K C_m V_os / ICHG.
+lag_of_k keeps the first term and leaves out the second, which grows in proportion to K. At
+typical and K = 12 the two are 153 and 75 us. At fast_hot they nearly cancel (78 and 59 us), so
+the bench's tau there (tau_us, 9.6 us at K = 12 and negative at K = 16) is not CCII1's pole. The
+rest of the lag, after the first 50 mV of the ramp, follows the ramp (-1.1 to -1.2% of it at
+typical, -2.5 to -4.0% at slow_cold, +0.6% at fast_hot), the large-signal ramp against the
+small-signal C_eq, and lag_of_k scales it by K C_m / C_eq too. Between K = 8 and 16 the curve stays
+within 25 us of the model re-run at each K. Beyond K = 16 the left-out term moves the curve by
+about C_m V_os / ICHG a unit of K, 6 us at typical, an estimate from these fits that was not run.
 
 ### Comparator noise
 
