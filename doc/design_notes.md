@@ -523,8 +523,8 @@ Failures met while building the bench:
   sits on IB_OUT beside lw_out's own bias diode (2/10 um), so lw_out runs on 80% of its bias and
   the LOWOK filter's 5 nA discharge takes 25% longer. With XLOUT left out of a copy of the trip
   deck the wait is 28.9, 35.5 and 22.0 us at typical, slow_cold and fast_hot, against 28.7, 35.5
-  and 22.1 us in the whole circuit and 36.1, 41.7 and 29.2 us with XLOUT (schematic core, runs of
-  the next entry). model/delay.py has not been changed for it.
+  and 22.1 us in the whole circuit and 36.1, 41.7 and 29.2 us with XLOUT (schematic core, copies of
+  the K = 12 decks named in the next entry). model/delay.py has not been changed for it.
 - **At fast_hot TMR starts 8.5 mV higher and trips 2.8 mV lower in the whole circuit than in the
   block runs.** The swing is then 3.1% smaller. Traced in "The whole circuit against the block runs
   at fast_hot" below.
@@ -557,7 +557,7 @@ TMR at 0.6015 V, where the model takes V0 = 0.2431 V from its bias run and 0.604
 run. Three causes account for it:
 
 1. **V0 has not settled when DIS clears.** V0 reads 0.2506 V at DIS's fall and settles to
-   0.2417 V within about 50 us, and VREF is then 3.5 mV above its final 0.4938 V. lw_iref and the
+   0.2417 V within about 50 us, and VREF at DIS's fall is 3.5 mV above its final 0.4938 V. lw_iref and the
    trip string take tens of microseconds to settle once the supply stops rising, and fast_hot has
    both the earliest GOOD and the shortest filter wait (22 us). With a 10 us supply ramp V0 was
    still 0.2543 V when DIS cleared, 22 us after the ramp's end. So the comment on lw_out's filter,
@@ -585,22 +585,25 @@ DIS to the trip, against 1.5469 ms in the whole circuit, so the three causes clo
 | rest, the lag run against the whole circuit | 3.0 |
 | total (1.6293 against 1.5690 ms) | 60.3 |
 
-None of the other suspects takes part. The extracted core gives the same V0 at DIS's fall
-(0.2506 V), start (0.2516 V) and trip point (0.6015 V) as the schematic in por at fast_hot. The
-supply is the same 1.32 V through 10 ohm in every deck, ITRIP is the same, and the trim code acts
-only through the moment GOOD rises. At typical the same causes are smaller: DIS clears 13.5 us
-after the ramp's end with TMR at 0.2112 V against the model's 0.2072 V, the start wait differs by
-7.4 us and the whole circuit trips 0.5 mV higher, which together make about 30 us of the model's
-29.5 us excess. At slow_cold DIS clears 57 us after the ramp's end and TMR starts 0.7 mV above
-the model's V0. Leaving XLOUT out of the bias and trip decks would take about 12 us (0.8 points)
-off the error at fast_hot, and the two causes that remain are the circuit's.
+None of the other suspects takes part. The extracted core gives the same V0 at DIS's fall (0.2506
+V), start (0.2516 V) and trip point (0.6015 V) as the schematic in por at fast_hot. The supply is
+the same 1.32 V through 10 ohm in every deck, ITRIP is the same, and the trim code acts only through
+the moment GOOD rises. At typical the same causes are smaller: DIS clears 13.5 us after the ramp's
+end with TMR at 0.2112 V against the model's 0.2072 V, the start wait differs by 7.4 us and the
+whole circuit trips 0.5 mV higher, which together make about 30 us of the model's 29.5 us excess. At
+slow_cold DIS clears 57 us after the ramp's end and TMR starts 0.7 mV above the model's V0. With
+XLOUT left out of the bias and trip decks (a scratch copy of model/delay.py, model bench at the
+three corners, same commit and date) delay_err_pct becomes 1.09, 0.65 and 3.06% at typical,
+slow_cold and fast_hot, against 1.55, 0.27 and 3.84%, with the schematic core. On the extracted core
+at fast_hot it becomes 3.06% against 3.84%. The fast_hot model delay falls by 12.3 us, and the two
+causes left there are the circuit's.
 
 #### The lag against K
 
 The model writes the ring's lag as CCII1's pole. Once the ramp is steady the top of C_m trails TMR
 by tau times the slope, and lag_of_k scales the lag measured at one K by K C_m / C_eq. The runs at
 K = 8, 12 and 16 (doc/verification.md) show a second part. The trail at mid-ramp in the model's
-lag runs, TMR less the top of C_m, in mV:
+lag runs (at K = 8 and 16 those with the C_m share of that K), TMR less the top of C_m, in mV:
 
 | corner | K = 8 | K = 12 | K = 16 | tau, us | standing offset, mV |
 |---|---|---|---|---|---|
