@@ -123,9 +123,11 @@ def phase_margin(frequency, real, imag):
     """Lowest phase margin of a loop gain T (T = -v_return/v_inject, phase near 0 at low frequency).
 
     The margin is 180 degrees plus the unwrapped phase of T where |T| falls through 1. A loop whose
-    gain never falls through 1 from above has no crossover and gets 180. A gain that starts near
-    180 degrees is positive feedback or a sign error, and fails. A phase that has led past 180 degrees
-    (a parallel path that cancels the loop at low frequency) counts by its distance from 180.
+    gain never falls through 1 from above has no crossover and gets 180. A gain that reaches 1 and
+    starts near 180 degrees is positive feedback or a sign error, and fails. Below 1 everywhere the
+    starting phase is not judged, because a loop with no gain (the ring with no C_m current reads
+    1e-4) shows the phase of its leakage paths. A phase that has led past 180 degrees (a parallel
+    path that cancels the loop at low frequency) counts by its distance from 180.
     """
     if len(frequency) < 2:
         raise MeasureError("loop gain has fewer than two points")
@@ -136,7 +138,7 @@ def phase_margin(frequency, real, imag):
             phase[k] -= 360
         while phase[k] - phase[k - 1] < -180:
             phase[k] += 360
-    if abs(phase[0]) > 135:
+    if abs(phase[0]) > 135 and max(magnitude) >= 1:
         raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees: positive feedback or a sign error")
     margins = []
     for k in range(1, len(frequency)):

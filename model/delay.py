@@ -12,8 +12,10 @@ MID_RAMP_V = 0.35
 # levels of the C_eq fit, as shares of the way from V0 to the trip point (midpoint rule)
 CEQ_SHARES = (1 / 6, 1 / 2, 5 / 6)
 
-# share of ICHG that a nominal ramp puts into C_m (24 pF of 328 pF), as in the ceq bench
+# share of ICHG that a nominal ramp puts into C_m (24 pF of 328 pF at K = 12), as in the ceq bench;
+# a core of another K gets its own share from a first fit, and the fit is run again
 C_M_SHARE = 24 / 328
+SHARE_TOLERANCE = 0.05
 
 # ring ranges, from lw_mult_core.sp and the z2_sink bench
 Y1_TOP_V = 0.65          # CCII1's pMOS pair follows TMR up to here
@@ -22,9 +24,9 @@ V_R_MIN_V = 0.10         # smallest drop on R_k and R_n that keeps the offsets u
 
 K_SWEEP = (5, 10, 15, 20, 25)
 
-# loads on lw_iref's outputs that a deck does not use, as in benches/iref_bias.inc
+# loads on lw_iref's outputs that the lw_out decks do not use; IB_OUT gets none, because a diode
+# there beside lw_out's own took a fifth of its bias and lengthened the start wait by 25%
 IREF_LOADS = """XLCMP ib_cmp ib_cmp 0 0 sg13_lv_nmos w=0.5u l=10u
-XLOUT ib_out ib_out 0 0 sg13_lv_nmos w=0.5u l=10u
 XLREF 0 vref 0 0 sg13_lv_nmos w=2u l=2u
 """
 # the core and lw_mult joined as at the top level, biased by lw_iref as the ceq bench does
@@ -90,6 +92,10 @@ def lag_of_k(k, lag, k_eff, c_m, c_tmr):
     CCII1 drives C_m with one pole, tau = C_m / g_m, which K does not touch. Once the ramp is
     steady the top of C_m trails TMR by tau times the slope, and that charge left behind makes
     the ramp lead by tau K C_m / C_eq. So the lag scales with K C_m / C_eq.
+
+    CCII1's standing offset (X 13 to 17 mV above Y with no C_m current) adds a lag in proportion to
+    K that this scaling leaves out. From K = 8 to 16 the curve stays within 25 us of the bench run
+    at each K.
     """
     return lag * lag_share(k, c_m, c_tmr) / lag_share(k_eff, c_m, c_tmr)
 
@@ -165,15 +171,15 @@ echo "vtrip_v = $&m_vtrip"
 .endc"""
 
 
-def _ceq_deck(v0, levels):
-    """C_eq at TMR as the ceq bench fits it, at each level."""
+def _ceq_deck(v0, levels, share=C_M_SHARE):
+    """C_eq at TMR as the ceq bench fits it, at each level, with share of ICHG sunk at the top of C_m."""
     runs = []
     for k, level in enumerate(levels):
         runs.append(f"""alterparam vtmr = {level:.5f}
 reset
 op
 let f_ichg = i(Vichg)
-let f_sink = f_ichg * {C_M_SHARE:.6f}
+let f_sink = f_ichg * {share:.6f}
 alterparam ic = $&f_sink
 reset
 op
@@ -197,7 +203,7 @@ Iac 0 tmr dc 0 ac 1
 {"".join(runs)}.endc"""
 
 
-def _split_deck(v0, level):
+def _split_deck(v0, level, share=C_M_SHARE):
     """C_TMR and C_m apart, on the ceq run's operating point at one level.
 
     1 F to VSS holds one node still at 10 Hz. With B held, Z2 does not move and TMR sees C_TMR
@@ -221,7 +227,7 @@ Cholda b 0 {{cb}}
 Cholds tmr 0 {{ctmr}}
 {RING}.control
 op
-let f_sink = i(Vichg) * {C_M_SHARE:.6f}
+let f_sink = i(Vichg) * {share:.6f}
 alterparam ic = $&f_sink
 reset
 ac lin 1 10 10
@@ -329,13 +335,21 @@ def figures(sim, corner):
     # C_eq first over V0 to VTRIP, since the trip point needs the slope
     levels = [v0 + share * (vtrip - v0) for share in CEQ_SHARES]
     names = [f"ceq_{k}_pf" for k in range(len(levels))] + [f"vr_{k}_mv" for k in range(len(levels))]
-    ceq = sim.run("delay_ceq", "Lode-Warden model: C_eq at TMR", _ceq_deck(v0, levels), names)
-    c_eqs = [number(ceq, f"ceq_{k}_pf", 50, 1000) * 1e-12 for k in range(len(levels))]
-    c_eq = sum(c_eqs) / len(c_eqs)
-    passive = sim.run("delay_split", "Lode-Warden model: C_TMR and C_m apart",
-                      _split_deck(v0, levels[len(levels) // 2]), ["c_tmr_pf", "c_m_pf"])
-    c_tmr = number(passive, "c_tmr_pf", 1, 500) * 1e-12
-    c_m = number(passive, "c_m_pf", 1, 500) * 1e-12
+    share = C_M_SHARE
+    for attempt in range(2):
+        ceq = sim.run("delay_ceq", "Lode-Warden model: C_eq at TMR", _ceq_deck(v0, levels, share), names)
+        c_eqs = [number(ceq, f"ceq_{k}_pf", 50, 1000) * 1e-12 for k in range(len(levels))]
+        c_eq = sum(c_eqs) / len(c_eqs)
+        passive = sim.run("delay_split", "Lode-Warden model: C_TMR and C_m apart",
+                          _split_deck(v0, levels[len(levels) // 2], share), ["c_tmr_pf", "c_m_pf"])
+        c_tmr = number(passive, "c_tmr_pf", 1, 500) * 1e-12
+        c_m = number(passive, "c_m_pf", 1, 500) * 1e-12
+        fitted = c_m / c_eq
+        if abs(fitted / share - 1) <= SHARE_TOLERANCE:
+            break
+        share = fitted
+    else:
+        raise MeasureError(f"the C_m share of ICHG moved from {share:.4f} to {fitted:.4f} on the second fit")
     k_eff = k_effective(c_eq, c_m, c_tmr)
     v_r = number(ceq, f"vr_{len(levels) // 2}_mv", 0, 1000) * 1e-3
 
@@ -376,6 +390,7 @@ def figures(sim, corner):
     result["c_tmr_pf"] = c_tmr * 1e12
     result["c_m_pf"] = c_m * 1e12
     result["k_eff"] = k_eff
+    result["c_m_share"] = share
     result["tau_us"] = -lag / lag_share(k_eff, c_m, c_tmr) * 1e6
     for k in K_SWEEP:
         ramp_k = ramp_time(c_eq_of_k(k, c_m, c_tmr), v0, v_trip, ichg)

@@ -162,6 +162,9 @@ class PhaseMargin(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "positive feedback"):
             phase_margin(self.frequencies, real, imag)
 
+    def test_dead_loop_has_no_crossover_whatever_its_phase(self):
+        real, imag = one_pole_loop(-1e-4, [1, 1000], self.frequencies)
+        self.assertEqual(phase_margin(self.frequencies, real, imag), 180.0)
 
 
 class PrintedFigures(unittest.TestCase):

@@ -524,7 +524,10 @@ Failures met while building the bench:
   the LOWOK filter's 5 nA discharge takes 25% longer. With XLOUT left out of a copy of the trip
   deck the wait is 28.9, 35.5 and 22.0 us at typical, slow_cold and fast_hot, against 28.7, 35.5
   and 22.1 us in the whole circuit and 36.1, 41.7 and 29.2 us with XLOUT (schematic core, copies of
-  the K = 12 decks named in the next entry). model/delay.py has not been changed for it.
+  the K = 12 decks named in the next entry). The model's decks now leave IB_OUT to lw_out alone
+  (`signoff sim signoff/lode_warden.toml model --corner typical,fast_hot --samples 0`, 2026-12-25,
+  extracted core): the start wait reads 28.9 and 22.0 us against the whole circuit's 28.7 and
+  22.1 us, and delay_err_pct 1.11 and 3.06% at typical and fast_hot.
 - **At fast_hot TMR starts 8.5 mV higher and trips 2.8 mV lower in the whole circuit than in the
   block runs.** The swing is then 3.1% smaller. Traced in "The whole circuit against the block runs
   at fast_hot" below.

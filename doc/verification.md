@@ -194,7 +194,13 @@ misses are these:
   (fast_hot) where a ramp gives 115.3 and 101.0 mV, and smallest_k cannot scale that to 100 mV at
   any K. With the share of the K in use the bench runs and gives the figures above. Unchanged,
   it gave the same delays within 0.2 us where it ran (K = 16 at the three corners, K = 8 at
-  slow_cold). The fault is in model/delay.py, which this work does not change.
+  slow_cold). model/delay.py now takes the share from its own fit: a first C_eq run at the K = 12
+  share gives C_m / C_eq, and the C_eq and split runs are made again at that share when it differs
+  by more than 5%. The unchanged K = 8 copy with only that file replaced (and the bench's lw_out
+  decks without the diode on IB_OUT, design notes "Delay model") then runs at typical and fast_hot
+  with a share of 0.101, and gives 1.334 and 1.133 ms against the transistors' 1.319 and 1.099 ms
+  (+1.14% and +3.06%; same commands, 2026-12-25, schematic core). At K = 12 the share stays
+  24/328 and no run is repeated.
 - **The error does not grow with K between 8 and 16.** Re-measured at each K it falls slightly,
   from 1.81 to 1.51% at typical and from 4.11 to 3.78% at fast_hot. Most of the excess is a
   shortfall in TMR's swing in the whole circuit and a longer start wait in the model's lw_out run
@@ -219,7 +225,7 @@ the bias from lw_iref as the bench now takes it. The other blocks are schematics
 |---|---|---|
 | typical | 63.98 / 64.41 | 65.79 / 66.54 |
 | slow_cold | 73.21 / 73.39 | 74.55 / 75.21 |
-| fast_hot | 52.43 / 52.88 | no figure: the post stops (55.4 / 56.2 from the same run, see below) |
+| fast_hot | 52.43 / 52.88 | 55.42 / 56.17 (the post stopped on the first run, see below) |
 
 The schematic run at fast_hot fails in the post again, with "loop gain starts at 143 degrees". The
 failing file is the ring broken at CCII1 at the first level, TMR = 0.2 V with no current into C_m.
@@ -236,6 +242,10 @@ buffer holds the top of C_m against CCII1's offset, so Z1 drives R_k, and at rel
 mV (typical) and 81 mV (fast_hot) in the model's lag runs at K = 12. The margins of the schematic
 run's other files, read with the post's own phase_margin, are 55.4 (ring at CCII1) and 56.2 degrees
 (ring at CCII2), both at TMR = 0.4 V with 3 nA into C_m, against 52.4 and 52.9 degrees on the
-extracted core at the same level. The bench (benches/cc_loop.sp) and its post are not changed here.
-Either a small C_m current at the first level or a post that judges the sign only where the loop's
-gain reaches 1 would give the schematic a figure.
+extracted core at the same level.
+
+The post now judges the starting phase only where the loop's gain reaches 1, and a loop with no
+crossover still gets 180 degrees, so the dead ring at the first level counts as no crossover. Run
+again the same way at fast_hot with `--schematic` (2026-12-25), cc_loop gives 55.42 and 56.17
+degrees for the two conveyors, the figures read above. The extracted runs in CI do not change,
+because their dead ring had no crossover and passed the old check at 120 degrees.
