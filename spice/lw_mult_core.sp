@@ -7,20 +7,20 @@
 * copy there works at V_DS = V_R, about 0.1 V, short of saturation at 70 C, and took a quarter of
 * C_m's current away from R_k at fast_hot.
 .subckt lw_mult_ccii1 VDD VSS Y X XS Z PB NB
-XMT T PB VDD VDD sg13_lv_pmos w=2u l=10u ; 8 nA tail, twice the C_m current of a nominal ramp
+XMT T PB VDD VDD sg13_lv_pmos w=1.4u l=10u ; about 6 nA at typical, 1.6 times the C_m current of a ramp, and twice that at fast_hot; the X and Z copies' mismatch grows with it
 XMA DA XS T VDD sg13_lv_pmos w=4u l=2u ; pMOS pair, TMR from 0.15 to 0.65 V
 XMB DB Y T VDD sg13_lv_pmos w=4u l=2u ; pMOS pair, TMR from 0.15 to 0.65 V
-XMNA DA DA VSS VSS sg13_lv_nmos w=2u l=8u ; all mirrors W/L = 2/8 um: 4 nA in weak inversion, L = 8 um for the Z copies' match
-XMNB DB DB VSS VSS sg13_lv_nmos w=2u l=8u
+XMNA DA DA VSS VSS sg13_lv_nmos w=2u l=8u ; W/L = 1/4 in weak inversion throughout
+XMNB DB DB VSS VSS sg13_lv_nmos w=4u l=16u ; the diode of MNX and MNZ, drawn as they are
 XMNC DC DA VSS VSS sg13_lv_nmos w=2u l=8u
-XMPC DC DC VDD VDD sg13_lv_pmos w=2u l=8u
-XMPX PX DC VDD VDD sg13_lv_pmos w=2u l=8u ; X sources the current of MA
+XMPC DC DC VDD VDD sg13_lv_pmos w=4u l=16u ; the diode of MPX and MPZ, drawn as they are
+XMPX PX DC VDD VDD sg13_lv_pmos w=4u l=16u ; X sources the current of MA; 64 um^2, as the X and Z copies' mismatch is the delay's largest spread
 XMPXC X PC PX VDD sg13_lv_pmos w=2u l=8u
-XMNX NX DB VSS VSS sg13_lv_nmos w=2u l=8u ; X sinks the current of MB
+XMNX NX DB VSS VSS sg13_lv_nmos w=4u l=16u ; X sinks the current of MB; 64 um^2, as XMPX
 XMNXC X VC NX VSS sg13_lv_nmos w=0.3u l=15u ; cascode, holds NX near 0.13 V
-XMPZ PZ DC VDD VDD sg13_lv_pmos w=2u l=8u ; Z repeats both
+XMPZ PZ DC VDD VDD sg13_lv_pmos w=4u l=16u ; Z repeats both
 XMPZC PZC PC PZ VDD sg13_lv_pmos w=2u l=8u ; carries MA's copy as XMPXC does, so PZ sits at PX
-XMNZ NZ DB VSS VSS sg13_lv_nmos w=2u l=8u ; Z repeats both
+XMNZ NZ DB VSS VSS sg13_lv_nmos w=4u l=16u ; Z repeats both
 XMNZC PZC VC NZ VSS sg13_lv_nmos w=0.3u l=15u ; as XMNXC, so NZ sits at NX
 XMPZD Z PD PZC VDD sg13_lv_pmos w=2u l=4u ; a cascode, its own match does not matter, so L = 4 um
 
@@ -41,9 +41,9 @@ XMB DB Y T VDD sg13_lv_pmos w=4u l=2u ; pMOS pair, inputs from 0.15 to 0.4 V
 XMNA DA DB VSS VSS sg13_lv_nmos w=1u l=8u ; mirror load, diode on the Y side, long L for gain at ff, 70 C
 XMNB DB DB VSS VSS sg13_lv_nmos w=1u l=8u ; mirror load, diode on the Y side
 XMG DP DA VSS VSS sg13_lv_nmos w=0.3u l=8u ; second stage, weak so that DA sits well above the mirror's knee at ff, 70 C
-XMP DP DP VDD VDD sg13_lv_pmos w=2u l=4u ; output mirror diode, 1:1 so that the stage-2 leak is not multiplied
-XMO X DP VDD VDD sg13_lv_pmos w=2u l=4u ; output, up to 60 nA into R_n; L = 4 um keeps the DP pole near 2 MHz
-XMOC ZP DP VDD VDD sg13_lv_pmos w=2u l=4u ; copy of the output current
+XMP DP DP VDD VDD sg13_lv_pmos w=4u l=8u ; output mirror diode, 1:1 so that the stage-2 leak is not multiplied
+XMO X DP VDD VDD sg13_lv_pmos w=4u l=8u ; output, up to 60 nA into R_n; 32 um^2 for the Z copy's match, DP's pole stays near 500 kHz
+XMOC ZP DP VDD VDD sg13_lv_pmos w=4u l=8u ; copy of the output current
 XMQX X NB VSS VSS sg13_lv_nmos w=2u l=8u ; 5 nA standing current keeps the output stage alive at zero ramp
 XMQZ ZP NB VSS VSS sg13_lv_nmos w=2u l=8u ; takes the same 5 nA back before the Z mirror
 XMZD ZD ZP VSS VSS sg13_lv_nmos w=5u l=20u ; Z mirror, wide-swing cascode, diode side
