@@ -197,7 +197,7 @@ Iac 0 tmr dc 0 ac 1
 {"".join(runs)}.endc"""
 
 
-def _split_deck(v0, level):
+def _split_deck(v0, level, options=AC_OPTIONS):
     """C_TMR and C_m apart, on the ceq run's operating point at one level.
 
     1 F to VSS holds one node still at 10 Hz. With B held, Z2 does not move and TMR sees C_TMR
@@ -206,7 +206,7 @@ def _split_deck(v0, level):
     conductance, which the fit drops. A parked core (DONE) would need no 1 F, but its operating
     point failed at slow_cold, where every node of the unbiased core floats.
     """
-    return f"""{AC_OPTIONS}
+    return f"""{options}
 .param ic=0 actmr=1 acxm=0 cb=1 ctmr=1e-18
 {SUPPLY}
 Vdis dis 0 0
@@ -332,8 +332,16 @@ def figures(sim, corner):
     ceq = sim.run("delay_ceq", "Lode-Warden model: C_eq at TMR", _ceq_deck(v0, levels), names)
     c_eqs = [number(ceq, f"ceq_{k}_pf", 50, 1000) * 1e-12 for k in range(len(levels))]
     c_eq = sum(c_eqs) / len(c_eqs)
-    passive = sim.run("delay_split", "Lode-Warden model: C_TMR and C_m apart",
-                      _split_deck(v0, levels[len(levels) // 2]), ["c_tmr_pf", "c_m_pf"])
+    # With the larger output mirrors of CCII1 this operating point failed every gmin and source
+    # step at slow_cold when the first Newton pass was skipped, and a plain first pass finds it.
+    # Elsewhere the plain pass met a singular matrix, so it is only the second try.
+    split_title = "Lode-Warden model: C_TMR and C_m apart"
+    split_level = levels[len(levels) // 2]
+    try:
+        passive = sim.run("delay_split", split_title, _split_deck(v0, split_level), ["c_tmr_pf", "c_m_pf"])
+    except MeasureError:
+        passive = sim.run("delay_split_newton", split_title, _split_deck(v0, split_level, OPTIONS),
+                          ["c_tmr_pf", "c_m_pf"])
     c_tmr = number(passive, "c_tmr_pf", 1, 500) * 1e-12
     c_m = number(passive, "c_m_pf", 1, 500) * 1e-12
     k_eff = k_effective(c_eq, c_m, c_tmr)
