@@ -471,6 +471,128 @@ iref_start at the three corners (ratio 0.0012 or less).
   bench, and the fast_hot delay falls from 1.86 to 1.68 ms, closer to typical's 1.76 ms.
 
 
+### Delay under mismatch
+
+- **1 ms was only 4.1 sigma below the fast_hot delay.** On commit 1a6ff62 por at fast_hot gives
+  1.549 ms (`signoff sim signoff/lode_warden.toml por --corner fast_hot --samples 0`, 2026-12-25,
+  extracted core), and ten mismatch samples spread the first delay from 1.336 to 1.776 ms with a
+  sigma of 0.134 ms (8.7%). To find the contributors we ran a short deck in scratch (power-up to
+  DONE, about 13 s a run at fast_hot) that prints the delay and what it is made of: C_eq from the
+  ramp's slope and a probe on ICHG, N = ITRIP / ICHG, the swing VTRIP - V0, the trip comparator's
+  offset and the pedestal. The ten samples above come from it, on the extracted core with
+  signoff's sample seeds.
+  Each group was then left with its mismatch while every other kit device in scratch copies of the
+  netlists got mm_ok=0, with the schematic core (--schematic), since the extracted netlist cannot
+  be edited device by device. The resistors do not need the extraction here. The r3_cmc model
+  divides smm_rsh by sqrt(W L), so the four 211.5 um pieces of an extracted rhigh unit, each with
+  its own draw, spread exactly as the single schematic unit does (0.25% for 0.46 x 846 um).
+
+  | group, mismatch on (20 samples at fast_hot, schematic) | sigma, % of the delay |
+  |---|---|
+  | every device | 9.63 |
+  | CCII1 | 7.77 |
+  | of which MNX and MNZ (X and Z nMOS copies) | 6.20 |
+  | of which MPX and MPZ (X and Z pMOS copies) | 3.95 |
+  | of which the pair and its loads / MNC, MPC and the tail / cascodes and their bias | 0.55 / 0.47 / 0.68 |
+  | CCII2 | 3.19 |
+  | of which the output mirror MO, MOC, MP | 2.47 |
+  | of which the pair, its loads, second stage and tail / Z sink / standing sinks | 1.52 / 1.19 / 0.47 |
+  | ICHG and ITRIP mirror fingers in lw_iref (N) | 0.87 |
+  | lw_out (trip string and comparators) | 0.79 |
+  | lw_mult (hold buffer, switches, bias) | 0.73 |
+  | R_k and R_n | 0.21 |
+  | the rest of lw_iref | 0.18 |
+  | lw_div and lw_comp / every cap_cmim | 0.01 / 0.01 |
+
+  Scratch runs of 2026-12-25 on commit 1a6ff62 (nominal 1.569 ms on the schematic core). The
+  groups add up to 8.5% in quadrature against 9.6% with everything on. So the spread is the
+  multiplier's own, and K's resistors take almost none of it.
+- **Why CCII1's copies weigh so much.** The X and Z outputs repeat the pair's two currents and
+  carry their difference, so a mismatch between the X and Z copies is a share of the standing
+  current, not of C_m's current. Probes on the schematic during the ramp (no mismatch) read:
+
+  | figure | slow_cold | typical | fast_hot |
+  |---|---|---|---|
+  | CCII1 tail, nA | 5.0 | 8.3 | 16.5 |
+  | XMPX / XMNX, nA | 4.6 / 1.5 | 7.2 / 3.4 | 14.8 / 10.0 |
+  | C_m's current, nA | 3.2 | 3.8 | 4.8 |
+
+  At fast_hot the copies carry three and two times C_m's current. The tail grows about twice as
+  fast as IB_CC from slow_cold to fast_hot. Part of that is the bias chain's copy XMB1 in lw_mult
+  (L = 4 um), whose drain sits far above its diode's (attempt 1), and there the output copies
+  together carry about 1.5 times the tail.
+- **Attempt 1: the bias chain in lw_mult.** The attempts ran in scratch copies of 1a6ff62 with the
+  short deck on the schematic, nominal unless a sample count is given (2026-12-25). XMB1 as a stack of two or four 4 um devices brought
+  the fast_hot tail to 12.4 and 13.3 nA, but PB also sets CCII2's tail and both cascode lines, and
+  C_eq at fast_hot fell to 288 to 290 pF, the delay to 1.515 and 1.529 ms (against 1.569 ms). A
+  single 4/16 um device raised the tail to 27.6 nA instead, since its threshold is not that of the
+  4 um diode. Not kept.
+- **Attempt 2: larger copies on their old diodes.** MPX, MPZ, MNX and MNZ at 4/16 um with MPC and
+  MNB still 2/8 um, and the tail at 1.4/10 um, shortened every nominal delay by 7 to 12% (1.459 ms
+  at fast_hot). The long copies have another threshold than their diodes, so X rests some
+  millivolts off TMR and the release moves K times that charge. The diodes must be drawn as their
+  copies. Not kept.
+- **Attempt 3 (kept): larger output mirrors and a narrower tail.** CCII1's tail is 1.4/10 um
+  (about 6 nA at typical), and MPC, MPX, MPZ, MNB, MNX and MNZ are 4/16 um, four times the area at
+  the same W/L. CCII2's output mirror MO, MP, MOC goes from 2/4 to 4/8 um. On the schematic, 20
+  samples at fast_hot gave 6.43% with the mirrors at 3/12 um, 5.57% at 4/16 um and 4.95% with
+  CCII2's mirror as well. The lower tail also moves the ring's crossover down, so cc_loop's margins
+  rose rather than fell. The two 4/16 um groups made the rows of CCII1 reach x = 190 um, over the
+  resistor row at 150.7 um, so each output mirror now has a row of its own with its cascodes. The
+  core grows from 204.7 x 215.8 um to 204.7 x 223.6 um (45,697 um^2), and its passive area does not
+  change. `make layout` and `make rules` pass, and `signoff run signoff/lw_mult_core.toml` ends
+  SIGNOFF PASS with C_eq 327.8 to 328.5, 362.3 to 363.0 and 293.8 to 295.9 pF at typical,
+  slow_cold and fast_hot. The planted pair fault's context was updated to the new row.
+- **Result.** Figures from `signoff sim signoff/lode_warden.toml BENCH --corner C -j 3` on
+  commit 42d8f71 (2026-12-25), schematic blocks with the extracted lw_mult_core. The nominal
+  delays are 3 to 7% shorter than before (1.549 ms at fast_hot on 1a6ff62, 2.245 ms at slow_cold
+  in the README's run of bfc5df0), because the smaller tail lengthens CCII1's time constant and
+  the ramp leads by more.
+
+  | figure | typical | slow_cold | fast_hot |
+  |---|---|---|---|
+  | por delay1 / delay2, ms | 1.837 / 1.853 | 2.098 / 2.093 | 1.507 / 1.518 |
+  | por pedestal1 / pedestal2, mV | 1.77 / 1.13 | 0.93 / 0.85 | 1.69 / 1.99 |
+  | por start1 / start2, us | 28.7 / 28.3 | 35.5 / 35.3 | 22.1 / 21.4 |
+  | por vref_step, mV | 0.76 | 0.57 | 1.32 |
+  | iq i_delay / i_monitor, uA | 0.569 / 0.289 | 0.437 / 0.249 | 0.978 / 0.590 |
+  | cc_loop pm1 / pm2, deg | 65.0 / 65.4 | 76.9 / 68.0 | 53.2 / 53.6 |
+  | hold_loop pm, deg | 58.3 | 60.5 | 56.7 |
+  | z2_sink z2_ratio_v0 | 0.997 | 0.979 | 1.051 |
+  | iref_start ratio | 1.000 | 1.000 | 1.000 |
+  | dip delay_min, ms | 1.830 | 2.080 | 1.439 |
+  | ramp_10us delay_loss, ms | 1.857 | 2.104 | 1.527 |
+  | ramp_10ms delay, ms | 1.871 | 2.103 | 1.501 |
+  | brownout assert time, us | 6.2 | 2.6 | 3.9 |
+  | model delay_err_pct / N | 2.15 / 0.9984 | 0.62 / 0.9986 | 4.05 / 0.9979 |
+  | model tau of CCII1, us | 189 | 410 | 89 |
+
+  With ten mismatch samples (por --samples 10), the delay is 1.748 to 1.908 ms at typical (sigma
+  0.052 ms) and 1.427 to 1.550 ms at fast_hot (sigma 0.041 ms), with pedestals up to 2.50 mV and
+  2.79 mV. At fast_hot 1 ms then lies 12.3 sigma below the nominal 1.507 ms, from 10 samples. These
+  ten samples happen to sit close together. The scratch deck on the same extracted core with 20
+  samples, whose first ten repeat por's to the digit, gives 1.341 to 1.640 ms and a sigma of
+  0.070 ms (4.6%), so 1 ms lies 7.3 sigma below the nominal from 20 samples, against 1.336 to
+  1.832 ms, sigma 0.143 ms and 3.8 sigma for the old core. We plan with the 20-sample figure. At
+  slow_cold the ten samples give 1.95 to 2.21 ms, far from 4 ms (two of them read from the
+  waveforms, see below). A por sample at fast_hot takes about 62 s on one core, for the
+  old core and the new one alike (two runs side by side, 2026-12-25).
+
+  What is left, on the schematic with 20 samples at fast_hot as above: every device 4.95%, CCII1
+  3.42%, CCII2 2.42%, lw_mult 1.00%, N 0.89% and lw_out 0.82%.
+- **por at slow_cold with mismatch fails its post in two of ten samples.** In samples 1 and 7 the
+  rising threshold sits at the slow_cold supply itself, so GOOD rises only once VDD is flat at
+  1.08 V. After the dropout's 10 us return GOOD rises a little before VDD reaches the level it had
+  at the first rise, and the post finds no GOOD rise after that crossing. The circuit releases
+  twice in both (1.953 and 1.969 ms, 2.152 and 2.177 ms from GOOD's rise, read from the
+  waveforms). The thresholds do not depend on the core, and CI runs the mismatch rows at typical
+  only, so it is reported here and not mended.
+- **The model's C_TMR and C_m split failed at slow_cold with the new core.** The deck goes straight
+  to gmin stepping, which the larger output mirrors made fail at slow_cold (every gmin and source
+  step, then 'timestep too small'). A plain first Newton pass finds the point (44.05 and 26.13 pF).
+  Elsewhere the plain pass meets a singular matrix on its way, which is why the AC decks skip it,
+  so the split deck now runs it only as a second try.
+
 ### Delay model
 
 The delay part of the model (model/delay.py, run by the model bench) builds the reset delay from
