@@ -544,7 +544,8 @@ iref_start at the three corners (ratio 0.0012 or less).
   SIGNOFF PASS with C_eq 327.8 to 328.5, 362.3 to 363.0 and 293.8 to 295.9 pF at typical,
   slow_cold and fast_hot. The planted pair fault's context was updated to the new row.
 - **Result.** Figures from `signoff sim signoff/lode_warden.toml BENCH --corner C -j 3` on
-  commit 42d8f71 (2026-12-25), schematic blocks with the extracted lw_mult_core. The nominal
+  commit 67b179d, the model bench on 42d8f71 (2026-12-25), schematic blocks with the extracted
+  lw_mult_core. The nominal
   delays are 3 to 7% shorter than before (1.549 ms at fast_hot on 1a6ff62, 2.245 ms at slow_cold
   in the README's run of bfc5df0), because the smaller tail lengthens CCII1's time constant and
   the ramp leads by more.
