@@ -42,7 +42,7 @@ XMNA DA DB VSS VSS sg13_lv_nmos w=1u l=8u ; mirror load, diode on the Y side, lo
 XMNB DB DB VSS VSS sg13_lv_nmos w=1u l=8u ; mirror load, diode on the Y side
 XMG DP DA VSS VSS sg13_lv_nmos w=0.3u l=8u ; second stage, weak so that DA sits well above the mirror's knee at ff, 70 C
 XMP DP DP VDD VDD sg13_lv_pmos w=4u l=8u ; output mirror diode, 1:1 so that the stage-2 leak is not multiplied
-XMO X DP VDD VDD sg13_lv_pmos w=4u l=8u ; output, up to 60 nA into R_n; 32 um^2 for the Z copy's match, DP's pole stays near 500 kHz
+XMO X DP VDD VDD sg13_lv_pmos w=4u l=8u ; output, up to 60 nA into R_n; 32 um^2 for the Z copy's match, which costs DP's pole a factor of four
 XMOC ZP DP VDD VDD sg13_lv_pmos w=4u l=8u ; copy of the output current
 XMQX X NB VSS VSS sg13_lv_nmos w=2u l=8u ; 5 nA standing current keeps the output stage alive at zero ramp
 XMQZ ZP NB VSS VSS sg13_lv_nmos w=2u l=8u ; takes the same 5 nA back before the Z mirror
