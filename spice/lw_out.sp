@@ -86,8 +86,9 @@ XSA NABV ABVN PB IB VDD VSS lw_out_sinv
 XIA ABVN ABV VDD VSS lw_out_inv
 
 * filter: LOWN is held at VDD while GOOD is low and falls at 5 nA once TMR is in the window. LOWOK
-* rises only when LOWN is near VSS, so the wait is the whole swing, 20 to 36 us over the corners,
-* and V0 has settled from the supply's step before DIS clears.
+* rises only when LOWN is near VSS, so the wait is the whole swing, 20 to 36 us over the corners.
+* TMR follows V0 as DIS clears, but V0 itself may still be settling from the supply's step: at
+* fast_hot it is about 9 mV above its final level then, and the first delay is about 2% shorter.
 XIL1 NLOW ABV LOWN PB IB VDD VSS lw_out_snand2
 XCLD VDD LOWN cap_cmim w=9.65u l=9.65u ; 140 fF, returned to VDD so LOWN starts high at power-up
 XMLR LOWN GOOD VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; reset while GOOD is low
