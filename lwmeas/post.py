@@ -15,6 +15,7 @@ from .wave import (MeasureError, average, crossings, farthest_from, first_at_or_
 VTH_RISE_MAX = 1.06
 RAMP_START_V = 0.6
 SUPPLY_REARM_V = 0.05
+GOOD_SEARCH_V = 0.1
 
 
 def _edges_of(table, name):
@@ -54,13 +55,30 @@ def _midway(table, name, edge):
     return time[k - 1] + before / (before - after) * (time[k] - time[k - 1])
 
 
-def starts(table, supply_rises):
-    """(GOOD rise, DIS fall) for each supply crossing of the rising threshold, at half the supply."""
+def _last_below(time, value, level, before):
+    """Last sample time before `before` at which value lies under level (the first time if none)."""
+    found = time[0]
+    for t, v in zip(time, value):
+        if t >= before:
+            break
+        if v < level:
+            found = t
+    return found
+
+
+def starts(table, supply_rises, vth_rise):
+    """(GOOD rise, DIS fall) for each supply crossing of the rising threshold, at half the supply.
+
+    The rising threshold is read on the slow power-up ramp, where the stack lags, so on a faster
+    return GOOD can rise before the supply crosses it. Each GOOD rise is looked for from the last
+    time the supply lay GOOD_SEARCH_V below that threshold.
+    """
+    time, vdd = table["time"], table["v(vdd)"]
     good_rises = _rises(_edges_of(table, "v(xdut.good)"))
     dis_falls = [t for t, kind in _edges_of(table, "v(xdut.dis)") if kind == "fall"]
     found = []
     for crossing in supply_rises:
-        good = _after(good_rises, crossing - 1e-6, "GOOD rise")
+        good = _after(good_rises, _last_below(time, vdd, vth_rise - GOOD_SEARCH_V, crossing), "GOOD rise")
         clear = _after(dis_falls, good, "fall of DIS")
         found.append((_midway(table, "v(xdut.good)", good), _midway(table, "v(xdut.dis)", clear)))
     return found
@@ -101,7 +119,7 @@ def por(folder):
         "edges": len(reset_edges),
         "vth_rise_seen_v": vth_rise,
     }
-    for number, (good, clear) in enumerate(starts(table, supply_crossings[:2]), start=1):
+    for number, (good, clear) in enumerate(starts(table, supply_crossings[:2], vth_rise), start=1):
         pedestal = value_at(time, table["v(xdut.tmr)"], clear) - value_at(time, table["v(xdut.v0)"], clear)
         figures[f"pedestal{number}_mv"] = abs(pedestal) * 1e3
         figures[f"start{number}_us"] = (clear - good) * 1e6

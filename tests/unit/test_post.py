@@ -10,14 +10,17 @@ POR_HEADER = "time v(vdd) v(rstn) v(xdut.good) v(xdut.dis) v(xdut.done) v(xdut.t
 
 
 def por_table(folder, delay1=2e-3, delay2=1.5e-3, extra_pulse=False, start1=20e-6, start2=35e-6,
-              pedestal1=3e-3, pedestal2=-4e-3, kicks=(), second_clear=True, end=12e-3, drop=()):
+              pedestal1=3e-3, pedestal2=-4e-3, kicks=(), second_clear=True, end=12e-3, drop=(),
+              good_first_v=1.0, ramp2=0.0):
     """Supply up at 0..100 us, dropout 6.1..6.32 ms; GOOD at 1.0 V; RESET_N after the delays.
 
     DIS clears start1 and start2 after GOOD rises, with TMR pedestal1 and pedestal2 away from V0
     (0.2 V); TMR ramps after that and sits at 0.35 V while DIS is high in the dropout. kicks are
-    (time, volts, width) steps on VREF (0.5 V). drop names columns to leave out.
+    (time, volts, width) steps on VREF (0.5 V). drop names columns to leave out. good_first_v
+    delays GOOD's first rise to that supply, as a lagging stack does on the slow ramp, and ramp2
+    is the supply's return from 0.8 V after the dropout.
     """
-    up1 = 1.0 / 1.2 * 100e-6
+    up1 = good_first_v / 1.2 * 100e-6
     up2 = 6.32e-3
     clear1, clear2 = up1 + start1, up2 + start2
     rows = []
@@ -28,6 +31,8 @@ def por_table(folder, delay1=2e-3, delay2=1.5e-3, extra_pulse=False, start1=20e-
             vdd = 1.2 * t / 100e-6
         elif 6.1e-3 <= t < 6.32e-3:
             vdd = 0.8
+        elif 6.32e-3 <= t < 6.32e-3 + ramp2:
+            vdd = 0.8 + 0.4 * (t - 6.32e-3) / ramp2
         else:
             vdd = 1.2
         good = vdd if (t >= up1 and vdd >= 1.0) else 0.0
@@ -107,6 +112,13 @@ class Por(unittest.TestCase):
         self.assertAlmostEqual(figures["start2_us"], 10, delta=2.5)
         self.assertAlmostEqual(figures["pedestal1_mv"], 6.0, delta=0.05)
         self.assertAlmostEqual(figures["pedestal2_mv"], 1.0, delta=0.05)
+
+    def test_good_rising_before_the_crossing_after_the_dropout(self):
+        # GOOD rose at 1.1 V on the power-up ramp and rises at 1.0 V on a 40 us return
+        por_table(self.folder, good_first_v=1.1, ramp2=40e-6, start2=36e-6)
+        figures = post.por(self.folder)
+        self.assertAlmostEqual(figures["start2_us"], 36 - 20, delta=2.5)
+        self.assertAlmostEqual(figures["delay2_ms"], 1.5 - 0.03, delta=0.01)
 
     def test_rise_of_dis_is_not_a_start(self):
         # DIS sets at the dropout with TMR at 0.35 V and never clears again
