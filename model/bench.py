@@ -51,7 +51,7 @@ def power_up_delay(path):
     if not supply:
         raise MeasureError(f"supply never crosses {vth_rise:.3f} V upwards")
     release = post._after(post._rises(post._edges_of(table, "v(rstn)")), supply[0], "RESET_N release")
-    good, clear = post.starts(table, supply[:1])[0]
+    good, clear = post.starts(table, supply[:1], vth_rise)[0]
     return release - supply[0], clear - good
 
 
