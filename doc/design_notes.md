@@ -586,8 +586,9 @@ iref_start at the three corners (ratio 0.0012 or less).
   1.08 V. After the dropout's 10 us return GOOD rises a little before VDD reaches the level it had
   at the first rise, and the post finds no GOOD rise after that crossing. The circuit releases
   twice in both (1.953 and 1.969 ms, 2.152 and 2.177 ms from GOOD's rise, read from the
-  waveforms). The thresholds do not depend on the core, and CI runs the mismatch rows at typical
-  only, so it is reported here and not mended.
+  waveforms). The post now looks for each GOOD rise from the last time the supply lay 0.1 V below
+  the rising threshold that it read at power-up, and a unit case with GOOD rising before that
+  crossing after the dropout holds it. The slow_cold samples were not run again on the old divider.
 - **The model's C_TMR and C_m split failed at slow_cold with the new core.** The deck goes straight
   to gmin stepping, which the larger output mirrors made fail at slow_cold (every gmin and source
   step, then 'timestep too small'). A plain first Newton pass finds the point (44.05 and 26.13 pF).

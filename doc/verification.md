@@ -214,6 +214,35 @@ misses are these:
 - The model's own range check puts the smallest K at 8 for fast_hot (k_min, drop on R_n
   101.0 mV at K = 8), so K = 8 is at the edge of the range the model claims there.
 
+### The same on the enlarged conveyor mirrors
+
+The conveyors' output mirrors were enlarged afterwards against the delay's mismatch spread (design
+notes, "Delay under mismatch"), and CCII1's tail narrowed. The same comparison was run again
+on commit f15953f (2026-12-25, schematic core, the same commands on scratch copies with R_k of 8,
+12 and 16 units), where the model bench takes its C_m share from its own fit at every K. The curve
+column evaluates c_eq_of_k and lag_of_k with the K = 12 run's block figures.
+
+| K | corner | transistors, ms | model at K, ms | error, % | model curve from K = 12, ms | error, % |
+|---|---|---|---|---|---|---|
+| 8 | typical | 1.2529 | 1.2717 | +1.50 | 1.2797 | +2.14 |
+| 12 | typical | 1.8424 | 1.8699 | +1.49 | 1.8699 | +1.49 |
+| 16 | typical | 2.4230 | 2.4610 | +1.57 | 2.4196 | -0.14 |
+| 8 | slow_cold | 1.2750 | 1.2671 | -0.62 | 1.3956 | +9.46 |
+| 12 | slow_cold | 2.1056 | 2.1033 | -0.11 | 2.1033 | -0.11 |
+| 16 | slow_cold | 2.8199 | 2.8229 | +0.11 | 2.7604 | -2.11 |
+| 8 | fast_hot | 1.0620 | 1.0962 | +3.22 | 1.0992 | +3.51 |
+| 12 | fast_hot | 1.5271 | 1.5762 | +3.22 | 1.5762 | +3.22 |
+| 16 | fast_hot | 1.9901 | 2.0556 | +3.29 | 2.0203 | +1.52 |
+
+The model re-run at each K stays within 3.3% everywhere. The curve misses by 9.46% at K = 8 and
+slow_cold, just inside the row's 10%, against +0.33% on the earlier core. The lag measured at each
+K explains it: at slow_cold it is -464, -352 and -341 us at K = 8, 12 and 16, so lag over K C_m /
+C_eq is -562, -401 and -377 us, where lag_of_k takes it as constant. The narrower tail leaves
+CCII1 less current to spare above the C_m current, which at K = 8 is a tenth of ICHG (4.3 nA at
+slow_cold), so the ring lags by more at low K. At the design's K = 12 the model and the transistors
+agree within 0.11% at slow_cold. The curve below K = 12 at slow_cold is therefore good to about 10%,
+and a design that moves K should re-run the model at its own K rather than read the curve.
+
 ## Multiplier loops with the schematic core
 
 Review row D3 asks for cc_loop on the extracted core and on the schematic core. Both were run at
