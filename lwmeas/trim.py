@@ -3,8 +3,9 @@
 Run by signoff once per corner and sample, in $SIGNOFF_DIR, with the corner's header and the
 cells' netlist. The search runs falling supply ramps on the threshold path alone (lw_iref, lw_div
 and lw_comp); the thresholds that are printed come from a slow supply triangle on the whole
-circuit, as the supply at GOOD's edges. Prints code, vth_fall_v, vth_rise_v, hyst_mv and
-vth_fall_raw_v (code 1000, untrimmed, at the corner's temperature). A corner that sets the
+circuit, as the supply at GOOD's edges. Prints code, code_pos (the code as an analog figure, from
+the search at 27 C), vth_fall_v, vth_rise_v, hyst_mv and vth_fall_raw_v (code 1000, untrimmed, at
+the corner's temperature). A corner that sets the
 parameter code (SIGNOFF_CODE) skips the search and also prints vth_fall_27c_v at that code.
 """
 
@@ -66,6 +67,23 @@ def nearest_code(measure, target, start=MID_CODE, runs=SEARCH_RUNS, codes=16):
         if all(c in seen for c in neighbours):
             return best, seen
         guess = best
+
+
+def code_position(code, seen, target=TARGET_FALL_V):
+    """The trim code as an analog figure: code + (v(code) - target) / local step.
+
+    The local step comes from the measured neighbours of code, both where there are two, and is
+    positive because a higher code lowers the threshold. Below 0.5 or above 14.5 the ideal code
+    lies past the ends of the range.
+    """
+    neighbours = [c for c in (code - 1, code + 1) if c in seen]
+    if not neighbours:
+        raise MeasureError(f"no neighbour of code {code} was measured")
+    low, high = min(neighbours + [code]), max(neighbours + [code])
+    step = (seen[low] - seen[high]) / (high - low)
+    if step <= 0:
+        raise MeasureError(f"the threshold does not fall from code {low} to code {high}")
+    return code + (seen[code] - target) / step
 
 
 def top_level(root):
@@ -192,7 +210,8 @@ def main():
     forced = os.environ.get("SIGNOFF_CODE")
     try:
         if forced is None:
-            code, _ = nearest_code(lambda c: run.falling(c, TRIM_TEMP), TARGET_FALL_V)
+            code, seen = nearest_code(lambda c: run.falling(c, TRIM_TEMP), TARGET_FALL_V)
+            position = code_position(code, seen)
         else:
             code = forced_code(forced)
             print(f"vth_fall_27c_v = {run.falling(code, TRIM_TEMP):.5f}")
@@ -202,6 +221,8 @@ def main():
         print(f"lwmeas.trim: {error}", file=sys.stderr)
         return 1
     print(f"code = {code}")
+    if forced is None:
+        print(f"code_pos = {position:.3f}")
     print(f"vth_fall_v = {fall:.5f}")
     print(f"vth_rise_v = {rise:.5f}")
     print(f"hyst_mv = {(rise - fall) * 1e3:.3f}")
