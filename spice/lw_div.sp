@@ -23,34 +23,34 @@ XI0 TRIM0 B0N VDD VSS lw_div_inv
 XIG GOOD GOODN VDD VSS lw_div_inv
 
 * top element T1, VDD to N5: widened 10.5 by TRIM3
-XT1 N5 N5 VDD VDD sg13_lv_pmos w=5.15u l=3u ng=2 ; unit top element, sets the centre of the range
-XT1A N5 N5 ST1A VDD sg13_lv_pmos w=48.9u l=3u ng=10 ; TRIM3 share of T1
+XT1 N5 N5 VDD VDD sg13_lv_pmos w=4.11u l=2.5u ; unit top element, sets the centre of the range
+XT1A N5 N5 ST1A VDD sg13_lv_pmos w=39u l=2.5u ng=8 ; TRIM3 share of T1
 XS1A ST1A B3N VDD VDD sg13_lv_pmos w=0.15u l=0.5u ; static switches are small: an nMOS switch's gate leak of 10 pA bent the steps at slow_cold
 
 * top element T2, N5 to N4: widened 9.1 by TRIM2
-XT2 N4 N4 N5 N5 sg13_lv_pmos w=5.15u l=3u ng=2 ; unit top element
-XT2A N4 N4 ST2A N5 sg13_lv_pmos w=41.7u l=3u ng=9 ; TRIM2
+XT2 N4 N4 N5 N5 sg13_lv_pmos w=4.11u l=2.5u ; unit top element
+XT2A N4 N4 ST2A N5 sg13_lv_pmos w=33.3u l=2.5u ng=7 ; TRIM2
 XS2A ST2A B2N N5 N5 sg13_lv_pmos w=0.15u l=0.5u
 
 * top element T3, N4 to VDIV: widened 3.02 by TRIM1
-XT3 VDIV VDIV N4 N4 sg13_lv_pmos w=5.15u l=3u ng=2 ; unit top element
-XT3A VDIV VDIV ST3A N4 sg13_lv_pmos w=10.4u l=3u ng=3 ; TRIM1
+XT3 VDIV VDIV N4 N4 sg13_lv_pmos w=4.11u l=2.5u ; unit top element
+XT3A VDIV VDIV ST3A N4 sg13_lv_pmos w=8.3u l=2.5u ng=2 ; TRIM1
 XS3A ST3A B1N N4 N4 sg13_lv_pmos w=0.15u l=0.5u
 
-* bottom element B3, VDIV to N2: widened 2.6 while GOOD is low
-XB3 N2 N2 VDIV VDIV sg13_lv_pmos w=2.67u l=3u ; unit bottom element, L = 3 um keeps the stack near 0.1 nA at the slow_cold threshold
-XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=4.27u l=3u ; hysteresis, about 29 mV at typical in a DC sweep
+* bottom element B3, VDIV to N2: widened 2.3 while GOOD is low
+XB3 N2 N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; unit bottom element, L = 2.5 um for settling at slow_cold, where the stack carries about 0.1 nA at the threshold
+XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=2.89u l=2.5u ; hysteresis, about 25 mV at typical in a DC sweep
 XS6H DB3H GOODN N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size: its gate charge lands on N2 at every GOOD edge
 XS6X N2 GOOD N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; dummy in antiphase: takes back the charge the HYS switch puts on N2
 
 * bottom element B2, N2 to N1: widened 1.74 while TRIM0 is low
-XB2 N1 N1 N2 N2 sg13_lv_pmos w=2.67u l=3u ; unit bottom element
-XB2A DB2A N1 N2 N2 sg13_lv_pmos w=1.98u l=3u ; TRIM0 low, one step
+XB2 N1 N1 N2 N2 sg13_lv_pmos w=2.23u l=2.5u ; unit bottom element
+XB2A DB2A N1 N2 N2 sg13_lv_pmos w=1.65u l=2.5u ; TRIM0 low, one step
 XS5A DB2A B0N N1 VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * bottom element B1, N1 to VSS: widened 10.5 while TRIM3 is low
-XB1 VSS VSS N1 N1 sg13_lv_pmos w=2.67u l=3u ; unit bottom element
-XB1A DB1A VSS N1 N1 sg13_lv_pmos w=25.4u l=3u ng=6 ; TRIM3 low, the other half of TRIM3
+XB1 VSS VSS N1 N1 sg13_lv_pmos w=2.23u l=2.5u ; unit bottom element
+XB1A DB1A VSS N1 N1 sg13_lv_pmos w=21.1u l=2.5u ng=5 ; TRIM3 low, the other half of TRIM3
 XS4A DB1A B3N VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * GOOD kicks VDIV the way it has just switched, so the comparator holds its decision while the
@@ -58,7 +58,7 @@ XS4A DB1A B3N VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XCK VDIV GOOD cap_cmim w=1.5u l=1.5u ; 3.4 fF
 
 * compensation: the gate capacitance of the wide top devices would lift VDIV on a fast supply edge
-XCC VDIV VSS cap_cmim w=5u l=5u ; 37.5 fF puts the capacitive ratio at 0.44 to 0.46 of VDD, below the DC ratio of 0.49 to 0.60 at every code
+XCC VDIV VSS cap_cmim w=4.2u l=4.2u ; 26 fF puts the capacitive ratio at 0.43 to 0.45 of VDD, below the DC ratio of 0.49 to 0.60 at every code
 
 * wire load estimates
 CW1 N5 VSS 3f

@@ -125,3 +125,27 @@ class ForcedCode(unittest.TestCase):
         for text in ("16", "-1", "7.5", "nokit", ""):
             with self.assertRaises(MeasureError):
                 trim.forced_code(text)
+
+
+class CodePosition(unittest.TestCase):
+    def test_between_codes(self):
+        seen = {4: 0.99, 5: 0.97, 6: 0.95}
+        self.assertAlmostEqual(trim.code_position(5, seen), 5.5)
+        seen = {4: 0.98, 5: 0.955, 6: 0.94}
+        self.assertAlmostEqual(trim.code_position(5, seen), 5 - 0.005 / 0.02)
+
+    def test_ends_use_their_one_neighbour(self):
+        self.assertAlmostEqual(trim.code_position(0, {0: 0.97, 1: 0.95}), 0.5)
+        self.assertAlmostEqual(trim.code_position(15, {14: 0.97, 15: 0.95}), 14.5)
+
+    def test_from_the_search(self):
+        measure, _ = linear(0.9545, -0.018)
+        code, seen = nearest_code(measure, 0.960)
+        self.assertEqual(code, 8)
+        self.assertAlmostEqual(trim.code_position(code, seen), 8 - 0.0055 / 0.018)
+
+    def test_rising_or_lone_code_fails(self):
+        with self.assertRaisesRegex(MeasureError, "does not fall"):
+            trim.code_position(5, {4: 0.95, 5: 0.96, 6: 0.97})
+        with self.assertRaisesRegex(MeasureError, "no neighbour"):
+            trim.code_position(5, {5: 0.96})
