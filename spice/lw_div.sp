@@ -37,9 +37,9 @@ XT3 VDIV VDIV N4 N4 sg13_lv_pmos w=4.11u l=2.5u ; unit top element
 XT3A VDIV VDIV ST3A N4 sg13_lv_pmos w=8.3u l=2.5u ng=2 ; TRIM1
 XS3A ST3A B1N N4 N4 sg13_lv_pmos w=0.15u l=0.5u
 
-* bottom element B3, VDIV to N2: widened 2.3 while GOOD is low
+* bottom element B3, VDIV to N2: widened 2.0 while GOOD is low
 XB3 N2 N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; unit bottom element, L = 2.5 um for settling at slow_cold, where the stack carries about 0.1 nA at the threshold
-XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=2.89u l=2.5u ; hysteresis, about 25 mV at typical in a DC sweep
+XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; hysteresis, about 21 mV at typical in a DC sweep; the triangle of the trim bench adds up to 25 mV at slow_cold
 XS6H DB3H GOODN N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size: its gate charge lands on N2 at every GOOD edge
 XS6X N2 GOOD N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; dummy in antiphase: takes back the charge the HYS switch puts on N2
 
@@ -58,7 +58,7 @@ XS4A DB1A B3N VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XCK VDIV GOOD cap_cmim w=1.5u l=1.5u ; 3.4 fF
 
 * compensation: the gate capacitance of the wide top devices would lift VDIV on a fast supply edge
-XCC VDIV VSS cap_cmim w=4.2u l=4.2u ; 26 fF puts the capacitive ratio at 0.43 to 0.45 of VDD, below the DC ratio of 0.49 to 0.60 at every code
+XCC VDIV VSS cap_cmim w=3u l=3u ; 13.5 fF: at 0.96 V a supply step moves VDIV by 0.47 (codes 2 to 7) to 0.51 (code 12) of the step at once, near the DC slope of 0.50
 
 * wire load estimates
 CW1 N5 VSS 3f
