@@ -38,7 +38,7 @@ XT3A VDIV VDIV ST3A N4 sg13_lv_pmos w=8.3u l=2.5u ng=2 ; TRIM1
 XS3A ST3A B1N N4 N4 sg13_lv_pmos w=0.15u l=0.5u
 
 * bottom element B3, VDIV to N2: widened 2.0 while GOOD is low
-XB3 N2 N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; unit bottom element, L = 2.5 um for settling at slow_cold, where the stack carries about 0.1 nA at the threshold
+XB3 N2 N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; unit bottom element, L = 2.5 um for settling at slow_cold, where the stack carries 60 pA at the threshold
 XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; hysteresis, about 21 mV at typical in a DC sweep; the triangle of the trim bench adds up to 25 mV at slow_cold
 XS6H DB3H GOODN N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size: its gate charge lands on N2 at every GOOD edge
 XS6X N2 GOOD N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; dummy in antiphase: takes back the charge the HYS switch puts on N2
@@ -67,4 +67,10 @@ CW3 N2 VSS 3f
 CW4 N1 VSS 3f
 CW5 VDIV VSS 3f
 CW6 GOODN VSS 2f
+CW7 ST1A VSS 1f
+CW8 ST2A VSS 1f
+CW9 ST3A VSS 1f
+CW10 DB3H VSS 1f
+CW11 DB2A VSS 1f
+CW12 DB1A VSS 1f
 .ends

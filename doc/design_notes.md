@@ -172,11 +172,13 @@ lag of the bench's ramp.
 - **Hysteresis.** HYS went from 2.45 to 2.25. The bench's triangle adds about 4 mV at typical and
   11 mV at slow_cold to the DC hysteresis, because the stack settles slowly against the ramp, and
   3.5 mV at fast_hot, where moderate inversion already widens the DC figure to about 37 mV.
-- **Code 1000 stays low.** At 27 C code 1000 falls at 1.018 V (slow_cold), 0.936 V (typical) and
-  0.853 V (fast_hot). Centring typical on 0.96 V would move slow_cold's rising threshold to about
-  1.08 V, above the row's 1.06 V and level with the slow_cold supply, so the whole-circuit benches
-  would not release there. T2 sets code 1000 so that slow_cold's rising threshold is 1.046 V in the
-  DC sweep, and typical's untrimmed threshold moves from 0.930 V to 0.934 V.
+- **Code 1000 stayed low (history).** At 27 C code 1000 fell at 1.018 V (slow_cold), 0.936 V
+  (typical) and 0.853 V (fast_hot). Centring typical on 0.96 V would have moved slow_cold's rising
+  threshold at code 1000 to about 1.08 V, level with the slow_cold supply, and the whole-circuit
+  benches then ran at code 1000 and would not have released there. T2 set code 1000 so that
+  slow_cold's rising threshold was 1.046 V in the DC sweep. The reason went away once every
+  whole-circuit deck included benches/trim_code.inc, which runs each corner at its nominal trimmed
+  code, and the range was re-centred with the six-element stack below.
 
 The result, from the trim bench (`signoff sim signoff/lode_warden.toml trim --corner C`, nominal
 with --samples 0 and 10 samples, 2026-12-25, schematic blocks with the extracted lw_mult_core):
@@ -214,6 +216,72 @@ core. iref_start reads a ratio of 1.000 at the three corners, cc_loop 64.4, 69.8
 for the first conveyor, and C_eq (`signoff sim signoff/lw_mult_core.toml ceq`) 328.2 to 328.6,
 363.0 to 363.5 and 292.6 to 294.2 pF. The planted start-up fault, applied to a copy, still fails
 iref_start at the three corners (ratio 0.0012 or less).
+
+#### The six-element stack
+
+The four-element stack had two faults. Its range sat off-centre, so four of fast_hot's ten samples
+needed code 0000, and its steps were uneven at fast_hot, where the narrow top elements of the low
+codes reach moderate inversion at 70 C. The step bench (`signoff sim signoff/lode_warden.toml steps
+--corner typical,slow_cold,fast_hot --samples 0`, lwmeas/steps.py, 2026-12-25, run on commit
+1a6ff62 with the first form of the bench, which swept 1.40 to 0.60 V in 2 mV steps, schematic)
+shows both. It sweeps the supply of lw_iref and of lw_div at each of the 16 codes with GOOD high,
+at the corner's temperature, and takes the threshold where VDIV crosses VREF.
+
+| four-element stack | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| mean step, mV | 15.7 | 14.4 | 17.5 |
+| smallest / largest step over the mean | 0.80 / 1.31 | 0.83 / 1.34 | 0.07 / 1.71 |
+| divider current at 1.32 V, largest over the codes, nA | 30.5 | 4.2 | 148.2 |
+
+lw_div now has six elements, three on each side of VDIV, so each V_SG sits near 0.15 V instead of
+0.25 V. Each element has one control: TRIM3 widens T1 and, while low, B1 (10.5 each), TRIM2 widens
+T2 (9.1), TRIM1 widens T3 (3.02), B2 is widened 1.74 while TRIM0 is low, and HYS widens B3 by 2.0
+while GOOD is low. The attempts below ran in a scratch copy of the step bench's deck (outside
+signoff, 2026-12-25, schematic lw_iref with a scratch lw_div), at each corner's temperature unless
+27 C is named.
+
+- **Attempt 1: wide fingers carry almost nothing in the model.** The first six-element stack
+  (L = 4 um, trim devices drawn as one finger up to 35 um wide) gave negative steps at every corner
+  (smallest step -1.8 times the mean), because TRIM2's 35 um device acted like one of a fifth of
+  its width. A sweep of single sg13_lv_pmos devices at V_SG = 0.14 V, typical, L = 4 um gives
+  184, 172, 146, 86, 42 and 12 pA per square at W = 4.5, 15, 20, 25, 30 and 40 um. Every trim
+  device is now split into fingers under 5 um. The old stack's 14.17 um and 15 um devices sat at
+  the edge of this drop, which may account for part of the weight that its large ratios lost.
+- **Attempt 2: gate leakage of the nMOS switches bent the slow_cold steps.** With fingers, the
+  steps at slow_cold ranged from 0.50 to 1.65 of the mean (TRIM0's step was 7 mV against 21 mV for
+  TRIM1). At slow_cold and 1.05 V an operating point showed 12 pA of gate current from the on
+  switches (0.5/1 um nMOS) into N1, against 45 pA in the stack. All trim switches are now
+  0.15/0.5 um, and L went to 3 um to raise the stack current, which gave 0.57 to 1.30 at slow_cold.
+- **Attempt 3: TRIM3 was short at fast_hot.** The step from code 0111 to 1000 was 4.0 mV at
+  fast_hot (0.23 of the mean), because T1 is narrow at codes 0 to 7 and reaches moderate inversion
+  first. TRIM3's ratio went from 7.8 to 10.5 on each of T1 and B1, and every ratio was raised for
+  a step near 17 mV at 27 C, which gave 0.80 to 1.24 of the mean at all three corners.
+- **Attempt 4: the triangle widened the slow_cold hysteresis.** With HYS at 2.6 and L = 3 um the
+  trim bench (`signoff sim signoff/lode_warden.toml trim --corner typical,slow_cold,fast_hot
+  --samples 0`, 2026-12-25, commit cce275e) read 34.4, 43.9 and 39.0 mV, where a DC sweep gives
+  about 29, 24 and 35 mV. The stack carries 60 pA at the slow_cold threshold (code 1100 at
+  0.971 V, against 90 pA for the old stack at code 1011, operating points of lw_div alone), and it
+  lags the 0.3 mV/us triangle by about 10 mV each way. Shorter elements (L = 2.5 um at
+  the same W/L, a third less gate area) with HYS at 2.3 still read 44.8 mV at slow_cold (commit
+  77092ce). HYS is now 2.0, which gives 27.5, 36.6 and 29.7 mV.
+- **The compensation capacitor is smaller.** The small-signal ratio of VDIV to a fast supply step
+  was checked against the DC slope dVDIV/dVDD at 0.96 V (AC at 1 MHz of lw_iref, lw_div and lw_comp
+  at typical, scratch deck). The old stack read 0.485 to 0.495 against a slope of 0.50 to 0.53 at
+  codes 2, 7 and 12. The new one with 26 fF read 0.41 to 0.44 against 0.46 to 0.50, and with
+  13.5 fF it reads 0.47 (codes 2 and 7) and 0.51 (code 12) against 0.50.
+- **The range is centred.** The search's analog code position (code_pos) at 27 C is 2.66
+  (fast_hot), 7.59 (typical) and 12.28 (slow_cold), so the midpoint of the process spread sits at
+  7.47, in the middle of 0 to 15.
+
+The step bench on the final stack (`signoff sim signoff/lode_warden.toml trim steps --corner
+typical,slow_cold,fast_hot --samples 0 -j 3`, 2026-12-25, commit d3d1834, schematic):
+
+| six-element stack | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| mean step, mV | 17.5 | 15.4 | 19.4 |
+| smallest / largest step over the mean | 0.91 / 1.15 | 0.79 / 1.25 | 0.74 / 1.17 |
+| falling threshold at code 0000 / 1111, V | 1.103 / 0.841 | 1.184 / 0.952 | 1.030 / 0.739 |
+| divider current at 1.32 V, largest over the codes, nA | 8.7 | 0.70 | 112.7 |
 
 ### lw_mult
 
