@@ -1,7 +1,7 @@
 * Trim code on TRIM3..TRIM0 through 1 kohm each, included by every whole-circuit deck.
 * Each corner runs at its nominal trimmed code, the code that the trim bench picks there without
 * mismatch (`signoff sim signoff/lode_warden.toml trim --corner typical,slow_cold,fast_hot
-* --samples 0`, 2026-12-25, commit d3d1834): typical 8, slow_cold 12, fast_hot 3. A plain deck sees
+* --samples 0`, 2026-12-26, commit 419362e): typical 8, slow_cold 12, fast_hot 3. A plain deck sees
 * its corner only through the supply, so the code is keyed on vdd. The corners of verify/ set the
 * parameter code where the supply would mislead.
 .param code = {(vdd < 1.14) ? 12 : ((vdd > 1.26) ? 3 : 8)}
