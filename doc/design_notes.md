@@ -263,18 +263,23 @@ signoff, 2026-12-25, schematic lw_iref with a scratch lw_div), at each corner's 
   0.971 V, against 90 pA for the old stack at code 1011, operating points of lw_div alone), and it
   lags the 0.3 mV/us triangle by about 10 mV each way. Shorter elements (L = 2.5 um at
   the same W/L, a third less gate area) with HYS at 2.3 still read 44.8 mV at slow_cold (commit
-  77092ce). HYS is now 2.0, which gives 27.5, 36.6 and 29.7 mV.
+  77092ce). HYS is now 2.0, which gives 27.6, 37.4 and 29.8 mV (commit 419362e).
 - **The compensation capacitor is smaller.** The small-signal ratio of VDIV to a fast supply step
   was checked against the DC slope dVDIV/dVDD at 0.96 V (AC at 1 MHz of lw_iref, lw_div and lw_comp
   at typical, scratch deck). The old stack read 0.485 to 0.495 against a slope of 0.50 to 0.53 at
   codes 2, 7 and 12. The new one with 26 fF read 0.41 to 0.44 against 0.46 to 0.50, and with
   13.5 fF it reads 0.47 (codes 2 and 7) and 0.51 (code 12) against 0.50.
+- **The 10 ms ramp stopped at fast_hot.** With the stack above, ramp_10ms at fast_hot stopped
+  with "timestep too small" at 2.03 ms (VDD near 0.27 V), while the old stack ran through the same
+  deck in 35 s (scratch copy of the bench's run folder, 2026-12-26). Either the old 0.5/1 um
+  switches or 1 fF on each node between a switch and its trim device let it run. We kept the small
+  switches and added the 1 fF wire load estimates, which the drawn switch nodes will carry anyway.
 - **The range is centred.** The search's analog code position (code_pos) at 27 C is 2.66
-  (fast_hot), 7.59 (typical) and 12.28 (slow_cold), so the midpoint of the process spread sits at
-  7.47, in the middle of 0 to 15.
+  (fast_hot), 7.59 (typical) and 12.27 (slow_cold), so the midpoint of the process spread sits at
+  7.47, in the middle of 0 to 15 (trim bench with --samples 0, 2026-12-26, commit 419362e).
 
 The step bench on the final stack (`signoff sim signoff/lode_warden.toml trim steps --corner
-typical,slow_cold,fast_hot --samples 0 -j 3`, 2026-12-25, commit d3d1834, schematic):
+typical,slow_cold,fast_hot --samples 0 -j 3`, 2026-12-26, commit 419362e, schematic):
 
 | six-element stack | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -282,6 +287,23 @@ typical,slow_cold,fast_hot --samples 0 -j 3`, 2026-12-25, commit d3d1834, schema
 | smallest / largest step over the mean | 0.91 / 1.15 | 0.79 / 1.25 | 0.74 / 1.17 |
 | falling threshold at code 0000 / 1111, V | 1.103 / 0.841 | 1.184 / 0.952 | 1.030 / 0.739 |
 | divider current at 1.32 V, largest over the codes, nA | 8.7 | 0.70 | 112.7 |
+
+The trim bench on the final stack (`signoff sim signoff/lode_warden.toml trim --corner
+typical,slow_cold,fast_hot --samples 0`, and the same with `--samples 10 -j 2`, 2026-12-26, commit
+419362e, schematic blocks with the extracted lw_mult_core). Every sample's code_pos lies at least 1.1
+codes inside the row's limits of 0.5 and 14.5, so none needs code 0000 or 1111.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| code, nominal (10 samples) | 8 (7 to 8) | 12 (11 to 13) | 3 (2 to 3) |
+| code_pos, nominal (10 samples) | 7.59 (6.81 to 8.25) | 12.27 (11.03 to 12.98) | 2.66 (1.61 to 3.46) |
+| falling threshold, nominal, V | 0.9514 | 0.9709 | 0.9649 |
+| falling threshold, 10 samples, V | 0.9516 to 0.9709 | 0.9604 to 0.9723 | 0.9652 to 0.9814 |
+| hysteresis, nominal, mV | 27.6 | 37.4 | 29.8 |
+| hysteresis, 10 samples, mV | 26.0 to 28.9 | 36.5 to 41.7 | 29.4 to 31.1 |
+| rising threshold, highest of 10 samples, V | 0.9969 | 1.0140 | 1.0107 |
+| untrimmed (code 1000), nominal, V | 0.9514 | 1.0327 | 0.8695 |
+| untrimmed, 10 samples, V | 0.9312 to 0.9651 | 1.0127 to 1.0461 | 0.8484 to 0.8859 |
 
 ### lw_mult
 
