@@ -1,4 +1,4 @@
-"""Trim steps of the threshold path: sixteen lw_div, one a code with GOOD high, on one lw_iref."""
+"""Trim steps of the threshold path: DC sweeps of lw_iref and of lw_div at each code, GOOD high."""
 
 import os
 import re
