@@ -305,6 +305,24 @@ codes inside the row's limits of 0.5 and 14.5, so none needs code 0000 or 1111.
 | untrimmed (code 1000), nominal, V | 0.9514 | 1.0327 | 0.8695 |
 | untrimmed, 10 samples, V | 0.9312 to 0.9651 | 1.0127 to 1.0461 | 0.8484 to 0.8859 |
 
+The whole-circuit benches at each corner's nominal code (8, 12 and 3, from benches/trim_code.inc)
+meet every row (`signoff sim signoff/lode_warden.toml brownout por ramp_10us ramp_10ms dip iq
+--corner typical,slow_cold,fast_hot --samples 0 -j 1`, 2026-12-26, commit ec7403a, schematic
+blocks with the extracted lw_mult_core). The figures that the threshold moves:
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| brownout falling threshold, V | 0.950 | 0.971 | 0.964 |
+| brownout assert time, us | 6.1 | 2.9 | 3.4 |
+| por delay1 / delay2, ms | 1.91 / 1.91 | 2.29 / 2.21 | 1.55 / 1.56 |
+| por rising threshold seen, V | 1.043 | 1.080 | 1.021 |
+| ramp_10us / ramp_10ms RESET_N edges | 3 / 1 | 3 / 1 | 3 / 1 |
+| dip, shortest delay, ms | 1.88 | 2.19 | 1.48 |
+| iq, uA (higher state) | 0.568 | 0.440 | 0.956 |
+
+At slow_cold GOOD still rises only once the 100 us power-up ramp has reached 1.08 V, as it did
+with the old stack.
+
 ### lw_mult
 
 - **First block run: three wiring slips.** The first conveyor's instance lacked its supply pins, the
