@@ -289,8 +289,9 @@ typical,slow_cold,fast_hot --samples 0 -j 3`, 2026-12-26, commit 419362e, schema
 | divider current at 1.32 V, largest over the codes, nA | 8.7 | 0.70 | 112.7 |
 
 The trim bench on the final stack (`signoff sim signoff/lode_warden.toml trim --corner
-typical,slow_cold,fast_hot --samples 0`, and the same with `--samples 10 -j 2`, 2026-12-26, commit
-419362e, schematic blocks with the extracted lw_mult_core). Every sample's code_pos lies at least 1.1
+typical,slow_cold,fast_hot --samples 0` on commit 419362e, and the same with `--samples 10 -j 2` on
+ec7403a, which differs only in a comment, 2026-12-26, schematic blocks with the extracted
+lw_mult_core). Every sample's code_pos lies at least 1.1
 codes inside the row's limits of 0.5 and 14.5, so none needs code 0000 or 1111.
 
 | figure | typical | slow_cold | fast_hot |
