@@ -324,6 +324,16 @@ blocks with the extracted lw_mult_core). The figures that the threshold moves:
 At slow_cold GOOD still rises only once the 100 us power-up ramp has reached 1.08 V, as it did
 with the old stack.
 
+`make trim_codes` on the final stack (2026-12-26, commit ec7403a, schematic blocks with the
+extracted lw_mult_core for the trim bench, schematic lw_iref, lw_div and lw_comp for the model)
+gives a mean step of 17.8 mV at typical from the transistors, with the smallest and largest steps
+0.94 and 1.32 of it (code 0111 to 1000 is the largest, 23.5 mV). The model's falling threshold
+lies 6.0 to 7.1 mV above the transistors' at codes 0000 to 0111 and 9.8 to 11.7 mV above at codes
+1000 to 1111. Its rising threshold lies 0.6 to 1.1 mV and 3.0 to 4.1 mV above, on the same split.
+The old stack gave 3.4 to 7.9 mV and within 1.1 mV. The step of about 4 mV at TRIM3 is not yet
+explained. The reduced path's falling ramp again agrees with the triangle within 0.3 mV, so it
+comes from the difference between the ramps and the model's DC sweeps, not from the whole circuit.
+
 ### lw_mult
 
 - **First block run: three wiring slips.** The first conveyor's instance lacked its supply pins, the
