@@ -258,12 +258,13 @@ signoff, 2026-12-25, schematic lw_iref with a scratch lw_div), at each corner's 
   a step near 17 mV at 27 C, which gave 0.80 to 1.24 of the mean at all three corners.
 - **Attempt 4: the triangle widened the slow_cold hysteresis.** With HYS at 2.6 and L = 3 um the
   trim bench (`signoff sim signoff/lode_warden.toml trim --corner typical,slow_cold,fast_hot
-  --samples 0`, 2026-12-25, commit cce275e) read 34.4, 43.9 and 39.0 mV. DC sweeps with HYS at 2.25 had given 23 to 25, 19 to
-  21 and 24 to 31 mV over the codes, and 2.6 adds about 4 mV. The stack carries 60 pA at the slow_cold threshold (code 1100 at
-  0.971 V, against 90 pA for the old stack at code 1011, operating points of lw_div alone), and it
-  lags the 0.3 mV/us triangle by about 10 mV each way. Shorter elements (L = 2.5 um at
-  the same W/L, a third less gate area) with HYS at 2.3 still read 44.8 mV at slow_cold (commit
-  77092ce). HYS is now 2.0, which gives 27.6, 37.4 and 29.8 mV (commit 419362e).
+  --samples 0`, 2026-12-25, commit cce275e) read 34.4, 43.9 and 39.0 mV. DC sweeps with HYS at
+  2.25 had given 23 to 25, 19 to 21 and 24 to 31 mV over the codes, and 2.6 adds about 4 mV. The
+  stack carries 60 pA at the slow_cold threshold (code 1100 at 0.971 V, against 90 pA for the old
+  stack at code 1011, operating points of lw_div alone), and it lags the 0.3 mV/us triangle by
+  about 10 mV each way. Shorter elements (L = 2.5 um at the same W/L, a third less gate area) with
+  HYS at 2.3 still read 44.8 mV at slow_cold (commit 77092ce). HYS is now 2.0, which gives 27.6,
+  37.4 and 29.8 mV (commit 419362e).
 - **The compensation capacitor is smaller.** The small-signal ratio of VDIV to a fast supply step
   was checked against the DC slope dVDIV/dVDD at 0.96 V (AC at 1 MHz of lw_iref, lw_div and lw_comp
   at typical, scratch deck). The old stack read 0.485 to 0.495 against a slope of 0.50 to 0.53 at
@@ -291,8 +292,8 @@ typical,slow_cold,fast_hot --samples 0 -j 3`, 2026-12-26, commit 419362e, schema
 The trim bench on the final stack (`signoff sim signoff/lode_warden.toml trim --corner
 typical,slow_cold,fast_hot --samples 0` on commit 419362e, and the same with `--samples 10 -j 2` on
 ec7403a, which differs only in a comment, 2026-12-26, schematic blocks with the extracted
-lw_mult_core). Every sample's code_pos lies at least 1.1 the row's limits of 0.5 and
-14.5, so none needs code 0000 or 1111.
+lw_mult_core). Every sample's code_pos lies at least 1.1 codes inside the row's limits of 0.5
+and 14.5, so none needs code 0000 or 1111.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
