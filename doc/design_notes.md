@@ -260,7 +260,7 @@ signoff, 2026-12-25, schematic lw_iref with a scratch lw_div), at each corner's 
   trim bench (`signoff sim signoff/lode_warden.toml trim --corner typical,slow_cold,fast_hot
   --samples 0`, 2026-12-25, commit cce275e) read 34.4, 43.9 and 39.0 mV. DC sweeps with HYS at
   2.25 had given 23 to 25, 19 to 21 and 24 to 31 mV over the codes, and 2.6 adds about 4 mV. The
-  stack carries 60 pA at the slow_cold threshold (code 1100 at 0.971 V, against 90 pA for the old
+  stack carries 60 pA at the slow_cold threshold (final sizes, code 1100 at 0.971 V, against 90 pA for the old
   stack at code 1011, operating points of lw_div alone), and it lags the 0.3 mV/us triangle by
   about 10 mV each way. Shorter elements (L = 2.5 um at the same W/L, a third less gate area) with
   HYS at 2.3 still read 44.8 mV at slow_cold (commit 77092ce). HYS is now 2.0, which gives 27.6,
