@@ -335,6 +335,10 @@ The old stack gave 3.4 to 7.9 mV and within 1.1 mV. The step of about 4 mV at TR
 explained. The reduced path's falling ramp again agrees with the triangle within 0.3 mV, so it
 comes from the difference between the ramps and the model's DC sweeps, not from the whole circuit.
 
+The model bench still meets model_delay (1.3, 2.8 and 3.8%) and mirror_ratio at the three corners
+(`signoff sim signoff/lode_warden.toml model --corner typical,slow_cold,fast_hot --samples 0`,
+2026-12-26, commit dfc54de, whose design equals ec7403a).
+
 ### lw_mult
 
 - **First block run: three wiring slips.** The first conveyor's instance lacked its supply pins, the
