@@ -45,68 +45,71 @@ C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
 
-Every figure below comes from `signoff run` of both configurations on commit bfc5df0 (2026-12-25),
-the commands that `make test` runs in CI. It judges signoff/lode_warden.toml at the three corners
+Every figure below comes from the CI run of commit a77d73b (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-26), which runs `make test`: the unit tests, then `signoff run` of both
+configurations. It judges signoff/lode_warden.toml at the three corners
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
 70 C, bcs passives), with ten mismatch samples where a row asks for them. Every whole-circuit
 bench and the two multiplier benches simulate the extracted lw_mult_core with the other blocks'
-schematics. The table is printed by
+schematics, and each corner runs at its own nominal trim code (benches/trim_code.inc). The table is printed by
 `python3 tools/results_table.py signoff/lode_warden.toml build/signoff/lode_warden` from that run,
 except its netlists column: signoff's values.csv calls every such figure schematic, because the
 other blocks are, so the column was rewritten from the run's notes, which list lw_mult_core among
 the extracted cells and every other block as simulated from its SPICE netlist.
 The margin is the distance to the nearer limit, at the corner or sample where it is smallest.
-The run ended SIGNOFF PASS on both configurations: every row below passes, and both planted
-circuit faults are caught.
+The run ended SIGNOFF PASS on both configurations: every row below passes, and the planted faults
+are caught (two circuit faults and the core's layout fault). It took 11.8 minutes (707 s) of wall
+time on 8 cores with the machine to itself, unit tests and both configurations included.
 The datasheet, doc/datasheet.md, takes its figures from the same run.
-The CI run of commit 566c492 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), whose
-circuits and benches are those of bfc5df0, ended SIGNOFF PASS on both configurations with the
-same figures for the rows checked (delay, model_delay, mirror_ratio). It took 14.3 minutes (858 s)
-of wall time on 8 cores with the machine to itself, unit tests and both configurations included.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |
 |---|---|---|---|---|---|
-| vth_fall | ≥ 0.915 and ≤ 1.005 V | 0.9526 to 0.9822 (30 values) | 0.0228 V at fast_hot sample 8 | pass | schematics, extracted core |
-| hysteresis | ≥ 20 and ≤ 50 mV | 30.94 to 40.47 (3 values) | 9.53 mV at fast_hot | pass | schematics, extracted core |
-| vth_rise | ≤ 1.06 V | 0.9982 to 1.009 (3 values) | 0.0514 V at slow_cold | pass | schematics, extracted core |
-| delay | ≥ 1 and ≤ 4 ms | 1.551 to 2.245 (3 values) | 0.551 ms at fast_hot | pass | schematics, extracted core |
-| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.552 to 2.21 (3 values) | 0.552 ms at fast_hot | pass | schematics, extracted core |
-| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.725 to 2.083 (10 values) | 0.725 ms at typical sample 9 | pass | schematics, extracted core |
+| vth_fall | ≥ 0.915 and ≤ 1.005 V | 0.9516 to 0.9814 (30 values) | 0.0236 V at fast_hot sample 10 | pass | schematics, extracted core |
+| hysteresis | ≥ 20 and ≤ 50 mV | 27.59 to 37.4 (3 values) | 7.59 mV at typical | pass | schematics, extracted core |
+| vth_rise | ≤ 1.06 V | 0.979 to 1.008 (3 values) | 0.0517 V at slow_cold | pass | schematics, extracted core |
+| delay | ≥ 1 and ≤ 4 ms | 1.506 to 2.16 (3 values) | 0.506 ms at fast_hot | pass | schematics, extracted core |
+| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.518 to 2.095 (3 values) | 0.518 ms at fast_hot | pass | schematics, extracted core |
+| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.707 to 2.085 (10 values) | 0.707 ms at typical sample 6 | pass | schematics, extracted core |
 | function_typical | ≥ 3 and ≤ 3  | 3 to 3 (1 values) | 0  at typical | pass | schematics, extracted core |
 | function | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
-| hold_ramp_10us | ≤ 0.1 of VDD | 5.932e-06 to 8.562e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
-| hold_ramp_10ms | ≤ 0.1 of VDD | 3.747e-07 to 3.056e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
-| assert_time | ≤ 50 us | 2.478 to 8.357 (3 values) | 41.6 us at fast_hot | pass | schematics, extracted core |
-| supply_current | ≤ 1 uA | 0.5732 to 0.5732 (1 values) | 0.427 uA at typical | pass | schematics, extracted core |
-| supply_current_hot | ≤ 1 uA | 0.9636 to 0.9636 (1 values) | 0.0364 uA at fast_hot | printed (stretch) | schematics, extracted core |
+| hold_ramp_10us | ≤ 0.1 of VDD | 5.955e-06 to 8.618e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| hold_ramp_10ms | ≤ 0.1 of VDD | 3.369e-07 to 3.055e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| assert_time | ≤ 50 us | 2.901 to 6.122 (3 values) | 43.9 us at typical | pass | schematics, extracted core |
+| supply_current | ≤ 1 uA | 0.5628 to 0.5628 (1 values) | 0.437 uA at typical | pass | schematics, extracted core |
+| supply_current_hot | ≤ 1 uA | 0.9472 to 0.9472 (1 values) | 0.0528 uA at fast_hot | printed (stretch) | schematics, extracted core |
 | iref_startup | ≥ 0.95 and ≤ 1.05 of settled value | 1 to 1 (3 values) | 0.05 of settled value at fast_hot | pass | lw_iref schematic |
-| cc1_phase_margin | ≥ 45 deg | 52.43 to 73.21 (3 values) | 7.43 deg at fast_hot | pass | schematics, extracted core |
-| cc2_phase_margin | ≥ 45 deg | 52.88 to 73.39 (3 values) | 7.88 deg at fast_hot | pass | schematics, extracted core |
-| model_delay | ≤ 10 % | 0.9166 to 3.677 (3 values) | 6.32 % at fast_hot | pass | model against schematics, extracted core |
-| restart_after_dip | ≥ 1 and ≤ 4 ms | 1.471 to 2.191 (3 values) | 0.471 ms at fast_hot | pass | schematics, extracted core |
-| delay_after_power_loss | ≥ 1 and ≤ 4 ms | 1.573 to 2.215 (3 values) | 0.573 ms at fast_hot | pass | schematics, extracted core |
+| cc1_phase_margin | ≥ 45 deg | 53.2 to 76.87 (3 values) | 8.2 deg at fast_hot | pass | schematics, extracted core |
+| cc2_phase_margin | ≥ 45 deg | 53.62 to 68 (3 values) | 8.62 deg at fast_hot | pass | schematics, extracted core |
+| model_delay | ≤ 10 % | 1.44 to 3.249 (3 values) | 6.75 % at fast_hot | pass | model against schematics, extracted core |
+| restart_after_dip | ≥ 1 and ≤ 4 ms | 1.439 to 2.076 (3 values) | 0.439 ms at fast_hot | pass | schematics, extracted core |
+| delay_after_power_loss | ≥ 1 and ≤ 4 ms | 1.527 to 2.102 (3 values) | 0.527 ms at fast_hot | pass | schematics, extracted core |
 | function_power_loss | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
-| z2_sink_at_pedestal | ≥ 0.95 of the R_n current | 0.9783 to 1.051 (3 values) | 0.0283 of the R_n current at slow_cold | pass | schematics, extracted core |
-| pedestal_first | ≤ 5 mV | 0.7582 to 1.21 (3 values) | 3.79 mV at typical | pass | schematics, extracted core |
-| pedestal_second | ≤ 5 mV | 0.7008 to 1.771 (3 values) | 3.23 mV at fast_hot | pass | schematics, extracted core |
-| pedestal_first_mismatch | ≤ 5 mV | 0.1428 to 3.12 (10 values) | 1.88 mV at typical sample 9 | pass | schematics, extracted core |
-| pedestal_second_mismatch | ≤ 5 mV | 0.03928 to 2.806 (10 values) | 2.19 mV at typical sample 9 | pass | schematics, extracted core |
-| start_first | ≤ 50 us | 19.37 to 35.52 (3 values) | 14.5 us at slow_cold | pass | schematics, extracted core |
-| start_second | ≤ 50 us | 21.47 to 35.4 (3 values) | 14.6 us at slow_cold | pass | schematics, extracted core |
-| hold_phase_margin | ≥ 45 deg | 56.94 to 60.58 (3 values) | 11.9 deg at fast_hot | pass | schematics, extracted core |
-| vref_step | ≤ 2 mV | 0.581 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
-| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 29.71 to 42.36 (30 values) | 7.64 mV at fast_hot sample 4 | pass | schematics, extracted core |
-| vth_rise_mismatch | ≤ 1.06 V | 0.9826 to 1.024 (30 values) | 0.0356 V at fast_hot sample 8 | pass | schematics, extracted core |
+| z2_sink_at_pedestal | ≥ 0.95 of the R_n current | 0.9788 to 1.051 (3 values) | 0.0288 of the R_n current at slow_cold | pass | schematics, extracted core |
+| pedestal_first | ≤ 5 mV | 0.918 to 1.663 (3 values) | 3.34 mV at typical | pass | schematics, extracted core |
+| pedestal_second | ≤ 5 mV | 0.8351 to 2.015 (3 values) | 2.98 mV at fast_hot | pass | schematics, extracted core |
+| pedestal_first_mismatch | ≤ 5 mV | 1.177 to 2.797 (10 values) | 2.2 mV at typical sample 1 | pass | schematics, extracted core |
+| pedestal_second_mismatch | ≤ 5 mV | 0.7905 to 2.432 (10 values) | 2.57 mV at typical sample 3 | pass | schematics, extracted core |
+| start_first | ≤ 50 us | 21.88 to 35.53 (3 values) | 14.5 us at slow_cold | pass | schematics, extracted core |
+| start_second | ≤ 50 us | 21.42 to 35.37 (3 values) | 14.6 us at slow_cold | pass | schematics, extracted core |
+| hold_phase_margin | ≥ 45 deg | 56.71 to 60.49 (3 values) | 11.7 deg at fast_hot | pass | schematics, extracted core |
+| vref_step | ≤ 2 mV | 0.5654 to 1.323 (3 values) | 0.677 mV at fast_hot | pass | schematics, extracted core |
+| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 26.05 to 41.72 (30 values) | 6.05 mV at typical sample 10 | pass | schematics, extracted core |
+| vth_rise_mismatch | ≤ 1.06 V | 0.9801 to 1.014 (30 values) | 0.046 V at slow_cold sample 7 | pass | schematics, extracted core |
+| trim_code_position | ≥ 0.5 and ≤ 14.5  | 1.605 to 12.98 (30 values) | 1.1  at fast_hot sample 6 | pass | lw_iref, lw_div and lw_comp schematics |
+| trim_step_min | ≥ 0.5  | 0.7399 to 0.915 (3 values) | 0.24  at fast_hot | pass | lw_iref and lw_div schematics |
+| trim_step_max | ≤ 1.5  | 1.151 to 1.254 (3 values) | 0.246  at slow_cold | pass | lw_iref and lw_div schematics |
 | mirror_ratio | ≥ 0.98 and ≤ 1.02  | 0.9979 to 0.9986 (3 values) | 0.0179  at fast_hot | pass | model against schematics, extracted core |
 
 The multiplier core's own configuration, `signoff run signoff/lw_mult_core.toml` in the same
 run, ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and
-C_eq of 294.5 to 363.5 pF over the three corners and three TMR levels against 278.8 to 377.2 pF.
+C_eq of 293.8 to 363.0 pF over the three corners and three TMR levels against 278.8 to 377.2 pF.
 
-The trim search picked codes 6 (typical), 11 (slow_cold) and 1 (fast_hot) without mismatch; the
-untrimmed falling threshold at code 1000 and each corner's temperature is 0.934, 1.020 and 0.843 V
-(trim bench, design notes "Threshold after trim"). The crossings, the forced trim codes and the
-100-sample mismatch run are recorded in doc/verification.md.
+Without mismatch the trim search picked codes 8 (typical), 12 (slow_cold) and 3 (fast_hot), at code
+positions 7.59, 12.27 and 2.66, so the middle of the process spread sits near the middle of the
+range. The untrimmed falling threshold at code 1000 and each corner's temperature is 0.951, 1.033
+and 0.870 V, and the step bench's mean step is 17.5, 15.4 and 19.4 mV (design notes, "The
+six-element stack"). The crossings, the forced trim codes and the 100-sample mismatch runs at
+typical and fast_hot are recorded in doc/verification.md.
 
 ## Model
 
@@ -147,9 +150,9 @@ bench. Every whole-circuit bench in signoff/lode_warden.toml simulates that extr
 of the core's schematic; lw_mult, C_TMR included, stays a schematic. `make rules` measures LU.b
 and the wide-metal spacing rules of the specification on the GDS with our own script.
 
-| area (`make layout_plot`, 2026-12-25) | um^2 |
+| area (`make layout_plot`, 2026-12-26, commit a77d73b) | um^2 |
 |---|---|
-| core bounding box, 204.7 x 215.8 um | 44,166 |
+| core bounding box, 204.7 x 223.2 um | 45,697 |
 | C_m, four cap_cmim units | 16,002 |
 | resistor row with its dummies, 54.0 x 212.7 um | 11,487 |
 | C_TMR, five units in lw_mult's schematic | 26,645 |
@@ -181,6 +184,7 @@ por at 10.
 | z2_sink | second conveyor, DC sweep | 3 |
 | hold_loop | V0 hold buffer with its loads, one AC sweep | 3 |
 | op | whole circuit, 6 ms (not a row) | 51 |
+| steps | lw_iref and lw_div, 16 DC supply sweeps (measured on a77d73b, 2026-12-26, beside a 100-sample run) | 7 |
 | model | blocks for the model's parameters, .noise, and the whole circuit's power-up (4 ms) | 77 |
 | ceq | multiplier core with lw_mult's loads, three AC points (lw_mult_core.toml) | 7 |
 
@@ -195,6 +199,7 @@ make layout_plot   # doc/lw_mult_core.png and the passive area against its budge
 make por           # the por bench at typical and doc/por_typical.png (installs matplotlib in build/venv)
 make crossings     # the crossings and forced trim codes of verify/crossings.toml (outside CI)
 make mismatch      # por and trim with 100 mismatch samples at typical (outside CI)
+make mismatch_fast_hot  # por with 100 mismatch samples at fast_hot (outside CI)
 make trim_codes    # the trim bench at each of the 16 codes at typical, against the threshold model (outside CI)
 make datasheet_plots  # the datasheet's plots from build/signoff/lode_warden and make trim_codes
 ```

@@ -2,8 +2,8 @@
 
 Lode-Warden is a power-on reset and brown-out monitor for a 1.2 V core rail in IHP SG13G2, built
 from sg13_lv devices, rppd, rhigh and cap_cmim only. It runs from the rail that it watches and draws
-0.57 uA at 1.2 V and 27 C while the delay runs and 0.29 uA while it monitors. RESET_N stays low
-while the rail is below its threshold, and for 1.5 to 2.3 ms after the rail rises above it. A fall
+0.56 uA at 1.2 V and 27 C while the delay runs and 0.28 uA while it monitors. RESET_N stays low
+while the rail is below its threshold, and for 1.5 to 2.2 ms after the rail rises above it. A fall
 of the rail below the falling threshold pulls RESET_N low within microseconds. The threshold is
 trimmed at 27 C through four static pins.
 
@@ -75,56 +75,58 @@ The whole run, with both ramps of TMR from V0 to the trip point:
 
 ## Electrical characteristics
 
-Every figure below comes from one `signoff run` of each configuration on commit bfc5df0
-(2026-12-25): signoff/lode_warden.toml for the whole circuit, its blocks and the model, and
+Every figure below comes from the CI run of commit a77d73b (2026-12-26), one `signoff run` of
+each configuration: signoff/lode_warden.toml for the whole circuit, its blocks and the model, and
 signoff/lw_mult_core.toml for C_eq. The corners are typical (tt, 1.2 V, 27 C, typical passives),
 slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows marked
 with mismatch samples use ten fixed-seed samples a corner. typ is the typical corner, or the median
 of its samples where a figure runs with samples only. "schematics, extracted core" means the whole
 circuit simulated from the blocks' SPICE netlists with lw_mult_core's extracted layout in place of
-its schematic; "model" means a figure of the Python model. The table is printed by `python3
+its schematic; "model" means a figure of the Python model. Each corner runs at its own nominal
+trim code (8, 12 and 3 at typical, slow_cold and fast_hot). The table is printed by `python3
 tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` from those runs.
 
 | parameter | condition | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| Falling threshold after trim | 3 corners, 10 mismatch samples each | 0.9526 | 0.9603 | 0.9822 | V | schematics, extracted core |
-| Rising threshold after trim | 3 corners, 10 mismatch samples each | 0.9826 | 0.9913 | 1.024 | V | schematics, extracted core |
-| Hysteresis after trim | 3 corners, 10 mismatch samples each | 29.71 | 30.95 | 42.36 | mV | schematics, extracted core |
-| Falling threshold untrimmed (code 1000) | 3 corners, 10 mismatch samples each | 0.8229 | 0.9327 | 1.037 | V | schematics, extracted core |
-| Trim step, mean over the 16 codes | 3 corners | 14.44 | 15.68 | 17.53 | mV | model, from block runs (schematics) |
-| Trim step, largest | 3 corners | 19.29 | 20.61 | 30.05 | mV | model, from block runs (schematics) |
-| Trim range, code 0000 against 1000 | 3 corners | 11.59 | 13.68 | 16.98 | % | model, from block runs (schematics) |
-| Trim range, code 1111 against 1000 | 3 corners | -14.04 | -11.35 | -9.476 | % | model, from block runs (schematics) |
-| Reset delay after the rising crossing | 3 corners | 1.551 | 1.901 | 2.245 | ms | schematics, extracted core |
-| Reset delay after a 200 us dropout to 0.8 V | 3 corners | 1.552 | 1.906 | 2.21 | ms | schematics, extracted core |
-| Reset delay with mismatch | typical, 10 samples | 1.725 | 1.883 | 2.083 | ms | schematics, extracted core |
-| Reset delay, model | 3 corners | 1.608 | 1.931 | 2.224 | ms | model, from block runs (schematics, extracted core) |
-| Model against transistors, delay | 3 corners | 0.9166 | 1.608 | 3.677 | % | model, from block runs (schematics, extracted core) |
-| Start of the delay after GOOD rises | 3 corners | 19.37 | 28.72 | 35.52 | us | schematics, extracted core |
-| RESET_N assertion after a 50 mV step below the falling threshold | 3 corners | 2.478 | 7.917 | 8.357 | us | schematics, extracted core |
-| RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold | 3 corners | 5.932e-06 | 5.932e-06 | 8.562e-06 | of VDD | schematics, extracted core |
-| RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold | 3 corners | 3.747e-07 | 4.513e-07 | 3.056e-06 | of VDD | schematics, extracted core |
-| Supply current while the delay runs | typical | | 573.2 | | nA | schematics, extracted core |
-| Supply current while monitoring | typical | | 287.8 | | nA | schematics, extracted core |
-| Supply current while the delay runs | fast_hot (stretch row) | | 963.6 | | nA | schematics, extracted core |
-| Supply current while monitoring | fast_hot (stretch row) | | 566.9 | | nA | schematics, extracted core |
+| Falling threshold after trim | 3 corners, 10 mismatch samples each | 0.9516 | 0.9599 | 0.9814 | V | schematics, extracted core |
+| Rising threshold after trim | 3 corners, 10 mismatch samples each | 0.9801 | 0.988 | 1.014 | V | schematics, extracted core |
+| Hysteresis after trim | 3 corners, 10 mismatch samples each | 26.05 | 27.6 | 41.72 | mV | schematics, extracted core |
+| Falling threshold untrimmed (code 1000) | 3 corners, 10 mismatch samples each | 0.8484 | 0.9488 | 1.046 | V | schematics, extracted core |
+| Trim step, mean over the 16 codes | 3 corners | 15.43 | 17.46 | 19.43 | mV | model, from block runs (schematics) |
+| Trim step, largest | 3 corners | 19.34 | 20.1 | 22.76 | mV | model, from block runs (schematics) |
+| Trim range, code 0000 against 1000 | 3 corners | 11.72 | 14.71 | 17.78 | % | model, from block runs (schematics) |
+| Trim range, code 1111 against 1000 | 3 corners | -15.54 | -12.54 | -10.12 | % | model, from block runs (schematics) |
+| Reset delay after the rising crossing | 3 corners | 1.506 | 1.841 | 2.16 | ms | schematics, extracted core |
+| Reset delay after a 200 us dropout to 0.8 V | 3 corners | 1.518 | 1.852 | 2.095 | ms | schematics, extracted core |
+| Reset delay with mismatch | typical, 10 samples | 1.707 | 1.822 | 2.085 | ms | schematics, extracted core |
+| Reset delay, model | 3 corners | 1.555 | 1.867 | 2.103 | ms | model, from block runs (schematics, extracted core) |
+| Model against transistors, delay | 3 corners | 1.44 | 1.44 | 3.249 | % | model, from block runs (schematics, extracted core) |
+| Start of the delay after GOOD rises | 3 corners | 21.88 | 28.66 | 35.53 | us | schematics, extracted core |
+| RESET_N assertion after a 50 mV step below the falling threshold | 3 corners | 2.901 | 6.122 | 6.122 | us | schematics, extracted core |
+| RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold | 3 corners | 5.955e-06 | 5.955e-06 | 8.618e-06 | of VDD | schematics, extracted core |
+| RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold | 3 corners | 3.369e-07 | 4.676e-07 | 3.055e-06 | of VDD | schematics, extracted core |
+| Supply current while the delay runs | typical | | 562.8 | | nA | schematics, extracted core |
+| Supply current while monitoring | typical | | 282.9 | | nA | schematics, extracted core |
+| Supply current while the delay runs | fast_hot (stretch row) | | 947.2 | | nA | schematics, extracted core |
+| Supply current while monitoring | fast_hot (stretch row) | | 559.6 | | nA | schematics, extracted core |
 | ICHG | 3 corners | 42.16 | 51.06 | 66.09 | nA | model, from block runs (schematics) |
 | V0 | 3 corners | 0.1874 | 0.2072 | 0.2431 | V | model, from block runs (schematics) |
 | VTRIP | 3 corners | 0.4685 | 0.5179 | 0.6078 | V | model, from block runs (schematics) |
-| C_eq at TMR (C_TMR + K C_m) | 3 corners, 3 TMR levels | 294.5 | 328.5 | 363.5 | pF | extracted core |
-| Conveyor loop phase margin, lowest | 3 corners, 3 TMR levels | 52.43 | 63.98 | 73.21 | deg | schematics, extracted core |
-| V0 hold loop phase margin | 3 corners | 56.94 | 58.41 | 60.58 | deg | schematics, extracted core |
-| Threshold noise at VDD, rms | 3 corners | 0.547 | 0.8073 | 0.8073 | mV | model, .noise estimate (schematics) |
-| False trips 15 mV above the falling threshold, log10 per second | 3 corners | -158.8 | -70.65 | -70.65 |  | model, .noise estimate (schematics) |
+| C_eq at TMR (C_TMR + K C_m) | 3 corners, 3 TMR levels | 293.8 | 328.3 | 363 | pF | extracted core |
+| Conveyor loop phase margin, lowest | 3 corners, 3 TMR levels | 53.2 | 64.97 | 76.87 | deg | schematics, extracted core |
+| V0 hold loop phase margin | 3 corners | 56.71 | 58.28 | 60.49 | deg | schematics, extracted core |
+| Threshold noise at VDD, rms | 3 corners | 0.6389 | 0.8296 | 0.8296 | mV | model, .noise estimate (schematics) |
+| False trips 15 mV above the falling threshold, log10 per second | 3 corners | -115.2 | -66.65 | -66.65 |  | model, .noise estimate (schematics) |
 
 The thresholds are taken after the trim code has been found at 27 C for each corner and sample and
 then held at the corner's temperature. RESET_N's level during the ramps is its highest value as a
 fraction of VDD while VDD climbs from 0.6 V to the rising threshold, so RESET_N stays within about
 10 uV of VSS. The specification's limits that these rows meet, and the margins, are in the README's
-results table. A longer mismatch run (100 samples of por and trim at typical) and the crossings of
-process, supply, temperature and passives are recorded in doc/verification.md: there the pedestal
-stays under 3.7 mV, the delay within 1.64 to 2.28 ms, and the untrimmed falling threshold spreads
-from 0.908 to 0.954 V at typical.
+results table. Longer mismatch runs and the crossings of process, supply, temperature and passives
+are recorded in doc/verification.md. With 100 samples at fast_hot (commit a77d73b) the delay lies
+within 1.366 to 1.719 ms with a sigma of 5.2%, 6.4 sigma above 1 ms, and the pedestal stays under
+4.6 mV. The 100-sample run at typical was made on an earlier design (commit edcc270, with the
+four-element divider and smaller output mirrors in the conveyors) and has not been repeated.
 
 ## Reset delay
 
@@ -143,27 +145,32 @@ with the whole circuit's power-up at the same corner (model bench, same run as t
 |---|---|---|---|
 | ICHG, nA | 51.06 | 42.16 | 66.09 |
 | N = ITRIP / ICHG | 0.9984 | 0.9986 | 0.9979 |
-| V0 / trip point, V | 0.2072 / 0.5192 | 0.1874 / 0.4698 | 0.2432 / 0.6043 |
-| C_eq / C_TMR / C_m, pF | 328.5 / 40.06 / 23.98 | 363.2 / 44.05 / 26.40 | 296.0 / 36.10 / 21.58 |
-| K from C_eq | 12.03 | 12.09 | 12.04 |
-| start wait, model, us | 36.1 | 41.7 | 29.2 |
-| ramp, ms | 2.007 | 2.433 | 1.617 |
-| lag, us | -112 | -250 | -38 |
-| delay, model / transistors, ms | 1.931 / 1.901 | 2.224 / 2.245 | 1.608 / 1.551 |
-| error, % (row model_delay, at most 10) | 1.61 | 0.92 | 3.68 |
+| V0 / trip point, V | 0.2072 / 0.5189 | 0.1874 / 0.4696 | 0.2431 / 0.6032 |
+| C_eq / C_TMR / C_m, pF | 328.3 / 40.06 / 23.69 | 362.6 / 44.05 / 26.13 | 295.8 / 36.10 / 21.32 |
+| K from C_eq | 12.17 | 12.19 | 12.18 |
+| start wait, model / transistors, us | 28.9 / 28.7 | 35.5 / 35.5 | 22.0 / 21.9 |
+| ramp, ms | 2.004 | 2.427 | 1.611 |
+| lag, us | -166 | -360 | -78 |
+| delay, model / transistors, ms | 1.867 / 1.841 | 2.103 / 2.160 | 1.555 / 1.506 |
+| error, % (row model_delay, at most 10) | 1.44 | 2.68 | 3.25 |
 
-The start wait of the model comes from lw_out alone with GOOD stepped at full VDD, and reads 6 to 10
-us longer than in the power-up, where GOOD rises with VDD still near 1.0 V. At fast_hot the whole
-circuit holds V0 about 6 mV higher and trips about 3 mV lower than the blocks on their own, which
-takes most of the 3.7%; the cause has not been traced.
+The start wait of the model comes from lw_out alone with GOOD stepped at full VDD and agrees with
+the power-up within 0.3 us. At fast_hot the whole circuit starts TMR about 9 mV above the settled V0
+that the model reads, because V0 is still settling from the supply's step when DIS clears, and its
+trip point lies about 1.5 mV lower, because the hold buffer's off switch leaks about 0.4 nA out of
+the V0 tap. Both shorten the whole circuit's delay and take most of the 3.25% (design notes, "The
+whole circuit against the block runs at fast_hot").
 
 The left plot shows the delays of the whole circuit at each corner, the ten mismatch samples at
 typical and the model. The right plot is the model's delay against K, with the lag scaled by K C_m /
 C_eq. The design's K = 12 sits near the middle of the window. Below K = 5 at typical, 4 at slow_cold
 and 8 at fast_hot the drop across R_n and R_k falls under the 100 mV that keeps the conveyors'
 offsets under 5% of ICHG in the design's budget. Between K = 20 and 25 the delay at slow_cold leaves
-the window. The ring's stability at other values of K was not simulated, so the curve is the model
-alone.
+the window. The whole circuit was also run with R_k of 8 and 16 units on the schematic core, outside
+CI. The model re-run at each K agrees with it within 3.3%, and the curve read from K = 12 within
+3.5%, except at K = 8 and slow_cold, where it reads 9.5% long because the ring lags more at low K
+there (doc/verification.md, "Delay model against K"). The ring's loop margins were not simulated at
+other values of K.
 
 ![delay over the corners](delay_corners.png)
 
@@ -176,40 +183,44 @@ whose falling threshold lies nearest 0.96 V, measuring both neighbours of the gu
 1000 and stepping by the measured slope, the bench needs five to eight such ramps. Tie the pins to
 VDD or VSS with the chosen code, and keep it across temperature.
 
-The step is 14.4 to 17.5 mV on average over the codes (1.5 to 1.8% of 0.96 V), from the model at the
-three corners. It is not uniform. At fast_hot the step from 1011 to 1100 is 30 mV, while 0111 and
-1000 lie only 1.2 mV apart, so the widths of the binary-weighted elements do not scale alike at ff
-and 70 C; at typical the steps lie between 12.5 and 20.6 mV. The range from code 1000 is +11.6 to
-+17.0% (code 0000) and -9.5 to -14.0% (code 1111). Untrimmed, the falling threshold at code 1000
-spreads from 0.823 to 1.037 V over the three corners with mismatch, and the trim brings every sample
-to 0.953 to 0.982 V.
+The threshold path is a stack of six diode-connected pMOS in weak inversion, three on each side of
+VDIV, and each trim bit widens one element, so every code moves the threshold by about the same
+step. The step bench (steps, DC sweeps of lw_iref and lw_div at each corner's own temperature, same
+run) gives a mean step of 17.5, 15.4 and 19.4 mV at typical, slow_cold and fast_hot, 1.6 to 2.0% of
+0.96 V, and every step lies within 0.74 to 1.25 times its corner's mean, so the code is monotonic at
+every corner. The range from code 1000 is +11.7 to +17.8% (code 0000) and -10.1 to -15.5% (code
+1111), from the model at the three corners. Untrimmed, the falling threshold at code 1000 spreads
+from 0.848 to 1.046 V over the three corners with mismatch. The search puts every sample at codes
+2 to 13, at least 1.1 codes inside the range (code position 1.6 to 13.0, the code at which the
+threshold would lie at 0.96 V), and brings every sample to 0.952 to 0.981 V.
 
-At typical the model and the transistors agree code by code within 8 mV on the falling threshold and
-1.1 mV on the rising one (`make trim_codes`, 2026-12-25, on commit 3a1272b, whose circuits are those
-of bfc5df0: the trim bench at each forced code on the whole circuit with the extracted core, and the
-threshold model from schematic blocks). The model's falling threshold sits 3.4 to 7.9 mV above the
-transistors', and its hysteresis is correspondingly 4 to 7 mV smaller. The transistors read the
-thresholds on a 0.3 mV/us supply ramp while the model solves for them at DC. We take the difference
-to be the diode stack settling slowly against the ramp, but that has not been shown.
+At typical the model and the transistors agree code by code within 12 mV on the falling threshold
+and 4.1 mV on the rising one (`make trim_codes`, 2026-12-26, on commit ec7403a, whose lw_iref,
+lw_div and lw_comp are those of a77d73b: the trim bench at each forced code on the whole circuit
+with the extracted core, and the threshold model from schematic blocks). The model's falling
+threshold sits 6.0 to 7.1 mV above the transistors' at codes 0000 to 0111 and 9.8 to 11.7 mV above
+at codes 1000 to 1111. The transistors read the thresholds on a 0.3 mV/us supply ramp while the
+model solves for them at DC. Whether the stack's lag against that ramp accounts for the difference,
+and why it grows once TRIM3 is set, has not been found.
 
 | code | falling, model / transistors, V | rising, model / transistors, V |
 |---|---|---|
-| 0000 | 1.0681 / 1.0645 | 1.0947 / 1.0955 |
-| 0001 | 1.0519 / 1.0483 | 1.0781 / 1.0789 |
-| 0010 | 1.0356 / 1.0310 | 1.0620 / 1.0624 |
-| 0011 | 1.0195 / 1.0150 | 1.0457 / 1.0462 |
-| 0100 | 1.0040 / 1.0006 | 1.0301 / 1.0309 |
-| 0101 | 0.9877 / 0.9844 | 1.0135 / 1.0143 |
-| 0110 | 0.9717 / 0.9673 | 0.9978 / 0.9982 |
-| 0111 | 0.9557 / 0.9513 | 0.9816 / 0.9820 |
-| 1000 | 0.9396 / 0.9338 | 0.9624 / 0.9623 |
-| 1001 | 0.9244 / 0.9187 | 0.9472 / 0.9471 |
-| 1010 | 0.9119 / 0.9040 | 0.9343 / 0.9334 |
-| 1011 | 0.8966 / 0.8888 | 0.9191 / 0.9181 |
-| 1100 | 0.8760 / 0.8704 | 0.8988 / 0.8986 |
-| 1101 | 0.8608 / 0.8552 | 0.8835 / 0.8833 |
-| 1110 | 0.8482 / 0.8405 | 0.8706 / 0.8696 |
-| 1111 | 0.8330 / 0.8253 | 0.8554 / 0.8543 |
+| 0000 | 1.1030 / 1.0967 | 1.1245 / 1.1239 |
+| 0001 | 1.0861 / 1.0790 | 1.1074 / 1.1064 |
+| 0010 | 1.0682 / 1.0620 | 1.0897 / 1.0891 |
+| 0011 | 1.0512 / 1.0442 | 1.0725 / 1.0715 |
+| 0100 | 1.0336 / 1.0276 | 1.0551 / 1.0545 |
+| 0101 | 1.0166 / 1.0097 | 1.0379 / 1.0368 |
+| 0110 | 0.9988 / 0.9928 | 1.0203 / 1.0196 |
+| 0111 | 0.9817 / 0.9749 | 1.0030 / 1.0019 |
+| 1000 | 0.9616 / 0.9514 | 0.9820 / 0.9790 |
+| 1001 | 0.9456 / 0.9339 | 0.9657 / 0.9618 |
+| 1010 | 0.9267 / 0.9166 | 0.9471 / 0.9440 |
+| 1011 | 0.9106 / 0.8990 | 0.9307 / 0.9268 |
+| 1100 | 0.8921 / 0.8822 | 0.9125 / 0.9094 |
+| 1101 | 0.8761 / 0.8647 | 0.8961 / 0.8921 |
+| 1110 | 0.8571 / 0.8473 | 0.8775 / 0.8743 |
+| 1111 | 0.8410 / 0.8298 | 0.8611 / 0.8570 |
 
 ![thresholds against trim code](threshold_code.png)
 
@@ -217,18 +228,19 @@ to be the diode stack settling slowly against the ramp, but that has not been sh
 
 This is an estimate from .noise, because ngspice's devices are silent in transient. lw_comp is held
 at its own trip point with VREF and its bias from lw_iref, its input-referred noise is integrated
-from 1 Hz to 100 MHz, and the result is referred to VDD through the divider's slope at code 1000. A
+from 1 Hz to 100 MHz, and the result is referred to VDD through the divider's slope at the corner's
+nominal trim code. A
 first run checks that rppd gives its thermal noise (4kTR within 0.05%).
 
 | estimate (model bench, same run) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | input-referred noise, comparator and VREF, uV rms | 419 | 334 | 321 |
 | of which the comparator alone, uV rms | 66 | 66 | 70 |
-| threshold noise at VDD, mV rms | 0.81 | 0.67 | 0.55 |
+| threshold noise at VDD, mV rms | 0.83 | 0.67 | 0.64 |
 | rms frequency of the noise, kHz | 21.3 | 20.5 | 27.2 |
-| false trips with VDD 15 mV above the falling threshold, log10 per second | -70.6 | -105.6 | -158.8 |
+| false trips with VDD 15 mV above the falling threshold, log10 per second | -66.7 | -103.5 | -115.2 |
 
-VREF's own noise is over 95% of the total. The threshold moves by under 1 mV rms, far inside the 30
+VREF's own noise is over 95% of the total. The threshold moves by under 1 mV rms, far inside the 26 to 42
 mV hysteresis, and Rice's formula gives no false trip in any product's life with the rail 15 mV
 above the threshold. lw_div's own noise and mismatch samples were not included.
 
@@ -236,7 +248,8 @@ above the threshold. lw_div's own noise and mismatch samples were not included.
 
 lw_mult_core is drawn by layout/lw_mult_core.py from the kit's PCells: each conveyor's input pair
 common-centroid (ABBA) with end dummies, the Z mirrors interdigitated with dummies, the thirteen
-rhigh units in one row with R_n in the middle, and C_m as four cap_cmim units. It is 204.7 by 215.8
+rhigh units in one row with R_n in the middle, each conveyor's output mirrors in a row of their
+own, and C_m as four cap_cmim units. It is 204.7 by 223.2
 um. Its DRC is clean and its LVS matches (signoff/lw_mult_core.toml), and every whole-circuit figure
 above uses its extracted capacitance. lw_mult, with C_TMR, and the other blocks are not drawn. The
 passives (C_m, C_TMR, R_k and R_n) take 54,134 um^2, under a quarter of a plain cap_cmim of the same
@@ -253,5 +266,6 @@ C_eq (54,667 um^2).
 - The specification's logic items (a bench around a logic model, an Icarus reset test, the OpenROAD
   flow and its slack, a logic fault) have no subject here, because the IP has no synthesised logic.
   Its sequencing is two latches and a few gates drawn as transistors and simulated with the rest.
-- Mismatch at slow_cold and fast_hot for the delay: the delay's mismatch samples run at typical
-  only, and the thresholds' at all three corners.
+- Mismatch at slow_cold for the delay: the delay's mismatch samples run at typical in CI, and 100
+  samples at fast_hot were run outside CI (doc/verification.md). The thresholds' samples run at all
+  three corners.

@@ -24,29 +24,28 @@ its run.
   0.50 V with R2/R1 = 3/4. R2 now equals R1, which sets VREF at 0.53 V with a slope of about
   +0.1 mV/K (see "Threshold after trim" below).
 - **lw_iref's core has a cascode.** See the VREF entry below.
-- **The trim step is 16 mV (1.65%), not 1.5%.** VREF rests on a pMOS V_SG and spreads by about
-  +-44 mV with process, so the untrimmed falling threshold at code 1000 runs from 0.84 V
-  (fast_hot) to 1.02 V (slow_cold), far outside the plan's +-5%. The code-1000 point is set low
-  enough that the rising threshold at slow_cold stays near 1.05 V (the benches other than trim run
-  at code 1000 and the slow_cold supply is 1.08 V), so it cannot sit at 0.96 V at typical, and
-  fast_hot needs about +110 mV of trim plus the mismatch spread (sigma 11 to 13 mV). With 1.5%
-  steps code 0000 ran out at fast_hot (attempt 4 under "Threshold after trim"). Eight steps of
-  16 mV reach about 0.976 V there at 27 C. At typical the range from code 1000 is +14% and -12%
-  (DC sweep of lw_iref and lw_div, 2026-12-25, schematic).
-- **lw_div's trim acts on all four elements.** In weak inversion the stack's threshold is
-  2 VREF + n U_T ln(S_B1 S_B2 / (S_T1 S_T2)), so a width switched on a bottom element raises it by
-  the same step that the same ratio on a top element lowers it. TRIM3 widens T1 and narrows B1 by
-  four steps each, TRIM2 widens T2, TRIM1 and TRIM0 act on B2 and T1. Where one element carries two
-  controls it holds the product of both ratios (a device behind two series switches), so the steps
-  stay independent. HYS widens B2 by 2.25 while GOOD is low.
+- **The trim step is about 17.5 mV (1.8%), not 1.5%.** VREF rests on a pMOS V_SG and spreads by
+  about +-44 mV with process, so the untrimmed falling threshold at code 1000 runs from 0.87 V
+  (fast_hot) to 1.03 V (slow_cold) at 27 C, far outside the plan's +-5%. The whole-circuit benches
+  run each corner at its own nominal code (benches/trim_code.inc), so code 1000 sits at the middle
+  of the process spread, and fast_hot and slow_cold use codes 3 and 12. The range must cover that
+  spread plus the mismatch (sigma 11 to 13 mV) with a code to spare at each end, which 1.5% steps
+  do not. The mean step is 17.5, 15.4 and 19.4 mV at typical, slow_cold and fast_hot, and at
+  typical the range runs from 1.103 V (code 0000) to 0.841 V (code 1111), +16% and -12% from code
+  1000 (step bench, "The six-element stack" below).
+- **lw_div is a stack of six elements with one control each.** In weak inversion the stack's
+  threshold is 2 VREF + n U_T ln(S_B1 S_B2 S_B3 / (S_T1 S_T2 S_T3)), so a width switched on a
+  bottom element raises it by the same step that the same ratio on a top element lowers it. TRIM3
+  widens T1 and, while low, B1, TRIM2 widens T2, TRIM1 widens T3, B2 is widened while TRIM0 is low,
+  and HYS widens B3 by 2.0 while GOOD is low. Six elements keep each V_SG near 0.15 V, so even at
+  fast_hot and 70 C no element leaves weak inversion and the steps stay even.
 - **lw_div has a compensation capacitor.** The gate capacitance of the wide top devices made the
-  stack's capacitive ratio about 0.73 against a DC ratio near 0.5, so GOOD rose at 0.84 V in a
-  100 us ramp at slow_cold (block transient of lw_div and lw_comp with an ideal VREF and IB,
-  outside signoff). 67 fF from VDIV to VSS made the two ratios equal, and VDIV then follows
-  a supply step at once, which is also what makes the assert time about 1 to 2 us. With the
-  resized stack of the threshold pass below it is 82 fF: a 50 mV supply step at typical moves VDIV
-  by 0.520 of the step at once and 0.518 after 40 us (block transient of lw_div alone, outside
-  signoff, 2026-12-25, schematic).
+  four-element stack's capacitive ratio about 0.73 against a DC ratio near 0.5, so GOOD rose at
+  0.84 V in a 100 us ramp at slow_cold (block transient of lw_div and lw_comp with an ideal VREF and
+  IB, outside signoff). A capacitor from VDIV to VSS makes the two ratios equal, and VDIV then
+  follows a supply step at once, which is also what makes the assert time a few microseconds. The
+  six-element stack needs 13.5 fF (82 fF on the old one), which puts the ratio at 1 MHz at 0.47 to
+  0.51 against a DC slope of 0.50 ("The six-element stack").
 - **lw_comp gates GOOD with its own bias detector.** A comparator whose bias is missing has floating
   outputs, and GOOD read high at typical and fast_hot with IB_CMP at zero (1.2 V and 1.32 V, the same
   block transient). NOBIAS
@@ -886,7 +885,8 @@ supplying IB_CMP and VREF, and a bench-only feed holds GOOD at half the supply, 
 the comparator's own trip point. The output density at GOOD is divided by the comparator's
 low-frequency gain and integrated from 1 Hz to 100 MHz, so the comparator's own response sets the
 bandwidth. A second run with VREF from an ideal source at the same level gives the comparator
-alone. The rms is taken to the supply through the slope of lw_div at code 1000 with GOOD high, and
+alone. The rms is taken to the supply through the slope of lw_div at the corner's nominal code
+(benches/trim_code.inc) with GOOD high, and
 Rice's formula gives the rate of false trips with the rail 15 mV above the falling threshold.
 
 We met two simulator problems on the way, and neither is a fault of the circuit. DC sweeps of
@@ -990,7 +990,9 @@ not explain the difference. The model picks code 0111 at typical where the trim 
   1011 to 1100 and only 1.2 mV from 0111 to 1000, against 12.5 to 20.6 mV at typical. The
   binary-weighted elements of lw_div do not scale alike at ff and 70 C. The trim search measures
   both neighbours of its guess, so it still picks the nearest code, and every sample lands within
-  0.953 to 0.982 V. It is left as it is and stated in the datasheet.
+  0.953 to 0.982 V. It was left as it was and stated in the datasheet, and later mended by the
+  six-element stack ("The six-element stack" under "Threshold after trim"), whose steps at
+  fast_hot lie within 0.74 to 1.17 of the mean, held by the rows trim_step_min and trim_step_max.
 - **The divider sweeps took 5.5 minutes at slow_cold.** In the same run the 32 lw_div sweeps,
   0.6 to 1.4 V upward in 2 mV steps, fell back to a transient operating point at 385 points,
   where the stack near 0.6 V at ss and 0 C carries almost nothing, and the model bench took

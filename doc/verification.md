@@ -1,11 +1,12 @@
 # Verification outside CI
 
 CI judges every row at the three corners of the specification (typical, slow_cold and fast_hot),
-with ten mismatch samples where a row asks for them. Two runs go further and are made by hand once
-the design changes: the crossings, where the corners' transistors, passives and supplies are mixed
-and the trim code is forced to its ends, and a 100-sample mismatch run of por and trim at typical.
-Their configurations are verify/crossings.toml and verify/mismatch.toml, and they repeat the
-limits of the specification and of the project's own rows. The figures below are printed by
+with ten mismatch samples where a row asks for them. Three runs go further and are made by hand
+once the design changes: the crossings, where the corners' transistors, passives and supplies are
+mixed and the trim code is forced to its ends, a 100-sample mismatch run of por and trim at
+typical, and a 100-sample run of por at fast_hot, where the delay is shortest. Their configurations
+are verify/crossings.toml, verify/mismatch.toml and verify/mismatch_fast_hot.toml, and they repeat
+the limits of the specification and of the project's own rows. The figures below are printed by
 tools/corner_table.py from each run's spec/values.csv. Every whole-circuit figure comes from
 schematic blocks with the extracted lw_mult_core, as in CI, except in the last two sections, which
 compare the schematic of the core as well and say so.
@@ -123,7 +124,9 @@ notes, "ICHG stayed at 21 nA").
 ## Mismatch, 100 samples at typical
 
 `make mismatch` (`signoff run verify/mismatch.toml`), run on 2026-12-25 on the design of commit
-edcc270, with the seeds that signoff fixes for samples 1 to 100. Its spec check took 3,685 s on six
+edcc270, with the seeds that signoff fixes for samples 1 to 100. That design still had the
+four-element lw_div and the conveyors' smaller output mirrors, and the run has not been repeated
+on the six-element stack and the enlarged mirrors. Its spec check took 3,685 s on six
 cores while the crossings and other runs shared the machine. The run ended SIGNOFF PASS.
 
 | row | unit | typical |
@@ -151,6 +154,35 @@ The untrimmed falling threshold (code 1000, printed by the stretch row untrimmed
 from 0.908 to 0.954 V, so 2 of 100 samples fall below the plan's -5% about 0.96 V (0.912 V). Its
 nominal point sits low on purpose (design notes, "Code 1000 stays low"). After trim every sample
 lies within 0.951 to 0.968 V, with hysteresis 28.0 to 32.4 mV.
+
+## Mismatch, 100 samples at fast_hot
+
+`make mismatch_fast_hot` (`signoff run verify/mismatch_fast_hot.toml`), run on 2026-12-26 on a
+clean clone of commit a77d73b, the design of the CI run named in the README, with the seeds that
+signoff fixes for samples 1 to 100. fast_hot has the shortest delay, so it is the corner where the
+1 ms limit is nearest. The spec check took 760 s on eight cores with the machine to itself, and the
+run ended SIGNOFF PASS.
+
+| row | unit | fast_hot |
+|---|---|---|
+| delay | ms | 1.366 to 1.719 (100) |
+| delay_after_dropout | ms | 1.375 to 1.73 (100) |
+| function |  | 3 to 3 (100) |
+| pedestal_first | mV | 0.08019 to 4.329 (100) |
+| pedestal_second | mV | 0.08861 to 4.528 (100) |
+| start_first | us | 17.55 to 24.9 (100) |
+| start_second | us | 17.75 to 23.79 (100) |
+| vref_step | mV | 1.18 to 1.452 (100) |
+
+The first delay has a mean of 1.506 ms, the same as the nominal run in CI (1.5064 ms), and a
+standard deviation of 0.0788 ms (5.2%), so 1 ms lies 6.4 sigma below the nominal. The shortest
+sample is 4.6 sigma above 1 ms. The delay after the dropout gives 1.517 ms and 0.0789 ms. Before
+the conveyors' output mirrors were enlarged, ten samples gave a sigma of 0.135 ms (8.7%) and 4.1
+sigma (design notes, "Delay under mismatch").
+
+The pedestals come closest to a limit: 4.33 mV at power-up (sample 47) and 4.53 mV after the
+dropout (sample 95), against 5 mV, with one and two samples above 4 mV. At typical the 100-sample
+run below gave at most 3.68 mV. The CI rows on the pedestal with mismatch run at typical only.
 
 ## Delay model against K
 
