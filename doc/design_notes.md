@@ -704,6 +704,11 @@ The model bench still meets model_delay (1.3, 2.8 and 3.8%) and mirror_ratio at 
 
   What is left, on the schematic with 20 samples at fast_hot as above: every device 4.95%, CCII1
   3.42%, CCII2 2.42%, lw_mult 1.00%, N 0.89% and lw_out 0.82%.
+
+  100 samples of por at fast_hot on the merged design (`make mismatch_fast_hot`, commit a77d73b,
+  2026-12-26, extracted core) settle it: 1.366 to 1.719 ms, sigma 0.0788 ms (5.2%), so 1 ms lies
+  6.4 sigma below the nominal 1.506 ms, and the pedestals reach 4.53 mV (Verification outside CI,
+  "Mismatch, 100 samples at fast_hot").
 - **por at slow_cold with mismatch fails its post in two of ten samples.** In samples 1 and 7 the
   rising threshold sits at the slow_cold supply itself, so GOOD rises only once VDD is flat at
   1.08 V. After the dropout's 10 us return GOOD rises a little before VDD reaches the level it had
