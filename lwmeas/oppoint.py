@@ -6,10 +6,9 @@ currents are read during the delay (0.6 ms after power-up) and while monitoring 
 """
 
 import os
-import re
-import subprocess
 import sys
 
+from .ngspice import bench_environment, run
 from .trim import top_level
 from .wave import MeasureError, first_at_or_after, logic_edges, print_figures, read_table, value_at
 
@@ -78,29 +77,19 @@ def figures(path):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"lwmeas.oppoint: {missing.args[0]} is not set", file=sys.stderr)
+    environment = bench_environment("lwmeas.oppoint")
+    if environment is None:
         return 2
+    folder, header, netlist = environment
     try:
-        path = os.path.join(folder, "oppoint.sp")
-        with open(path, "w") as handle:
-            handle.write(deck(header, netlist, probed_top(top_level(os.getcwd())),
-                             os.path.join(os.getcwd(), "benches", "trim_code.inc")))
-        with open(os.path.join(folder, "oppoint.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on oppoint.sp (exit {result.returncode})")
+        run(folder, "oppoint", deck(header, netlist, probed_top(top_level(os.getcwd())),
+                                     os.path.join(os.getcwd(), "benches", "trim_code.inc")))
         values = figures(os.path.join(folder, "oppoint.txt"))
     except MeasureError as error:
         print(f"lwmeas.oppoint: {error}", file=sys.stderr)
         return 1
     print_figures(values, 4)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

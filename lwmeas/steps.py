@@ -1,10 +1,9 @@
 """Trim steps of the threshold path: DC sweeps of lw_iref and of lw_div at each code, GOOD high."""
 
 import os
-import re
-import subprocess
 import sys
 
+from .ngspice import bench_environment, run
 from .wave import MeasureError, read_table
 
 CODES = 16
@@ -13,7 +12,6 @@ SUPPLY_BOTTOM_V = 0.68
 SUPPLY_STEP_V = 0.004
 CURRENT_AT_V = 1.32
 DATA = "steps.txt"
-FAILED = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
 
 # lw_iref with its other bias outputs on diodes, as in the trim search
 IREF = """XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
@@ -137,28 +135,15 @@ def figures(folder):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"lwmeas.steps: {missing.args[0]} is not set", file=sys.stderr)
+    environment = bench_environment("lwmeas.steps")
+    if environment is None:
         return 2
-    path = os.path.join(folder, "steps.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist))
+    folder, header, netlist = environment
     for name in [DATA] + [divider_data(code) for code in range(CODES)]:
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
-    with open(os.path.join(folder, "steps.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     try:
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on steps.sp (exit {result.returncode})")
-        with open(os.path.join(folder, "steps.log")) as log:
-            bad = [line.strip() for line in log if FAILED.search(line)]
-        if bad:
-            raise MeasureError(f"steps.sp: {bad[0]}")
+        run(folder, "steps", deck(header, netlist))
         values = figures(folder)
     except MeasureError as error:
         print(f"lwmeas.steps: {error}", file=sys.stderr)
@@ -166,7 +151,6 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.5f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

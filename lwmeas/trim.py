@@ -10,9 +10,9 @@ parameter code (SIGNOFF_CODE) skips the search and also prints vth_fall_27c_v at
 """
 
 import os
-import subprocess
 import sys
 
+from .ngspice import run
 from .wave import MeasureError, logic_edges, read_table, value_at
 
 TARGET_FALL_V = 0.96
@@ -174,16 +174,10 @@ class Runner:
     def _run(self, code, temp, reduced):
         self.count += 1
         name = f"trim_{self.count:02d}_code{code:02d}"
-        path = os.path.join(self.folder, name + ".sp")
-        with open(path, "w") as handle:
-            handle.write(deck(self.header, self.netlist, self.top, code, temp, reduced))
         data = os.path.join(self.folder, "thresholds.txt")
         if os.path.exists(data):
             os.remove(data)
-        with open(os.path.join(self.folder, name + ".log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode})")
+        run(self.folder, name, deck(self.header, self.netlist, self.top, code, temp, reduced))
         if not os.path.exists(data):
             raise MeasureError(f"ngspice wrote no thresholds.txt for {name}.sp")
         kept = os.path.join(self.folder, name + ".txt")
@@ -206,17 +200,17 @@ def main():
     except KeyError as missing:
         print(f"lwmeas.trim: {missing.args[0]} is not set", file=sys.stderr)
         return 2
-    run = Runner(folder, header, netlist, top_level(os.getcwd()))
+    runner = Runner(folder, header, netlist, top_level(os.getcwd()))
     forced = os.environ.get("SIGNOFF_CODE")
     try:
         if forced is None:
-            code, seen = nearest_code(lambda c: run.falling(c, TRIM_TEMP), TARGET_FALL_V)
+            code, seen = nearest_code(lambda c: runner.falling(c, TRIM_TEMP), TARGET_FALL_V)
             position = code_position(code, seen)
         else:
             code = forced_code(forced)
-            print(f"vth_fall_27c_v = {run.falling(code, TRIM_TEMP):.5f}")
-        fall, rise = run.both(code, None)
-        raw_fall = fall if code == MID_CODE else run.both(MID_CODE, None)[0]
+            print(f"vth_fall_27c_v = {runner.falling(code, TRIM_TEMP):.5f}")
+        fall, rise = runner.both(code, None)
+        raw_fall = fall if code == MID_CODE else runner.both(MID_CODE, None)[0]
     except MeasureError as error:
         print(f"lwmeas.trim: {error}", file=sys.stderr)
         return 1

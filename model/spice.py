@@ -2,15 +2,11 @@
 
 import os
 import re
-import subprocess
 
+from lwmeas.ngspice import run
 from lwmeas.wave import MeasureError
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-# ngspice reports a singular matrix or a failed gmin step on its way to an operating point that it
-# then finds, so those lines pass; a run that it cannot finish prints an error line or an abort,
-# or leaves a figure unprinted, which expect catches
-FAILED = re.compile(r"^\s*error\b|aborted|timestep too small", re.IGNORECASE)
 
 
 def printed_figures(text):
@@ -34,20 +30,7 @@ class Simulator:
 
     def run(self, name, title, body, expect=()):
         """Runs one deck and returns its printed figures; every name in expect must be printed."""
-        path = os.path.join(self.folder, name + ".sp")
-        with open(path, "w") as handle:
-            handle.write(self.deck(title, body))
-        log_path = os.path.join(self.folder, name + ".log")
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        with open(log_path) as log:
-            text = log.read()
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode})")
-        bad = [line for line in text.splitlines() if FAILED.search(line)]
-        if bad:
-            raise MeasureError(f"{name}.sp: {bad[0].strip()}")
-        figures = printed_figures(text)
+        figures = printed_figures(run(self.folder, name, self.deck(title, body)))
         missing = [key for key in expect if key not in figures]
         if missing:
             raise MeasureError(f"{name}.sp printed no {', '.join(missing)}")

@@ -1,6 +1,7 @@
 import unittest
 
-from model.spice import FAILED, printed_figures
+from lwmeas.ngspice import FAILED
+from model.spice import printed_figures
 
 
 class PrintedFigures(unittest.TestCase):
