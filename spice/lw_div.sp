@@ -39,7 +39,7 @@ XS3A ST3A B1N N4 N4 sg13_lv_pmos w=0.15u l=0.5u
 
 * bottom element B3, VDIV to N2: widened 2.0 while GOOD is low
 XB3 N2 N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; unit bottom element, L = 2.5 um for settling at slow_cold, where the stack carries 60 pA at the threshold
-XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; hysteresis, about 21 mV at typical in a DC sweep; the triangle of the trim bench adds up to 25 mV at slow_cold
+XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; hysteresis, about 21 mV at typical in a DC sweep; the trim bench's triangle reads 27 to 33 mV
 XS6H DB3H GOODN N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size: its gate charge lands on N2 at every GOOD edge
 XS6X N2 GOOD N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; dummy in antiphase: takes back the charge the HYS switch puts on N2
 
@@ -57,8 +57,9 @@ XS4A DB1A B3N VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 * slow stack settles to the HYS step (at slow_cold its time constant is tens of us)
 XCK VDIV GOOD cap_cmim w=1.5u l=1.5u ; 3.4 fF
 
-* compensation: the gate capacitance of the wide top devices would lift VDIV on a fast supply edge
-XCC VDIV VSS cap_cmim w=3u l=3u ; 13.5 fF: at 0.96 V a supply step moves VDIV by 0.47 (codes 2 to 7) to 0.51 (code 12) of the step at once, near the DC slope of 0.50
+* No capacitor from VDIV to VSS: 13.5 fF there held VDIV up after a 0.4 V supply step at ss, 0 C
+* and 1.32 V, and RESET_N took 53 us to assert. Without it GOOD still rises after the DC threshold
+* on the power-up ramps, because the stack lags.
 
 * wire load estimates
 CW1 N5 VSS 3f

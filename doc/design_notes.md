@@ -39,13 +39,14 @@ its run.
   widens T1 and, while low, B1, TRIM2 widens T2, TRIM1 widens T3, B2 is widened while TRIM0 is low,
   and HYS widens B3 by 2.0 while GOOD is low. Six elements keep each V_SG near 0.15 V, so even at
   fast_hot and 70 C no element leaves weak inversion and the steps stay even.
-- **lw_div has a compensation capacitor.** The gate capacitance of the wide top devices made the
-  four-element stack's capacitive ratio about 0.73 against a DC ratio near 0.5, so GOOD rose at
-  0.84 V in a 100 us ramp at slow_cold (block transient of lw_div and lw_comp with an ideal VREF and
-  IB, outside signoff). A capacitor from VDIV to VSS makes the two ratios equal, and VDIV then
-  follows a supply step at once, which is also what makes the assert time a few microseconds. The
-  six-element stack needs 13.5 fF (82 fF on the old one), which puts the ratio at 1 MHz at 0.47 to
-  0.51 against a DC slope of 0.50 ("The six-element stack").
+- **lw_div had a compensation capacitor, and has none now.** The gate capacitance of the wide top
+  devices made the four-element stack's capacitive ratio about 0.73 against a DC ratio near 0.5, so
+  GOOD rose at 0.84 V in a 100 us ramp at slow_cold (block transient of lw_div and lw_comp with an
+  ideal VREF and IB, outside signoff), and 82 fF from VDIV to VSS made the two ratios equal. The
+  six-element stack got 13.5 fF at first, then none, because that capacitor slowed the assertion
+  at ss, 0 C and 1.32 V ("The six-element stack" under "Threshold after trim"). Without it GOOD
+  still rises after the DC rising threshold on the power-up ramps (por at 1.025, 1.080 and 1.020 V
+  against 0.979, 1.006 and 0.995 V in the trim bench), because the stack lags the ramp.
 - **lw_comp gates GOOD with its own bias detector.** A comparator whose bias is missing has floating
   outputs, and GOOD read high at typical and fast_hot with IB_CMP at zero (1.2 V and 1.32 V, the same
   block transient). NOBIAS
@@ -269,6 +270,20 @@ signoff, 2026-12-25, schematic lw_iref with a scratch lw_div), at each corner's 
   at typical, scratch deck). The old stack read 0.485 to 0.495 against a slope of 0.50 to 0.53 at
   codes 2, 7 and 12. The new one with 26 fF read 0.41 to 0.44 against 0.46 to 0.50, and with
   13.5 fF it reads 0.47 (codes 2 and 7) and 0.51 (code 12) against 0.50.
+- **RESET_N took 53 us to assert at ss, 0 C and 1.32 V.** The crossings (`make crossings` on a
+  clean clone of a77d73b, 2026-12-26, schematic blocks with the extracted core) put the brownout
+  assert time at 52.7 us at ss_cold_132 (code 12 forced), against 50 us, while every other corner
+  and crossing took 2.0 to 7.3 us. Only that crossing steps the supply by 0.4 V, from 1.32 V to
+  50 mV under the falling threshold, and there the stack carries so little current that VDIV
+  follows at first by its capacitive ratio alone. With 13.5 fF on VDIV that ratio falls short of
+  the DC slope by enough to leave VDIV above VREF, and the stack then takes tens of microseconds to
+  settle. In scratch copies the assert time there was 15.5 us with 6.75 fF and 6.1 us with no
+  capacitor (`signoff sim verify/crossings.toml brownout --corner ss_cold_132`). The capacitor is
+  gone. With that change (scratch copy of a77d73b, `signoff sim signoff/lode_warden.toml por
+  ramp_10us ramp_10ms brownout dip iq trim --samples 0` at the three corners and brownout at every
+  crossing, 2026-12-26) every row holds: assert 2.1 to 3.3 us at the corners and 1.6 to 6.1 us at
+  the crossings, hysteresis 27.0, 32.5 and 29.7 mV at typical, slow_cold and fast_hot, delays as
+  before within 0.01 ms.
 - **The 10 ms ramp stopped at fast_hot.** With the stack above, ramp_10ms at fast_hot stopped
   with "timestep too small" at 2.03 ms (VDD near 0.27 V), while the old stack ran through the same
   deck in 35 s (scratch copy of the bench's run folder, 2026-12-26). Either the old 0.5/1 um
