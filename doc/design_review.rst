@@ -62,14 +62,14 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - The search takes the nearest code and measures both neighbours of it. The untrimmed spread
        is kept small so that full-scale trim is never needed.
      - trim at three corners with mismatch; codes 0000 and 1111 at the corner temperatures outside CI
-     - exists; passes (vth_fall 0.952 to 0.981 V over 30 samples, CI run of a77d73b, extracted core); forced codes in doc/verification.md
+     - exists; passes (vth_fall 0.955 to 0.982 V over 30 samples, CI run of 1c59b67, extracted core); forced codes in doc/verification.md
    * - R6
      - A self-biased stack's current grows exponentially with VDD and temperature (0.5 to 1.1 uA at
        fast_hot for 30 nA at typical), and starves at ss, 0 C, 0.91 V.
      - serious
      - The stack runs at 5 to 10 nA at typical.
      - iq at fast_hot; brownout at slow_cold
-     - exists; passes (assert 2.9 to 6.1 us; 0.947 uA at fast_hot, stretch row; CI run of a77d73b, extracted core)
+     - exists; passes (assert 2.1 to 3.3 us; 0.947 uA at fast_hot, stretch row; CI run of 1c59b67, extracted core)
    * - R7
      - lw_out took a bias that no block produced, so the Schmitt comparator never switched.
      - minor
@@ -81,7 +81,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - minor
      - rppd reference, conveyors off while monitoring.
      - iq at fast_hot
-     - exists; met at 0.947 uA (stretch row, CI run of a77d73b, extracted core)
+     - exists; met at 0.947 uA (stretch row, CI run of 1c59b67, extracted core)
    * - R9
      - Long transients in the trim search cost about 200 CPU-minutes a run.
      - minor
@@ -89,7 +89,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
        and lw_comp) and takes the nearest code in five to eight runs. Only the printed thresholds
        come from a 4.6 ms triangle on the whole circuit. Each bench's CPU time is in the README.
      - CI wall time
-     - recorded: the CI run of a77d73b took 11.8 minutes on 8 cores (README)
+     - recorded: the CI run of 1c59b67 took 12.6 minutes on 8 cores (README)
    * - R10
      - V0 straight from its megohm tap settles in 100 us or more after DIS, so a 200 us dropout
        does not leave a clean start.
@@ -150,7 +150,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
        1a6ff62, doc/verification.md). The fast_hot schematic run first stopped in the post, whose
        sign check read the phase of the dead ring at the first level (gain 1e-4); the post now
        judges that phase only where the gain reaches 1. On the enlarged output mirrors the
-       extracted core gives 65.0, 76.9 and 53.2 degrees (CI run of a77d73b)
+       extracted core gives 65.0, 76.9 and 53.2 degrees (CI run of 1c59b67)
    * - D4
      - Passives of 55,571 um^2 exceed a quarter of a plain cap_cmim of the same C_eq (54,667 um^2).
      - minor
@@ -203,8 +203,8 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - Every whole-circuit deck runs its corner's nominal trimmed code (benches/trim_code.inc,
        from a trim run without mismatch), and lw_div's range is centred on the process spread.
      - trim at three corners with ten samples (row trim_code_position, 0.5 to 14.5)
-     - exists; passes (code position 1.6 to 13.0 over 30 samples, codes 2 to 13, nominal 2.66,
-       7.59 and 12.27, CI run of a77d73b)
+     - exists; passes (code position 1.77 to 12.77 over 30 samples, codes 2 to 13, nominal 2.67,
+       7.60 and 12.32, CI run of 1c59b67)
    * - T2
      - The trim steps were uneven at fast_hot (1.7 to 29 mV against 14 to 18 mV at typical),
        because the narrow top elements of the low codes reach moderate inversion at ff and 70 C.
@@ -212,7 +212,7 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - lw_div is a stack of six elements at about 0.15 V each, one control an element, with the
        trim devices in fingers under 5 um.
      - steps at three corners (rows trim_step_min and trim_step_max, 0.5 to 1.5 of the mean step)
-     - exists; passes (0.74 to 1.25 of the mean, monotonic at every corner, CI run of a77d73b)
+     - exists; passes (0.74 to 1.25 of the mean, monotonic at every corner, CI run of 1c59b67)
    * - T3
      - The delay's mismatch spread at fast_hot (sigma 0.135 ms, 8.7%, ten samples) left 1 ms only
        4.1 sigma below the nominal.
@@ -221,7 +221,8 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
        CCII2's output mirror (2.5%), with K's resistors at 0.2%. Those mirrors are 4/16 um and 4/8 um
        now, and CCII1's tail is narrower.
      - delay_mismatch (typical, ten samples); por with 100 samples at fast_hot outside CI
-     - exists; passes (1.707 to 2.085 ms at typical, CI run of a77d73b); 100 samples at fast_hot give 1.366 to
+     - exists; passes (1.771 to 1.943 ms at typical, CI run of 1c59b67); 100 samples at fast_hot
+       (commit a77d73b) give 1.366 to
        1.719 ms, sigma 0.079 ms (5.2%), so 1 ms is 6.4 sigma below the nominal (doc/verification.md)
    * - T4
      - The delay model was checked at K = 12 only, though it is a curve of delay against K.

@@ -45,7 +45,7 @@ C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
 
-Every figure below comes from the CI run of commit a77d73b (`.ci/run` on a clean clone with an
+Every figure below comes from the CI run of commit 1c59b67 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-26), which runs `make test`: the unit tests, then `signoff run` of both
 configurations. It judges signoff/lode_warden.toml at the three corners
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
@@ -58,45 +58,45 @@ other blocks are, so the column was rewritten from the run's notes, which list l
 the extracted cells and every other block as simulated from its SPICE netlist.
 The margin is the distance to the nearer limit, at the corner or sample where it is smallest.
 The run ended SIGNOFF PASS on both configurations: every row below passes, and the planted faults
-are caught (two circuit faults and the core's layout fault). It took 11.8 minutes (707 s) of wall
+are caught (two circuit faults and the core's layout fault). It took 12.6 minutes (757 s) of wall
 time on 8 cores with the machine to itself, unit tests and both configurations included.
 The datasheet, doc/datasheet.md, takes its figures from the same run.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |
 |---|---|---|---|---|---|
-| vth_fall | ≥ 0.915 and ≤ 1.005 V | 0.9516 to 0.9814 (30 values) | 0.0236 V at fast_hot sample 10 | pass | schematics, extracted core |
-| hysteresis | ≥ 20 and ≤ 50 mV | 27.59 to 37.4 (3 values) | 7.59 mV at typical | pass | schematics, extracted core |
-| vth_rise | ≤ 1.06 V | 0.979 to 1.008 (3 values) | 0.0517 V at slow_cold | pass | schematics, extracted core |
-| delay | ≥ 1 and ≤ 4 ms | 1.506 to 2.16 (3 values) | 0.506 ms at fast_hot | pass | schematics, extracted core |
-| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.518 to 2.095 (3 values) | 0.518 ms at fast_hot | pass | schematics, extracted core |
-| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.707 to 2.085 (10 values) | 0.707 ms at typical sample 6 | pass | schematics, extracted core |
+| vth_fall | ≥ 0.915 and ≤ 1.005 V | 0.9546 to 0.9823 (30 values) | 0.0227 V at fast_hot sample 8 | pass | schematics, extracted core |
+| hysteresis | ≥ 20 and ≤ 50 mV | 27.04 to 32.49 (3 values) | 7.04 mV at typical | pass | schematics, extracted core |
+| vth_rise | ≤ 1.06 V | 0.9788 to 1.006 (3 values) | 0.0542 V at slow_cold | pass | schematics, extracted core |
+| delay | ≥ 1 and ≤ 4 ms | 1.506 to 2.109 (3 values) | 0.506 ms at fast_hot | pass | schematics, extracted core |
+| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.518 to 2.093 (3 values) | 0.518 ms at fast_hot | pass | schematics, extracted core |
+| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.771 to 1.943 (10 values) | 0.771 ms at typical sample 10 | pass | schematics, extracted core |
 | function_typical | ≥ 3 and ≤ 3  | 3 to 3 (1 values) | 0  at typical | pass | schematics, extracted core |
 | function | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
-| hold_ramp_10us | ≤ 0.1 of VDD | 5.955e-06 to 8.618e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
-| hold_ramp_10ms | ≤ 0.1 of VDD | 3.369e-07 to 3.055e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
-| assert_time | ≤ 50 us | 2.901 to 6.122 (3 values) | 43.9 us at typical | pass | schematics, extracted core |
+| hold_ramp_10us | ≤ 0.1 of VDD | 5.962e-06 to 8.608e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| hold_ramp_10ms | ≤ 0.1 of VDD | 3.362e-07 to 3.054e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| assert_time | ≤ 50 us | 2.133 to 3.329 (3 values) | 46.7 us at fast_hot | pass | schematics, extracted core |
 | supply_current | ≤ 1 uA | 0.5628 to 0.5628 (1 values) | 0.437 uA at typical | pass | schematics, extracted core |
 | supply_current_hot | ≤ 1 uA | 0.9472 to 0.9472 (1 values) | 0.0528 uA at fast_hot | printed (stretch) | schematics, extracted core |
 | iref_startup | ≥ 0.95 and ≤ 1.05 of settled value | 1 to 1 (3 values) | 0.05 of settled value at fast_hot | pass | lw_iref schematic |
 | cc1_phase_margin | ≥ 45 deg | 53.2 to 76.87 (3 values) | 8.2 deg at fast_hot | pass | schematics, extracted core |
 | cc2_phase_margin | ≥ 45 deg | 53.62 to 68 (3 values) | 8.62 deg at fast_hot | pass | schematics, extracted core |
-| model_delay | ≤ 10 % | 1.44 to 3.249 (3 values) | 6.75 % at fast_hot | pass | model against schematics, extracted core |
-| restart_after_dip | ≥ 1 and ≤ 4 ms | 1.439 to 2.076 (3 values) | 0.439 ms at fast_hot | pass | schematics, extracted core |
+| model_delay | ≤ 10 % | 0.3019 to 3.249 (3 values) | 6.75 % at fast_hot | pass | model against schematics, extracted core |
+| restart_after_dip | ≥ 1 and ≤ 4 ms | 1.44 to 2.076 (3 values) | 0.44 ms at fast_hot | pass | schematics, extracted core |
 | delay_after_power_loss | ≥ 1 and ≤ 4 ms | 1.527 to 2.102 (3 values) | 0.527 ms at fast_hot | pass | schematics, extracted core |
 | function_power_loss | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
 | z2_sink_at_pedestal | ≥ 0.95 of the R_n current | 0.9788 to 1.051 (3 values) | 0.0288 of the R_n current at slow_cold | pass | schematics, extracted core |
-| pedestal_first | ≤ 5 mV | 0.918 to 1.663 (3 values) | 3.34 mV at typical | pass | schematics, extracted core |
-| pedestal_second | ≤ 5 mV | 0.8351 to 2.015 (3 values) | 2.98 mV at fast_hot | pass | schematics, extracted core |
-| pedestal_first_mismatch | ≤ 5 mV | 1.177 to 2.797 (10 values) | 2.2 mV at typical sample 1 | pass | schematics, extracted core |
-| pedestal_second_mismatch | ≤ 5 mV | 0.7905 to 2.432 (10 values) | 2.57 mV at typical sample 3 | pass | schematics, extracted core |
-| start_first | ≤ 50 us | 21.88 to 35.53 (3 values) | 14.5 us at slow_cold | pass | schematics, extracted core |
-| start_second | ≤ 50 us | 21.42 to 35.37 (3 values) | 14.6 us at slow_cold | pass | schematics, extracted core |
+| pedestal_first | ≤ 5 mV | 0.9249 to 1.737 (3 values) | 3.26 mV at typical | pass | schematics, extracted core |
+| pedestal_second | ≤ 5 mV | 0.8452 to 2.02 (3 values) | 2.98 mV at fast_hot | pass | schematics, extracted core |
+| pedestal_first_mismatch | ≤ 5 mV | 0.2468 to 3.454 (10 values) | 1.55 mV at typical sample 3 | pass | schematics, extracted core |
+| pedestal_second_mismatch | ≤ 5 mV | 0.109 to 2.815 (10 values) | 2.18 mV at typical sample 3 | pass | schematics, extracted core |
+| start_first | ≤ 50 us | 21.87 to 35.52 (3 values) | 14.5 us at slow_cold | pass | schematics, extracted core |
+| start_second | ≤ 50 us | 21.42 to 35.31 (3 values) | 14.7 us at slow_cold | pass | schematics, extracted core |
 | hold_phase_margin | ≥ 45 deg | 56.71 to 60.49 (3 values) | 11.7 deg at fast_hot | pass | schematics, extracted core |
-| vref_step | ≤ 2 mV | 0.5654 to 1.323 (3 values) | 0.677 mV at fast_hot | pass | schematics, extracted core |
-| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 26.05 to 41.72 (30 values) | 6.05 mV at typical sample 10 | pass | schematics, extracted core |
-| vth_rise_mismatch | ≤ 1.06 V | 0.9801 to 1.014 (30 values) | 0.046 V at slow_cold sample 7 | pass | schematics, extracted core |
-| trim_code_position | ≥ 0.5 and ≤ 14.5  | 1.605 to 12.98 (30 values) | 1.1  at fast_hot sample 6 | pass | lw_iref, lw_div and lw_comp schematics |
-| trim_step_min | ≥ 0.5  | 0.7399 to 0.915 (3 values) | 0.24  at fast_hot | pass | lw_iref and lw_div schematics |
+| vref_step | ≤ 2 mV | 0.5654 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
+| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 26.06 to 35.19 (30 values) | 6.06 mV at typical sample 10 | pass | schematics, extracted core |
+| vth_rise_mismatch | ≤ 1.06 V | 0.9815 to 1.014 (30 values) | 0.0463 V at fast_hot sample 8 | pass | schematics, extracted core |
+| trim_code_position | ≥ 0.5 and ≤ 14.5  | 1.768 to 12.77 (30 values) | 1.27  at fast_hot sample 7 | pass | lw_iref, lw_div and lw_comp schematics |
+| trim_step_min | ≥ 0.5  | 0.7399 to 0.9149 (3 values) | 0.24  at fast_hot | pass | lw_iref and lw_div schematics |
 | trim_step_max | ≤ 1.5  | 1.151 to 1.254 (3 values) | 0.246  at slow_cold | pass | lw_iref and lw_div schematics |
 | mirror_ratio | ≥ 0.98 and ≤ 1.02  | 0.9979 to 0.9986 (3 values) | 0.0179  at fast_hot | pass | model against schematics, extracted core |
 
@@ -105,8 +105,8 @@ run, ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout fault
 C_eq of 293.8 to 363.0 pF over the three corners and three TMR levels against 278.8 to 377.2 pF.
 
 Without mismatch the trim search picked codes 8 (typical), 12 (slow_cold) and 3 (fast_hot), at code
-positions 7.59, 12.27 and 2.66, so the middle of the process spread sits near the middle of the
-range. The untrimmed falling threshold at code 1000 and each corner's temperature is 0.951, 1.033
+positions 7.60, 12.32 and 2.67, so the middle of the process spread sits near the middle of the
+range. The untrimmed falling threshold at code 1000 and each corner's temperature is 0.952, 1.035
 and 0.870 V, and the step bench's mean step is 17.5, 15.4 and 19.4 mV (design notes, "The
 six-element stack"). The crossings, the forced trim codes and the 100-sample mismatch runs at
 typical and fast_hot are recorded in doc/verification.md.

@@ -75,7 +75,7 @@ The whole run, with both ramps of TMR from V0 to the trip point:
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit a77d73b (2026-12-26), one `signoff run` of
+Every figure below comes from the CI run of commit 1c59b67 (2026-12-26), one `signoff run` of
 each configuration: signoff/lode_warden.toml for the whole circuit, its blocks and the model, and
 signoff/lw_mult_core.toml for C_eq. The corners are typical (tt, 1.2 V, 27 C, typical passives),
 slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows marked
@@ -88,23 +88,23 @@ tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` f
 
 | parameter | condition | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| Falling threshold after trim | 3 corners, 10 mismatch samples each | 0.9516 | 0.9599 | 0.9814 | V | schematics, extracted core |
-| Rising threshold after trim | 3 corners, 10 mismatch samples each | 0.9801 | 0.988 | 1.014 | V | schematics, extracted core |
-| Hysteresis after trim | 3 corners, 10 mismatch samples each | 26.05 | 27.6 | 41.72 | mV | schematics, extracted core |
-| Falling threshold untrimmed (code 1000) | 3 corners, 10 mismatch samples each | 0.8484 | 0.9488 | 1.046 | V | schematics, extracted core |
-| Trim step, mean over the 16 codes | 3 corners | 15.43 | 17.46 | 19.43 | mV | model, from block runs (schematics) |
+| Falling threshold after trim | 3 corners, 10 mismatch samples each | 0.9546 | 0.9595 | 0.9823 | V | schematics, extracted core |
+| Rising threshold after trim | 3 corners, 10 mismatch samples each | 0.9815 | 0.9866 | 1.014 | V | schematics, extracted core |
+| Hysteresis after trim | 3 corners, 10 mismatch samples each | 26.06 | 27.21 | 35.19 | mV | schematics, extracted core |
+| Falling threshold untrimmed (code 1000) | 3 corners, 10 mismatch samples each | 0.8519 | 0.9476 | 1.043 | V | schematics, extracted core |
+| Trim step, mean over the 16 codes | 3 corners | 15.42 | 17.46 | 19.43 | mV | model, from block runs (schematics) |
 | Trim step, largest | 3 corners | 19.34 | 20.1 | 22.76 | mV | model, from block runs (schematics) |
 | Trim range, code 0000 against 1000 | 3 corners | 11.72 | 14.71 | 17.78 | % | model, from block runs (schematics) |
 | Trim range, code 1111 against 1000 | 3 corners | -15.54 | -12.54 | -10.12 | % | model, from block runs (schematics) |
-| Reset delay after the rising crossing | 3 corners | 1.506 | 1.841 | 2.16 | ms | schematics, extracted core |
-| Reset delay after a 200 us dropout to 0.8 V | 3 corners | 1.518 | 1.852 | 2.095 | ms | schematics, extracted core |
-| Reset delay with mismatch | typical, 10 samples | 1.707 | 1.822 | 2.085 | ms | schematics, extracted core |
+| Reset delay after the rising crossing | 3 corners | 1.506 | 1.838 | 2.109 | ms | schematics, extracted core |
+| Reset delay after a 200 us dropout to 0.8 V | 3 corners | 1.518 | 1.851 | 2.093 | ms | schematics, extracted core |
+| Reset delay with mismatch | typical, 10 samples | 1.771 | 1.857 | 1.943 | ms | schematics, extracted core |
 | Reset delay, model | 3 corners | 1.555 | 1.867 | 2.103 | ms | model, from block runs (schematics, extracted core) |
-| Model against transistors, delay | 3 corners | 1.44 | 1.44 | 3.249 | % | model, from block runs (schematics, extracted core) |
-| Start of the delay after GOOD rises | 3 corners | 21.88 | 28.66 | 35.53 | us | schematics, extracted core |
-| RESET_N assertion after a 50 mV step below the falling threshold | 3 corners | 2.901 | 6.122 | 6.122 | us | schematics, extracted core |
-| RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold | 3 corners | 5.955e-06 | 5.955e-06 | 8.618e-06 | of VDD | schematics, extracted core |
-| RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold | 3 corners | 3.369e-07 | 4.676e-07 | 3.055e-06 | of VDD | schematics, extracted core |
+| Model against transistors, delay | 3 corners | 0.3019 | 1.606 | 3.249 | % | model, from block runs (schematics, extracted core) |
+| Start of the delay after GOOD rises | 3 corners | 21.87 | 28.69 | 35.52 | us | schematics, extracted core |
+| RESET_N assertion after a 50 mV step below the falling threshold | 3 corners | 2.133 | 3.003 | 3.329 | us | schematics, extracted core |
+| RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold | 3 corners | 5.962e-06 | 5.962e-06 | 8.608e-06 | of VDD | schematics, extracted core |
+| RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold | 3 corners | 3.362e-07 | 4.675e-07 | 3.054e-06 | of VDD | schematics, extracted core |
 | Supply current while the delay runs | typical | | 562.8 | | nA | schematics, extracted core |
 | Supply current while monitoring | typical | | 282.9 | | nA | schematics, extracted core |
 | Supply current while the delay runs | fast_hot (stretch row) | | 947.2 | | nA | schematics, extracted core |
@@ -115,15 +115,16 @@ tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` f
 | C_eq at TMR (C_TMR + K C_m) | 3 corners, 3 TMR levels | 293.8 | 328.3 | 363 | pF | extracted core |
 | Conveyor loop phase margin, lowest | 3 corners, 3 TMR levels | 53.2 | 64.97 | 76.87 | deg | schematics, extracted core |
 | V0 hold loop phase margin | 3 corners | 56.71 | 58.28 | 60.49 | deg | schematics, extracted core |
-| Threshold noise at VDD, rms | 3 corners | 0.6389 | 0.8296 | 0.8296 | mV | model, .noise estimate (schematics) |
-| False trips 15 mV above the falling threshold, log10 per second | 3 corners | -115.2 | -66.65 | -66.65 |  | model, .noise estimate (schematics) |
+| Threshold noise at VDD, rms | 3 corners | 0.639 | 0.8293 | 0.8293 | mV | model, .noise estimate (schematics) |
+| False trips 15 mV above the falling threshold, log10 per second | 3 corners | -115.2 | -66.71 | -66.71 |  | model, .noise estimate (schematics) |
 
 The thresholds are taken after the trim code has been found at 27 C for each corner and sample and
 then held at the corner's temperature. RESET_N's level during the ramps is its highest value as a
 fraction of VDD while VDD climbs from 0.6 V to the rising threshold, so RESET_N stays within about
 10 uV of VSS. The specification's limits that these rows meet, and the margins, are in the README's
 results table. Longer mismatch runs and the crossings of process, supply, temperature and passives
-are recorded in doc/verification.md. With 100 samples at fast_hot (commit a77d73b) the delay lies
+are recorded in doc/verification.md. With 100 samples at fast_hot (commit a77d73b, whose circuit
+differs from this design only by a 13.5 fF capacitor on VDIV, which does not time the delay) the delay lies
 within 1.366 to 1.719 ms with a sigma of 5.2%, 6.4 sigma above 1 ms, and the pedestal stays under
 4.6 mV. The 100-sample run at typical was made on an earlier design (commit edcc270, with the
 four-element divider and smaller output mirrors in the conveyors) and has not been repeated.
@@ -151,8 +152,8 @@ with the whole circuit's power-up at the same corner (model bench, same run as t
 | start wait, model / transistors, us | 28.9 / 28.7 | 35.5 / 35.5 | 22.0 / 21.9 |
 | ramp, ms | 2.004 | 2.427 | 1.611 |
 | lag, us | -166 | -360 | -78 |
-| delay, model / transistors, ms | 1.867 / 1.841 | 2.103 / 2.160 | 1.555 / 1.506 |
-| error, % (row model_delay, at most 10) | 1.44 | 2.68 | 3.25 |
+| delay, model / transistors, ms | 1.867 / 1.838 | 2.103 / 2.109 | 1.555 / 1.506 |
+| error, % (row model_delay, at most 10) | 1.61 | 0.30 | 3.25 |
 
 The start wait of the model comes from lw_out alone with GOOD stepped at full VDD and agrees with
 the power-up within 0.3 us. At fast_hot the whole circuit starts TMR about 9 mV above the settled V0
@@ -190,13 +191,13 @@ run) gives a mean step of 17.5, 15.4 and 19.4 mV at typical, slow_cold and fast_
 0.96 V, and every step lies within 0.74 to 1.25 times its corner's mean, so the code is monotonic at
 every corner. The range from code 1000 is +11.7 to +17.8% (code 0000) and -10.1 to -15.5% (code
 1111), from the model at the three corners. Untrimmed, the falling threshold at code 1000 spreads
-from 0.848 to 1.046 V over the three corners with mismatch. The search puts every sample at codes
-2 to 13, at least 1.1 codes inside the range (code position 1.6 to 13.0, the code at which the
-threshold would lie at 0.96 V), and brings every sample to 0.952 to 0.981 V.
+from 0.852 to 1.043 V over the three corners with mismatch. The search puts every sample at codes
+2 to 13, at least 1.27 codes inside the range (code position 1.77 to 12.77, the code at which the
+threshold would lie at 0.96 V), and brings every sample to 0.955 to 0.982 V.
 
 At typical the model and the transistors agree code by code within 12 mV on the falling threshold
 and 4.1 mV on the rising one (`make trim_codes`, 2026-12-26, on commit ec7403a, whose lw_iref,
-lw_div and lw_comp are those of a77d73b: the trim bench at each forced code on the whole circuit
+lw_div and lw_comp are those of 1c59b67 but for 13.5 fF on VDIV: the trim bench at each forced code on the whole circuit
 with the extracted core, and the threshold model from schematic blocks). The model's falling
 threshold sits 6.0 to 7.1 mV above the transistors' at codes 0000 to 0111 and 9.8 to 11.7 mV above
 at codes 1000 to 1111. The transistors read the thresholds on a 0.3 mV/us supply ramp while the
@@ -238,9 +239,9 @@ first run checks that rppd gives its thermal noise (4kTR within 0.05%).
 | of which the comparator alone, uV rms | 66 | 66 | 70 |
 | threshold noise at VDD, mV rms | 0.83 | 0.67 | 0.64 |
 | rms frequency of the noise, kHz | 21.3 | 20.5 | 27.2 |
-| false trips with VDD 15 mV above the falling threshold, log10 per second | -66.7 | -103.5 | -115.2 |
+| false trips with VDD 15 mV above the falling threshold, log10 per second | -66.7 | -104.8 | -115.2 |
 
-VREF's own noise is over 95% of the total. The threshold moves by under 1 mV rms, far inside the 26 to 42
+VREF's own noise is over 95% of the total. The threshold moves by under 1 mV rms, far inside the 26 to 35
 mV hysteresis, and Rice's formula gives no false trip in any product's life with the rail 15 mV
 above the threshold. lw_div's own noise and mismatch samples were not included.
 

@@ -158,10 +158,13 @@ lies within 0.951 to 0.968 V, with hysteresis 28.0 to 32.4 mV.
 ## Mismatch, 100 samples at fast_hot
 
 `make mismatch_fast_hot` (`signoff run verify/mismatch_fast_hot.toml`), run on 2026-12-26 on a
-clean clone of commit a77d73b, the design of the CI run named in the README, with the seeds that
+clean clone of commit a77d73b, with the seeds that
 signoff fixes for samples 1 to 100. fast_hot has the shortest delay, so it is the corner where the
 1 ms limit is nearest. The spec check took 760 s on eight cores with the machine to itself, and the
-run ended SIGNOFF PASS.
+run ended SIGNOFF PASS. That commit still had 13.5 fF from VDIV to VSS in lw_div, which the
+design has since lost (design notes, "RESET_N took 53 us to assert at ss, 0 C and 1.32 V"). The
+capacitor moves GOOD's edges by microseconds and takes no part in the delay after the crossing, so
+the run was not repeated.
 
 | row | unit | fast_hot |
 |---|---|---|
