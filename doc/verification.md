@@ -14,8 +14,8 @@ compare the schematic of the core as well and say so.
 ## Crossings
 
 `make crossings` (`signoff run verify/crossings.toml`, then the op bench at each crossing), run on
-2026-12-25 on the design of commit edcc270, the V0 hold buffer as it now stands. The run ended
-SIGNOFF PASS.
+2026-12-26 on a clean clone of commit 1c59b67, the design of the CI run named in the README. The
+run ended SIGNOFF PASS and took 6.6 minutes on eight cores.
 
 | corner | transistors | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -30,39 +30,50 @@ SIGNOFF PASS.
 ss, 0 C and 1.08 V with wcs passives is slow_cold itself, which CI runs, so its crossing takes the
 passives at bcs. At the forced codes the benches that read the code (brownout, por and trim, which
 then skips its search) run with TRIM at 0000 or 1111, so the thresholds there show the trim's range.
-The por rows are judged at the crossings only, because a forced code can move the thresholds past
-por's 0.8 V dropout.
+ff_hot_108 and ss_cold_132 swap the supplies, so they set the nominal code of their transistors'
+corner (3 and 12) instead of the one that benches/trim_code.inc would take from the supply, and
+their trim runs that code. The por rows are judged at the crossings only, because a forced code can
+move the thresholds past por's 0.8 V dropout.
 
 | row | unit | ss_cold_108_passives_bcs | ff_hot_108 | ss_cold_132 | tt_passives_wcs | tt_passives_bcs | slow_cold_code1111 | fast_hot_code0000 | fast_hot_code1111 | slow_cold_code0000 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| assert_time | us | 1.69 | 5.294 | 6.86 | 9.942 | 6.118 | 2.693 | 3.769 | 12.68 | - |
-| hysteresis | mV | 28.24 | 40.47 | 32.14 | 31.19 | 30.48 | 32.07 | 42.09 | 25.86 | 29.36 |
-| delay | ms | 1.529 | 1.485 | 2.269 | 2.317 | 1.524 | - | - | - | - |
-| delay_after_dropout | ms | 1.46 | 1.491 | 2.28 | 2.321 | 1.53 | - | - | - | - |
+| assert_time | us | 1.618 | 2.017 | 6.053 | 3.416 | 2.599 | 1.974 | 3.261 | 3.905 | - |
+| hysteresis | mV | 31.52 | 29.72 | 32.49 | 26.96 | 26.7 | 32.51 | 30.52 | 24.47 | 33.07 |
+| delay | ms | 1.447 | 1.446 | 2.167 | 2.239 | 1.474 | - | - | - | - |
+| delay_after_dropout | ms | 1.378 | 1.445 | 2.197 | 2.253 | 1.486 | - | - | - | - |
 | function |  | 3 | 3 | 3 | 3 | 3 | - | - | - | - |
-| pedestal_first | mV | 0.7083 | 1.39 | 1.209 | 0.999 | 1.399 | - | - | - | - |
-| pedestal_second | mV | 0.8359 | 1.542 | 0.7174 | 0.8707 | 1.138 | - | - | - | - |
-| start_first | us | 23.9 | 18.23 | 43.22 | 34.61 | 23.39 | - | - | - | - |
-| start_second | us | 23.84 | 17.81 | 42.7 | 34.17 | 22.99 | - | - | - | - |
-| vref_step | mV | 0.5887 | 1.298 | 0.6161 | 0.65 | 0.901 | - | - | - | - |
-| delay_after_50us_dropout | ms | 1.458 | 1.491 | 2.278 | 2.321 | 1.529 | - | - | - | - |
-| pedestal_after_50us_dropout | mV | 1.027 | 1.542 | 0.7904 | 0.8408 | 1.154 | - | - | - | - |
+| pedestal_first | mV | 1.031 | 1.749 | 1.215 | 1.585 | 1.837 | - | - | - | - |
+| pedestal_second | mV | 1.038 | 1.797 | 0.8803 | 1.058 | 1.315 | - | - | - | - |
+| start_first | us | 23.9 | 17.94 | 43.26 | 34.59 | 23.35 | - | - | - | - |
+| start_second | us | 23.77 | 17.87 | 42.64 | 34.18 | 23 | - | - | - | - |
+| vref_step | mV | 0.589 | 1.298 | 0.6037 | 0.6405 | 0.9011 | - | - | - | - |
+| delay_after_50us_dropout | ms | 1.371 | 1.445 | 2.187 | 2.247 | 1.481 | - | - | - | - |
+| pedestal_after_50us_dropout | mV | 1.187 | 1.83 | 1.239 | 1.454 | 1.706 | - | - | - | - |
 | function_50us_dropout |  | 3 | 3 | 3 | 3 | 3 | - | - | - | - |
-| vth_fall | V | 0.9745 | 0.9662 | 0.9764 | 0.9546 | 0.9658 | - | - | - | - |
-| vth_rise | V | 1.003 | 1.007 | 1.009 | 0.9858 | 0.9963 | - | - | - | - |
+| vth_fall | V | 0.9674 | 0.9649 | 0.9733 | 0.9621 | 0.9666 | - | - | - | - |
+| vth_rise | V | 0.9989 | 0.9946 | 1.006 | 0.9891 | 0.9933 | - | - | - | - |
 | iref_startup |  | 1 | 1 | 1 | 1 | 1 | - | - | - | - |
-| cc1_phase_margin | deg | 68.45 | 55.33 | 68.97 | 66.19 | 60.74 | - | - | - | - |
-| cc2_phase_margin | deg | 68.86 | 55.8 | 69.4 | 66.63 | 61.17 | - | - | - | - |
-| z2_sink_at_pedestal |  | 0.9823 | 1.051 | 0.9783 | 0.9999 | 0.9942 | - | - | - | - |
-| hold_phase_margin | deg | 57.81 | 57.75 | 59.85 | 59.72 | 56.79 | - | - | - | - |
-| ceq | pF | 296.7 to 297.1 (3) | 294 to 295.5 (3) | 363.3 to 363.8 (3) | 361.6 to 362.1 (3) | 296 to 296.5 (3) | - | - | - | - |
+| cc1_phase_margin | deg | 70.3 | 57.28 | 71.29 | 67.79 | 61.15 | - | - | - | - |
+| cc2_phase_margin | deg | 70.63 | 57.71 | 66.36 | 66.01 | 61.55 | - | - | - | - |
+| z2_sink_at_pedestal |  | 0.9831 | 1.051 | 0.9787 | 1 | 0.9945 | - | - | - | - |
+| hold_phase_margin | deg | 57.71 | 57.51 | 59.75 | 59.61 | 56.65 | - | - | - | - |
+| ceq | pF | 296.4 to 297 (3) | 292.9 to 295.3 (3) | 363 to 363.6 (3) | 361.1 to 361.8 (3) | 295.7 to 296.4 (3) | - | - | - | - |
+
+The first run of the crossings, on commit a77d73b, failed one row: RESET_N took 52.7 us to assert
+at ss_cold_132 against 50 us, because of a capacitor on VDIV (design notes, "RESET_N took 53 us to
+assert at ss, 0 C and 1.32 V"). Without it the same crossing asserts in 6.1 us, and every row
+holds at every crossing where it has a subject. The lowest margins are the start at ss, 0 C and
+1.32 V (43.3 us against 50 us), the conveyors' phase margin at ff, 70 C and 1.08 V (57.3 degrees
+against 45) and the hysteresis at fast_hot with code 1111 (24.5 mV against 20 mV). The pedestals
+are at most 1.84 mV. C_eq follows the cap corner: about 363 pF with wcs passives and 295 pF with
+bcs, both inside 278.8 to 377.2 pF.
 
 The op bench at each crossing (bias branches of lw_iref, 0.6 ms after power-up and 0.5 ms after
-release, same commit):
+release, same run):
 
 | branch, nA (delay / monitoring) | ss_cold_108_passives_bcs | ff_hot_108 | ss_cold_132 | tt_passives_wcs | tt_passives_bcs |
 |---|---|---|---|---|---|
-| supply | 541.5 / 332.4 | 872.7 / 478.8 | 455.0 / 331.9 | 521.2 / 285.8 | 637.6 / 335.1 |
+| supply | 537.0 / 332.1 | 867.0 / 481.0 | 449.2 / 330.1 | 511.2 / 281.2 | 626.5 / 330.5 |
 | IB_CMP | 20.8 / 20.8 | 26.3 / 26.3 | 17.0 / 16.9 | 18.5 / 18.5 | 22.8 / 22.8 |
 | IB_CC | 20.8 / 20.8 | 26.4 / 26.3 | 17.0 / 17.0 | 18.5 / 18.5 | 22.8 / 22.9 |
 | IB_OUT | 10.4 / 10.4 | 13.2 / 13.2 | 8.5 / 8.5 | 9.3 / 9.3 | 11.4 / 11.4 |
@@ -74,33 +85,28 @@ ICHG 0.5 ms after release is the tail of its slow switch-off (about 300 us at ty
 smallest ICHG against the largest swing; the op bench does not follow it further, so how low it
 settles there was not measured.
 
-Every row holds at every crossing where it has a subject. The lowest margins are the start at
-ss, 0 C and 1.32 V (43.2 us against 50 us), the conveyors' phase margin at ff, 70 C and 1.08 V
-(55.3 degrees against 45) and the hysteresis at fast_hot with code 0000 (42.1 mV against 50 mV).
-The pedestals are at most 1.54 mV. C_eq follows the cap corner: about 363 pF with wcs passives and
-295 pF with bcs, both inside 278.8 to 377.2 pF.
-
 The forced codes, from the trim bench at each corner (falling threshold at 27 C, and both
 thresholds at the corner's temperature):
 
 | corner | code | falling at 27 C, V | falling, V | rising, V | hysteresis, mV | code 1000, falling, V |
 |---|---|---|---|---|---|---|
-| slow_cold | 0000 | 1.1507 | 1.1426 | 1.1719 | 29.4 | 1.0197 |
-| slow_cold | 1111 | 0.9027 | 0.9187 | 0.9508 | 32.1 | 1.0197 |
-| fast_hot | 0000 | 0.9744 | 0.9884 | 1.0305 | 42.1 | 0.8432 |
-| fast_hot | 1111 | 0.7472 | 0.7238 | 0.7497 | 25.9 | 0.8432 |
+| slow_cold | 0000 | 1.1822 | 1.1683 | 1.2014 | 33.1 | 1.0351 |
+| slow_cold | 1111 | 0.9130 | 0.9265 | 0.9590 | 32.5 | 1.0351 |
+| fast_hot | 0000 | 1.0072 | 1.0267 | 1.0573 | 30.5 | 0.8700 |
+| fast_hot | 1111 | 0.7489 | 0.7342 | 0.7587 | 24.5 | 0.8700 |
 
-So the trim reaches 0.96 V from both ends of the process spread with a code to spare at
-slow_cold, but at fast_hot code 0000 gives 0.974 V at 27 C, only 14 mV above the target, and
-four of the ten CI samples there already use code 0000 (design notes, "Threshold after trim").
-With code 0000 at slow_cold both thresholds lie above the 1.08 V supply, so GOOD never rises and
-the brownout bench has nothing to measure there. That is the circuit doing what the code asks,
-and the assert_time row leaves that corner out with this reason. The trim step is about 16 mV
-(1.65%), not the plan's 1.5%.
+So the trim reaches 0.96 V from both ends of the process spread with codes to spare: at 27 C code
+0000 gives 1.007 V at fast_hot and code 1111 0.913 V at slow_cold, 47 mV on each side of the
+target. With code 0000 at slow_cold both thresholds lie above the 1.08 V supply, so GOOD never
+rises and the brownout bench has nothing to measure there. That is the circuit doing what the code
+asks, and the assert_time row leaves that corner out with this reason.
 
-The crossings' searches picked codes 13 (ss, 0 C, 1.08 V, bcs passives), 1 (ff, 70 C, 1.08 V), 11
-(ss, 0 C, 1.32 V), 6 (tt, wcs passives) and 7 (tt, bcs passives).
-
+The crossings' searches picked codes 14 (ss, 0 C, 1.08 V, bcs passives, code position 13.93), 3
+(ff, 70 C, 1.08 V, forced), 12 (ss, 0 C, 1.32 V, forced), 7 (tt, wcs passives, 7.11) and 8 (tt, bcs
+passives, 8.33). ss transistors with bcs passives sit 0.57 codes inside the range's top end without
+mismatch, where the locked corners keep at least 1.27 codes with ten samples each. That crossing
+lies outside the corners that the range was centred on, and its mismatch samples were not run, so
+whether a sample there would need code 1111 is not known.
 
 ## Operating point at the three corners
 
