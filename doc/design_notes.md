@@ -401,6 +401,15 @@ The model bench still meets model_delay (1.3, 2.8 and 3.8%) and mirror_ratio at 
   path cancels a conveyor's own loop at low frequency, and the phase at crossover had led to +257
   degrees. Such a crossing counts by its distance from 180 degrees. The own loops are now measured
   with the ring held open at CCII1's Y, where their phase starts near zero.
+- **cc_loop stopped in its post with the schematic core at fast_hot.** At the first level (TMR at
+  0.2 V, no current into C_m) the ring is dead, its gain at most 1.1e-4, and its phase at 1 Hz is
+  that of leakage paths: 143 degrees on the schematic core, 120 on the extracted one. The post's
+  sign check (a loop that starts beyond 135 degrees fails) read that as positive feedback. A loop
+  whose gain never reaches 1 has no crossover and cannot be unstable, so the check now applies only
+  where the gain reaches 1, and a unit case with a dead loop of inverted sign holds it. The
+  schematic run then gives 55.42 and 56.17 degrees (the design of 1a6ff62 with the post of 0f622a0,
+  2026-12-25);
+  the extracted runs do not change.
 
 ### Whole circuit
 
@@ -795,6 +804,13 @@ Failures met while building the bench:
   (`signoff sim signoff/lode_warden.toml model --corner typical,fast_hot --samples 0`, 2026-12-25,
   extracted core): the start wait reads 28.9 and 22.0 us against the whole circuit's 28.7 and
   22.1 us, and delay_err_pct 1.11 and 3.06% at typical and fast_hot.
+- **The model bench stopped at K = 8.** Its C_eq deck sank ICHG x 24/328 at the top of C_m, the
+  share of K = 12, whatever K the core had, so at K = 8 it read 81.5 mV on R_n at typical (71.3 mV
+  at fast_hot) where a ramp gives 115.3 mV, and smallest_k found no K up to 100 with 100 mV
+  (scratch copies with R_k of 8 units, 2026-12-25, schematic core). The share now comes from the
+  model's own fit: a first C_eq and split run at the K = 12 share give C_m / C_eq, and both run again
+  at that share when it differs by more than 5%. The K = 8 copy then runs at typical and fast_hot
+  (share 0.101, delay_err_pct 1.14 and 3.06%), and at K = 12 nothing is run twice.
 - **At fast_hot TMR starts 8.5 mV higher and trips 2.8 mV lower in the whole circuit than in the
   block runs.** The swing is then 3.1% smaller. Traced in "The whole circuit against the block runs
   at fast_hot" below.
