@@ -4,6 +4,7 @@ import os
 import sys
 
 from .ngspice import bench_environment, run
+from .trim import IREF_DIODES
 from .wave import MeasureError, read_table
 
 CODES = 16
@@ -13,14 +14,10 @@ SUPPLY_STEP_V = 0.004
 CURRENT_AT_V = 1.32
 DATA = "steps.txt"
 
-# lw_iref with its other bias outputs on diodes, as in the trim search
-IREF = """XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
+# lw_iref with its other bias outputs on diodes, as in the trim search, and IB_CMP on one too
+IREF = f"""XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
 XLCMP ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=8u
-XLCC ib_cc ib_cc 0 0 sg13_lv_nmos w=0.5u l=10u
-XLOUT ib_out ib_out 0 0 sg13_lv_nmos w=0.5u l=10u
-XLCHG ichg ichg 0 0 sg13_lv_nmos w=0.5u l=10u
-XLTRIP itrip itrip 0 0 sg13_lv_nmos w=0.5u l=10u
-"""
+{IREF_DIODES}"""
 
 # one lw_div with its code from a parameter and GOOD high, VDIV on a comparator input gate
 DIVIDER = """.param step_code=8

@@ -26,15 +26,18 @@ SEARCH_STOP = "2.367m"
 TRIANGLE_PWL = "0 0 50u 1.3 200u 1.3 2.367m 0.65 2.417m 0.65 4.583m 1.3"
 TRIANGLE_STOP = "4.583m"
 
-# the threshold path alone, with the mirror outputs of lw_iref on diodes
-REDUCED = """XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
-XDIV vdd 0 t3 t2 t1 t0 good vdiv lw_div
-XCOMP vdd 0 vdiv vref ib_cmp good lw_comp
-XLCC ib_cc ib_cc 0 0 sg13_lv_nmos w=0.5u l=10u
+# lw_iref's mirror outputs that the threshold path does not use, on diodes
+IREF_DIODES = """XLCC ib_cc ib_cc 0 0 sg13_lv_nmos w=0.5u l=10u
 XLOUT ib_out ib_out 0 0 sg13_lv_nmos w=0.5u l=10u
 XLCHG ichg ichg 0 0 sg13_lv_nmos w=0.5u l=10u
 XLTRIP itrip itrip 0 0 sg13_lv_nmos w=0.5u l=10u
-CLGOOD good 0 10f
+"""
+
+# the threshold path alone
+REDUCED = f"""XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
+XDIV vdd 0 t3 t2 t1 t0 good vdiv lw_div
+XCOMP vdd 0 vdiv vref ib_cmp good lw_comp
+{IREF_DIODES}CLGOOD good 0 10f
 """
 
 
