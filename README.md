@@ -60,8 +60,9 @@ The margin is the distance to the nearer limit, at the corner or sample where it
 The run ended SIGNOFF PASS on both configurations: every row below passes, and the planted faults
 are caught (two circuit faults and the core's layout fault). It took 12.6 minutes (757 s) of wall
 time on 8 cores with the machine to itself, unit tests and both configurations included.
-The CI run of commit 097e6c3, which changes only documents, ended SIGNOFF PASS with the same
-values in every row, in 11.9 minutes.
+The CI runs of commits 097e6c3 (documents only) and fc2042e (comments in lw_div and one shared
+deck fragment of the measurement scripts) ended SIGNOFF PASS with the same values in every row,
+in 11.9 and 12.1 minutes.
 The datasheet, doc/datasheet.md, takes its figures from the same run.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |
