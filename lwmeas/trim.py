@@ -5,7 +5,9 @@ cells' netlist. The search runs falling supply ramps on the threshold path alone
 and lw_comp); the thresholds that are printed come from a slow supply triangle on the whole
 circuit, as the supply at GOOD's edges. Prints code, code_pos (the code as an analog figure, from
 the search at 27 C), vth_fall_v, vth_rise_v, hyst_mv and vth_fall_raw_v (code 1000, untrimmed, at
-the corner's temperature). A corner that sets the
+the corner's temperature). At the same code it prints the static thresholds at 0 C and 70 C
+(vth_fall_static_00c_v, vth_rise_static_00c_v, hyst_static_00c_mv and the same for 70c), from DC
+sweeps of the threshold path with lw_div's GOOD input held. A corner that sets the
 parameter code (SIGNOFF_CODE) skips the search and also prints vth_fall_27c_v at that code.
 """
 
@@ -32,6 +34,26 @@ XLOUT ib_out ib_out 0 0 sg13_lv_nmos w=0.5u l=10u
 XLCHG ichg ichg 0 0 sg13_lv_nmos w=0.5u l=10u
 XLTRIP itrip itrip 0 0 sg13_lv_nmos w=0.5u l=10u
 """
+
+# static thresholds at both ends of the temperature range; the DC sweeps start at the top of the
+# supply range so that lw_iref keeps the state it starts in
+STATIC_TEMPS = (0.0, 70.0)
+STATIC_TOP_V = 1.32
+STATIC_BOTTOM_V = 0.88
+STATIC_STEP_V = 0.001
+STATIC_REACH_V = 0.01
+VREF_AGREE_V = 0.001
+
+# the threshold path as lode_warden instances it, lw_comp's GOOD apart from lw_div's GOOD input
+STATIC_PATH = f"""XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
+XDIV vdd 0 t3 t2 t1 t0 hys vdiv lw_div
+XCOMP vdd 0 vdiv vref ib_cmp good lw_comp
+{IREF_DIODES}CW1 vref 0 5f
+CW2 vdiv 0 5f
+CW3 good 0 5f
+CW7 ib_cmp 0 3f
+"""
+
 
 # the threshold path alone
 REDUCED = f"""XIREF vdd 0 ib_cmp ib_cc ib_out ichg itrip vref lw_iref
@@ -95,10 +117,14 @@ def top_level(root):
         return "".join(line for line in handle if not line.lower().startswith(".include"))
 
 
+def trim_pins(code):
+    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    return "\n".join(f"Rt{3 - k} t{3 - k} {'vdd' if b else '0'} 1k" for k, b in enumerate(bits))
+
+
 def deck(header, netlist, top, code, temp, reduced=False):
     """Threshold run at one code: a falling ramp on the threshold path, or a triangle on the whole circuit."""
-    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    trims = "\n".join(f"Rt{3 - k} t{3 - k} {'vdd' if b else '0'} 1k" for k, b in enumerate(bits))
+    trims = trim_pins(code)
     override = "" if temp is None else f".temp {temp:g}\n"
     if reduced:
         circuit, pwl, stop, good = REDUCED, SEARCH_PWL, SEARCH_STOP, "v(good)"
@@ -126,6 +152,100 @@ wrdata thresholds.txt v(vdd) {good}
 .endc
 .end
 """
+
+
+def static_data(temp, state):
+    return f"static_{temp:02.0f}c_{state}.txt"
+
+
+def static_points():
+    return round((STATIC_TOP_V - STATIC_BOTTOM_V) / STATIC_STEP_V) + 1
+
+
+def static_deck(header, netlist, code, temp):
+    """DC sweeps of the threshold path at one code and temperature, lw_div's GOOD input held high
+    (falling threshold) and then low (rising threshold, the HYS element on)."""
+    sweep = f"{STATIC_TOP_V} {STATIC_BOTTOM_V} {-STATIC_STEP_V}"
+    return f"""Lode-Warden static thresholds, code {code:04b}, {temp:g} C
+.include {header}
+.temp {temp:g}
+.include {netlist}
+.options method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
+.param hys_on=0
+Vsup vdd 0 {STATIC_TOP_V}
+{trim_pins(code)}
+Eg good_level 0 vdd 0 {{1 - hys_on}}
+Rg hys good_level 1k
+{STATIC_PATH}.control
+set wr_singlescale
+set wr_vecnames
+dc Vsup {sweep}
+wrdata {static_data(temp, "fall")} v(vdiv) v(vref) v(good)
+alterparam hys_on = 1
+reset
+dc Vsup {sweep}
+wrdata {static_data(temp, "rise")} v(vdiv) v(vref) v(good)
+.endc
+.end
+"""
+
+
+def static_sweep(path):
+    """Supply, VDIV and VREF of one sweep, from the top down to the last point with GOOD high.
+
+    Where GOOD falls, ngspice can fail to follow and solve the point afresh, and lw_iref may then
+    land in a false state, so nothing after that is read.
+    """
+    table = read_table(path)
+    names = list(table)
+    if names[1:] != ["v(vdiv)", "v(vref)", "v(good)"]:
+        raise MeasureError(f"{path}: expected the sweep, v(vdiv), v(vref) and v(good), found {names}")
+    vdd = table[names[0]]
+    if len(vdd) != static_points():
+        raise MeasureError(f"{path}: {len(vdd)} sweep points, expected {static_points()}")
+    good = table["v(good)"]
+    if good[0] < vdd[0] / 2:
+        raise MeasureError(f"{path}: GOOD is low at {vdd[0]:.4f} V, at the top of the sweep")
+    high = next((k for k in range(len(vdd)) if good[k] < vdd[k] / 2), None)
+    if high is None:
+        raise MeasureError(f"{path}: GOOD does not fall within the sweep")
+    return vdd[:high], table["v(vdiv)"][:high], table["v(vref)"][:high]
+
+
+def static_threshold(vdd, vdiv, vref):
+    """Supply at which VDIV comes down to VREF with GOOD still high: interpolated where the sweep
+    crosses it, or else from a line through its last two points, at most STATIC_REACH_V on."""
+    if len(vdd) < 2:
+        raise MeasureError("fewer than two points with GOOD high")
+    excess = [d - r for d, r in zip(vdiv, vref)]
+    for k in range(1, len(vdd)):
+        if excess[k - 1] >= 0 > excess[k]:
+            return vdd[k - 1] + (vdd[k] - vdd[k - 1]) * excess[k - 1] / (excess[k - 1] - excess[k])
+    slope = (excess[-2] - excess[-1]) / (vdd[-2] - vdd[-1])
+    if slope <= 0:
+        raise MeasureError(f"VDIV does not fall towards VREF near {vdd[-1]:.4f} V")
+    threshold = vdd[-1] - excess[-1] / slope
+    if vdd[-1] - threshold > STATIC_REACH_V:
+        raise MeasureError(f"GOOD falls {excess[-1] * 1e3:.1f} mV before VDIV reaches VREF, near {vdd[-1]:.4f} V")
+    return threshold
+
+
+def static_thresholds(fall_path, rise_path):
+    """Falling and rising thresholds from the two sweeps, where VDIV comes down to VREF.
+
+    The comparator's offset is left out of both, because it is the same at both thresholds, where
+    its inputs sit at the same level. Each sweep solves lw_iref afresh, so VREF must agree between
+    the two wherever GOOD is high in both; where it does not, one of them started in a false state.
+    """
+    fall, rise = static_sweep(fall_path), static_sweep(rise_path)
+    both = min(len(fall[0]), len(rise[0]))
+    if max(abs(a - b) for a, b in zip(fall[0][:both], rise[0][:both])) > 1e-9:
+        raise MeasureError(f"{rise_path}: its sweep points differ from {fall_path}")
+    apart = max(range(both), key=lambda k: abs(fall[2][k] - rise[2][k]))
+    if abs(fall[2][apart] - rise[2][apart]) > VREF_AGREE_V:
+        raise MeasureError(f"VREF differs by {abs(fall[2][apart] - rise[2][apart]) * 1e3:.1f} mV between the "
+                           f"two sweeps at {fall[0][apart]:.4f} V: lw_iref in a false state")
+    return static_threshold(*fall), static_threshold(*rise)
 
 
 def _good_edges(path):
@@ -193,6 +313,14 @@ class Runner:
     def both(self, code, temp):
         return thresholds(self._run(code, temp, False))
 
+    def static(self, code, temp):
+        paths = [os.path.join(self.folder, static_data(temp, state)) for state in ("fall", "rise")]
+        for path in paths:
+            if os.path.exists(path):
+                os.remove(path)
+        run(self.folder, f"static_{temp:02.0f}c", static_deck(self.header, self.netlist, code, temp))
+        return static_thresholds(*paths)
+
 
 def main():
     try:
@@ -214,6 +342,7 @@ def main():
             print(f"vth_fall_27c_v = {runner.falling(code, TRIM_TEMP):.5f}")
         fall, rise = runner.both(code, None)
         raw_fall = fall if code == MID_CODE else runner.both(MID_CODE, None)[0]
+        static = {temp: runner.static(code, temp) for temp in STATIC_TEMPS}
     except MeasureError as error:
         print(f"lwmeas.trim: {error}", file=sys.stderr)
         return 1
@@ -224,6 +353,10 @@ def main():
     print(f"vth_rise_v = {rise:.5f}")
     print(f"hyst_mv = {(rise - fall) * 1e3:.3f}")
     print(f"vth_fall_raw_v = {raw_fall:.5f}")
+    for temp, (static_fall, static_rise) in static.items():
+        print(f"vth_fall_static_{temp:02.0f}c_v = {static_fall:.5f}")
+        print(f"vth_rise_static_{temp:02.0f}c_v = {static_rise:.5f}")
+        print(f"hyst_static_{temp:02.0f}c_mv = {(static_rise - static_fall) * 1e3:.3f}")
     return 0
 
 

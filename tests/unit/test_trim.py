@@ -149,3 +149,75 @@ class CodePosition(unittest.TestCase):
             trim.code_position(5, {4: 0.95, 5: 0.96, 6: 0.97})
         with self.assertRaisesRegex(MeasureError, "no neighbour"):
             trim.code_position(5, {5: 0.96})
+
+
+
+def write_static(threshold, offset=0.0, vref=lambda vdd: 0.53, header="v-sweep v(vdiv) v(vref) v(good)", points=None):
+    """A static sweep in which VDIV = 0.53 V * vdd / threshold and GOOD is high while VDIV is
+    above VREF + offset, with junk (a false state) after GOOD falls."""
+    path = os.path.join(tempfile.mkdtemp(), "s.txt")
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        for k in range(points or trim.static_points()):
+            vdd = trim.STATIC_TOP_V - k * trim.STATIC_STEP_V
+            vdiv, ref = 0.53 * vdd / threshold, vref(vdd)
+            good = vdd if vdiv > 0.53 + offset else 1e-7
+            if good < vdd / 2:
+                ref += 0.1
+            handle.write(f"{vdd:.9e} {vdiv:.9e} {ref:.9e} {good:.9e}\n")
+    return path
+
+
+class StaticThresholds(unittest.TestCase):
+    def test_known_thresholds_either_order(self):
+        fall, rise = write_static(0.96023), write_static(0.98548)
+        low, high = trim.static_thresholds(fall, rise)
+        self.assertAlmostEqual(low, 0.96023, places=6)
+        self.assertAlmostEqual(high, 0.98548, places=6)
+        self.assertEqual(trim.static_thresholds(rise, fall), (high, low))
+
+    def test_offset_either_sign(self):
+        # GOOD falls before VDIV reaches VREF, or after: the threshold is where VDIV meets VREF
+        for offset in (0.0013, -0.0013):
+            fall, rise = write_static(0.96023, offset), write_static(0.98548, offset)
+            low, high = trim.static_thresholds(fall, rise)
+            self.assertAlmostEqual(low, 0.96023, places=6)
+            self.assertAlmostEqual(high, 0.98548, places=6)
+
+    def test_false_state_while_good_is_high_fails(self):
+        fall = write_static(0.96)
+        rise = write_static(0.985, vref=lambda vdd: 0.58 if 1.0 < vdd < 1.01 else 0.53)
+        with self.assertRaisesRegex(MeasureError, "false state"):
+            trim.static_thresholds(fall, rise)
+
+    def test_good_early_low_at_top_or_never_low_fails(self):
+        with self.assertRaisesRegex(MeasureError, "before VDIV reaches VREF"):
+            trim.static_thresholds(write_static(0.96, 0.008), write_static(0.98))
+        with self.assertRaisesRegex(MeasureError, "top of the sweep"):
+            trim.static_thresholds(write_static(1.4), write_static(0.98))
+        with self.assertRaisesRegex(MeasureError, "does not fall"):
+            trim.static_thresholds(write_static(0.5), write_static(0.98))
+
+    def test_missing_garbled_or_short_input_fails(self):
+        good = write_static(0.96)
+        with self.assertRaisesRegex(MeasureError, "not found"):
+            trim.static_thresholds(good, good + ".none")
+        with self.assertRaisesRegex(MeasureError, "expected the sweep"):
+            trim.static_thresholds(good, write_static(0.98, header="v-sweep v(vref) v(vdiv) v(good)"))
+        with self.assertRaisesRegex(MeasureError, "sweep points"):
+            trim.static_thresholds(good, write_static(0.98, points=trim.static_points() - 5))
+
+
+class StaticDeck(unittest.TestCase):
+    def test_path_code_and_states(self):
+        text = trim.static_deck("h.spice", "n.spice", 0b0011, 70.0)
+        self.assertIn(".temp 70\n", text)
+        self.assertIn("XCOMP vdd 0 vdiv vref ib_cmp good lw_comp", text)
+        self.assertIn("XDIV vdd 0 t3 t2 t1 t0 hys vdiv lw_div", text)
+        self.assertIn("Rt3 t3 0 1k", text)
+        self.assertIn("Rt0 t0 vdd 1k", text)
+        self.assertIn("Eg good_level 0 vdd 0 {1 - hys_on}", text)
+        self.assertIn("alterparam hys_on = 1", text)
+        self.assertIn("dc Vsup 1.32 0.88 -0.001", text)
+        self.assertIn(f"wrdata {trim.static_data(70.0, 'rise')} v(vdiv) v(vref) v(good)", text)
+        self.assertEqual(trim.static_data(0.0, "fall"), "static_00c_fall.txt")
