@@ -39,8 +39,8 @@ XLTRIP itrip itrip 0 0 sg13_lv_nmos w=0.5u l=10u
 # supply range so that lw_iref keeps the state it starts in
 STATIC_TEMPS = (0.0, 70.0)
 STATIC_TOP_V = 1.32
-STATIC_BOTTOM_V = 0.88
-STATIC_STEP_V = 0.001
+STATIC_BOTTOM_V = 0.70
+STATIC_STEP_V = 0.002
 STATIC_REACH_V = 0.01
 VREF_AGREE_V = 0.001
 
