@@ -218,6 +218,6 @@ class StaticDeck(unittest.TestCase):
         self.assertIn("Rt0 t0 vdd 1k", text)
         self.assertIn("Eg good_level 0 vdd 0 {1 - hys_on}", text)
         self.assertIn("alterparam hys_on = 1", text)
-        self.assertIn("dc Vsup 1.32 0.7 -0.002", text)
+        self.assertIn("dc Vsup 1.32 0.7 -0.001", text)
         self.assertIn(f"wrdata {trim.static_data(70.0, 'rise')} v(vdiv) v(vref) v(good)", text)
         self.assertEqual(trim.static_data(0.0, "fall"), "static_00c_fall.txt")
