@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn (cases R1 to R10), and a second reading of the
 plan against the specification added C1 to C3. A review of the plan's top level before the
 multiplier core was drawn added D1 to D4, a reading of the first whole-circuit waveforms added
-P1 to P5, and a reading of the design that first met every row added T1 to T4. Each line names the failing case, how bad it is, what
+P1 to P5, and a reading of the design that first met every row added T1 to T4, and static sweeps of the thresholds added T5. Each line names the failing case, how bad it is, what
 the design does about it and the run that shows it. "Run exists" means the bench is in
 signoff/lode_warden.toml; "passes" refers to the CI run named in the README, whose whole-circuit
 benches simulate the extracted multiplier core. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
@@ -233,3 +233,9 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - por and model with R_k of 8, 12 and 16 units, schematic core (doc/verification.md)
      - done; the model re-run at each K is within 3.3%, the curve read from K = 12 within 3.5%
        except 9.5% at K = 8 and slow_cold
+   * - T5
+     - Static hysteresis at 0 C was 19.8 to 20.0 mV (tt, ss, ff).
+     - serious
+     - HYS ratio 2.0 became 2.5.
+     - trim's DC sweeps (rows hysteresis_static_*)
+     - exists; passes (24.2 to 27.6 mV at 0 C, CI run of fb2a950)

@@ -21,12 +21,15 @@ EXTRACTED = "schematics, extracted core"
 MODEL = "model, from block runs (schematics, extracted core)"
 MODEL_SCHEMATIC = "model, from block runs (schematics)"
 NOISE = "model, .noise estimate (schematics)"
+THRESHOLD_PATH = "lw_iref, lw_div and lw_comp schematics"
 
 # parameter, condition, bench, figure, which runs, scale, unit, source
 LINES = [
-    ("Falling threshold after trim", "3 corners, 10 mismatch samples each", "trim", "vth_fall_v", "samples", 1, "V", EXTRACTED),
-    ("Rising threshold after trim", "3 corners, 10 mismatch samples each", "trim", "vth_rise_v", "samples", 1, "V", EXTRACTED),
-    ("Hysteresis after trim", "3 corners, 10 mismatch samples each", "trim", "hyst_mv", "samples", 1, "mV", EXTRACTED),
+    ("Falling threshold after trim", "3 corners, 10 mismatch samples each, 0.3 mV/us triangle", "trim", "vth_fall_v", "samples", 1, "V", EXTRACTED),
+    ("Rising threshold after trim", "3 corners, 10 mismatch samples each, 0.3 mV/us triangle", "trim", "vth_rise_v", "samples", 1, "V", EXTRACTED),
+    ("Hysteresis after trim", "3 corners, 10 mismatch samples each, 0.3 mV/us triangle", "trim", "hyst_mv", "samples", 1, "mV", EXTRACTED),
+    ("Hysteresis after trim, static", "0 C, tt, ss and ff, 10 mismatch samples each, DC", "trim", "hyst_static_00c_mv", "samples", 1, "mV", THRESHOLD_PATH),
+    ("Hysteresis after trim, static", "70 C, tt, ss and ff, 10 mismatch samples each, DC", "trim", "hyst_static_70c_mv", "samples", 1, "mV", THRESHOLD_PATH),
     ("Falling threshold untrimmed (code 1000)", "3 corners, 10 mismatch samples each", "trim", "vth_fall_raw_v", "samples", 1, "V", EXTRACTED),
     ("Trim step, mean over the 16 codes", "3 corners", "model", "step_mean_mv", "corners", 1, "mV", MODEL_SCHEMATIC),
     ("Trim step, largest", "3 corners", "model", "step_max_mv", "corners", 1, "mV", MODEL_SCHEMATIC),

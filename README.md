@@ -45,7 +45,7 @@ C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
 
-Every figure below comes from the CI run of commit 1c59b67 (`.ci/run` on a clean clone with an
+Every figure below comes from the CI run of commit fb2a950 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-26), which runs `make test`: the unit tests, then `signoff run` of both
 configurations. It judges signoff/lode_warden.toml at the three corners
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
@@ -58,46 +58,59 @@ other blocks are, so the column was rewritten from the run's notes, which list l
 the extracted cells and every other block as simulated from its SPICE netlist.
 The margin is the distance to the nearer limit, at the corner or sample where it is smallest.
 The run ended SIGNOFF PASS on both configurations: every row below passes, and the planted faults
-are caught (two circuit faults and the core's layout fault). It took 12.6 minutes (757 s) of wall
-time on 8 cores with the machine to itself, unit tests and both configurations included.
-The CI runs of commits 097e6c3 (documents only) and fc2042e (comments in lw_div and one shared
-deck fragment of the measurement scripts) ended SIGNOFF PASS with the same values in every row,
-in 11.9 and 12.1 minutes.
+are caught (two circuit faults and the core's layout fault). It took 28.2 minutes (1694 s) of wall
+time on 8 cores with the machine to itself, unit tests and both configurations included. The same
+configurations had taken 12.6 minutes on commit 1c59b67 (2026-12-26). The trim bench's DC sweeps,
+new in this run, account for about 650 s of the 12,160 s that the bench runs of lode_warden took in
+all, each run counted from its first file to its last. The rest of the difference was not traced.
 The datasheet, doc/datasheet.md, takes its figures from the same run.
+
+The trim bench reads vth_fall, vth_rise and the rows hysteresis and hysteresis_mismatch on a
+0.3 mV/us supply triangle at each corner's own temperature. The stack settles slowly against that
+ramp, so both thresholds are read late and the hysteresis reads high. The rows
+hysteresis_static_0c and hysteresis_static_70c take both thresholds from DC sweeps of the threshold
+path at 0 C and 70 C instead, with each corner's transistors and passives, at the code found at
+27 C. They give the hysteresis that a rail drifting slowly through the threshold sees. At
+slow_cold the triangle reads 38.6 mV where the static figure at 0 C is 26.0 mV, and at fast_hot
+37.0 mV against 33.9 mV at 70 C.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |
 |---|---|---|---|---|---|
 | vth_fall | ≥ 0.915 and ≤ 1.005 V | 0.9546 to 0.9823 (30 values) | 0.0227 V at fast_hot sample 8 | pass | schematics, extracted core |
-| hysteresis | ≥ 20 and ≤ 50 mV | 27.04 to 32.49 (3 values) | 7.04 mV at typical | pass | schematics, extracted core |
-| vth_rise | ≤ 1.06 V | 0.9788 to 1.006 (3 values) | 0.0542 V at slow_cold | pass | schematics, extracted core |
-| delay | ≥ 1 and ≤ 4 ms | 1.506 to 2.109 (3 values) | 0.506 ms at fast_hot | pass | schematics, extracted core |
-| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.518 to 2.093 (3 values) | 0.518 ms at fast_hot | pass | schematics, extracted core |
-| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.771 to 1.943 (10 values) | 0.771 ms at typical sample 10 | pass | schematics, extracted core |
+| hysteresis | ≥ 20 and ≤ 50 mV | 33.29 to 38.62 (3 values) | 11.4 mV at slow_cold | pass | schematics, extracted core |
+| vth_rise | ≤ 1.06 V | 0.985 to 1.012 (3 values) | 0.0482 V at slow_cold | pass | schematics, extracted core |
+| delay | ≥ 1 and ≤ 4 ms | 1.506 to 2.119 (3 values) | 0.506 ms at fast_hot | pass | schematics, extracted core |
+| delay_after_dropout | ≥ 1 and ≤ 4 ms | 1.518 to 2.094 (3 values) | 0.518 ms at fast_hot | pass | schematics, extracted core |
+| delay_mismatch | ≥ 1 and ≤ 4 ms | 1.772 to 1.944 (10 values) | 0.772 ms at typical sample 10 | pass | schematics, extracted core |
 | function_typical | ≥ 3 and ≤ 3  | 3 to 3 (1 values) | 0  at typical | pass | schematics, extracted core |
 | function | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
-| hold_ramp_10us | ≤ 0.1 of VDD | 5.962e-06 to 8.608e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
-| hold_ramp_10ms | ≤ 0.1 of VDD | 3.362e-07 to 3.054e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
-| assert_time | ≤ 50 us | 2.133 to 3.329 (3 values) | 46.7 us at fast_hot | pass | schematics, extracted core |
+| hold_ramp_10us | ≤ 0.1 of VDD | 5.894e-06 to 8.617e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| hold_ramp_10ms | ≤ 0.1 of VDD | 3.409e-07 to 3.053e-06 (3 values) | 0.1 of VDD at fast_hot | pass | schematics, extracted core |
+| assert_time | ≤ 50 us | 2.182 to 3.336 (3 values) | 46.7 us at fast_hot | pass | schematics, extracted core |
 | supply_current | ≤ 1 uA | 0.5628 to 0.5628 (1 values) | 0.437 uA at typical | pass | schematics, extracted core |
 | supply_current_hot | ≤ 1 uA | 0.9472 to 0.9472 (1 values) | 0.0528 uA at fast_hot | printed (stretch) | schematics, extracted core |
 | iref_startup | ≥ 0.95 and ≤ 1.05 of settled value | 1 to 1 (3 values) | 0.05 of settled value at fast_hot | pass | lw_iref schematic |
 | cc1_phase_margin | ≥ 45 deg | 53.2 to 76.87 (3 values) | 8.2 deg at fast_hot | pass | schematics, extracted core |
 | cc2_phase_margin | ≥ 45 deg | 53.62 to 68 (3 values) | 8.62 deg at fast_hot | pass | schematics, extracted core |
-| model_delay | ≤ 10 % | 0.3019 to 3.249 (3 values) | 6.75 % at fast_hot | pass | model against schematics, extracted core |
+| model_delay | ≤ 10 % | 0.7657 to 3.246 (3 values) | 6.75 % at fast_hot | pass | model against schematics, extracted core |
 | restart_after_dip | ≥ 1 and ≤ 4 ms | 1.44 to 2.076 (3 values) | 0.44 ms at fast_hot | pass | schematics, extracted core |
 | delay_after_power_loss | ≥ 1 and ≤ 4 ms | 1.527 to 2.102 (3 values) | 0.527 ms at fast_hot | pass | schematics, extracted core |
 | function_power_loss | ≥ 3 and ≤ 3  | 3 to 3 (3 values) | 0  at typical | pass | schematics, extracted core |
 | z2_sink_at_pedestal | ≥ 0.95 of the R_n current | 0.9788 to 1.051 (3 values) | 0.0288 of the R_n current at slow_cold | pass | schematics, extracted core |
-| pedestal_first | ≤ 5 mV | 0.9249 to 1.737 (3 values) | 3.26 mV at typical | pass | schematics, extracted core |
-| pedestal_second | ≤ 5 mV | 0.8452 to 2.02 (3 values) | 2.98 mV at fast_hot | pass | schematics, extracted core |
-| pedestal_first_mismatch | ≤ 5 mV | 0.2468 to 3.454 (10 values) | 1.55 mV at typical sample 3 | pass | schematics, extracted core |
-| pedestal_second_mismatch | ≤ 5 mV | 0.109 to 2.815 (10 values) | 2.18 mV at typical sample 3 | pass | schematics, extracted core |
-| start_first | ≤ 50 us | 21.87 to 35.52 (3 values) | 14.5 us at slow_cold | pass | schematics, extracted core |
-| start_second | ≤ 50 us | 21.42 to 35.31 (3 values) | 14.7 us at slow_cold | pass | schematics, extracted core |
+| pedestal_first | ≤ 5 mV | 0.9217 to 1.717 (3 values) | 3.28 mV at typical | pass | schematics, extracted core |
+| pedestal_second | ≤ 5 mV | 0.8425 to 2.001 (3 values) | 3 mV at fast_hot | pass | schematics, extracted core |
+| pedestal_first_mismatch | ≤ 5 mV | 0.227 to 3.436 (10 values) | 1.56 mV at typical sample 3 | pass | schematics, extracted core |
+| pedestal_second_mismatch | ≤ 5 mV | 0.1023 to 2.808 (10 values) | 2.19 mV at typical sample 3 | pass | schematics, extracted core |
+| start_first | ≤ 50 us | 22.03 to 35.52 (3 values) | 14.5 us at slow_cold | pass | schematics, extracted core |
+| start_second | ≤ 50 us | 21.42 to 35.33 (3 values) | 14.7 us at slow_cold | pass | schematics, extracted core |
 | hold_phase_margin | ≥ 45 deg | 56.71 to 60.49 (3 values) | 11.7 deg at fast_hot | pass | schematics, extracted core |
-| vref_step | ≤ 2 mV | 0.5654 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
-| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 26.06 to 35.19 (30 values) | 6.06 mV at typical sample 10 | pass | schematics, extracted core |
-| vth_rise_mismatch | ≤ 1.06 V | 0.9815 to 1.014 (30 values) | 0.0463 V at fast_hot sample 8 | pass | schematics, extracted core |
+| vref_step | ≤ 2 mV | 0.5653 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
+| hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 32.28 to 41.3 (30 values) | 8.7 mV at slow_cold sample 7 | pass | schematics, extracted core |
+| vth_rise_mismatch | ≤ 1.06 V | 0.9877 to 1.021 (30 values) | 0.0388 V at fast_hot sample 8 | pass | schematics, extracted core |
+| hysteresis_static_0c | ≥ 20 and ≤ 50 mV | 25.18 to 25.98 (3 values) | 5.18 mV at fast_hot | pass | lw_iref, lw_div and lw_comp schematics |
+| hysteresis_static_70c | ≥ 20 and ≤ 50 mV | 31.78 to 33.88 (3 values) | 11.8 mV at typical | pass | lw_iref, lw_div and lw_comp schematics |
+| hysteresis_static_0c_mismatch | ≥ 20 and ≤ 50 mV | 24.2 to 27.62 (30 values) | 4.2 mV at fast_hot sample 10 | pass | lw_iref, lw_div and lw_comp schematics |
+| hysteresis_static_70c_mismatch | ≥ 20 and ≤ 50 mV | 31.09 to 35.94 (30 values) | 11.1 mV at typical sample 10 | pass | lw_iref, lw_div and lw_comp schematics |
 | trim_code_position | ≥ 0.5 and ≤ 14.5  | 1.768 to 12.77 (30 values) | 1.27  at fast_hot sample 7 | pass | lw_iref, lw_div and lw_comp schematics |
 | trim_step_min | ≥ 0.5  | 0.7399 to 0.9149 (3 values) | 0.24  at fast_hot | pass | lw_iref and lw_div schematics |
 | trim_step_max | ≤ 1.5  | 1.151 to 1.254 (3 values) | 0.246  at slow_cold | pass | lw_iref and lw_div schematics |
@@ -112,7 +125,8 @@ positions 7.60, 12.32 and 2.67, so the middle of the process spread sits near th
 range. The untrimmed falling threshold at code 1000 and each corner's temperature is 0.952, 1.035
 and 0.870 V, and the step bench's mean step is 17.5, 15.4 and 19.4 mV (design notes, "The
 six-element stack"). The crossings, the forced trim codes and the 100-sample mismatch runs at
-typical and fast_hot are recorded in doc/verification.md.
+typical and fast_hot are recorded in doc/verification.md. The crossings and the 100-sample runs
+were made while HYS widened B3 by 2.0, and have not been repeated since it widens it by 2.5.
 
 ## Model
 
@@ -181,7 +195,7 @@ por at 10.
 | brownout | whole circuit, 1.4 ms and 5.2 ms | 202 |
 | iq | whole circuit | 76 |
 | dip | whole circuit, 18 ms | 203 |
-| trim | threshold path, 5 to 8 ramps; whole circuit, one or two triangles | 111 |
+| trim | threshold path, 5 to 8 ramps and four DC sweeps; whole circuit, one or two triangles (measured alone on 5ac72f6, 2026-12-26) | 68 |
 | iref_start | lw_iref, three runs | 3 |
 | cc_loop | lw_mult's blocks, 12 AC sweeps | 16 |
 | z2_sink | second conveyor, DC sweep | 3 |

@@ -75,7 +75,7 @@ The whole run, with both ramps of TMR from V0 to the trip point:
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 1c59b67 (2026-12-26), one `signoff run` of
+Every figure below comes from the CI run of commit fb2a950 (2026-12-26), one `signoff run` of
 each configuration: signoff/lode_warden.toml for the whole circuit, its blocks and the model, and
 signoff/lw_mult_core.toml for C_eq. The corners are typical (tt, 1.2 V, 27 C, typical passives),
 slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows marked
@@ -88,23 +88,25 @@ tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` f
 
 | parameter | condition | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| Falling threshold after trim | 3 corners, 10 mismatch samples each | 0.9546 | 0.9595 | 0.9823 | V | schematics, extracted core |
-| Rising threshold after trim | 3 corners, 10 mismatch samples each | 0.9815 | 0.9866 | 1.014 | V | schematics, extracted core |
-| Hysteresis after trim | 3 corners, 10 mismatch samples each | 26.06 | 27.21 | 35.19 | mV | schematics, extracted core |
-| Falling threshold untrimmed (code 1000) | 3 corners, 10 mismatch samples each | 0.8519 | 0.9476 | 1.043 | V | schematics, extracted core |
+| Falling threshold after trim | 3 corners, 10 mismatch samples each, 0.3 mV/us triangle | 0.9546 | 0.9595 | 0.9823 | V | schematics, extracted core |
+| Rising threshold after trim | 3 corners, 10 mismatch samples each, 0.3 mV/us triangle | 0.9877 | 0.9929 | 1.021 | V | schematics, extracted core |
+| Hysteresis after trim | 3 corners, 10 mismatch samples each, 0.3 mV/us triangle | 32.28 | 33.5 | 41.3 | mV | schematics, extracted core |
+| Hysteresis after trim, static | 0 C, tt, ss and ff, 10 mismatch samples each, DC | 24.2 | 25.94 | 27.62 | mV | lw_iref, lw_div and lw_comp schematics |
+| Hysteresis after trim, static | 70 C, tt, ss and ff, 10 mismatch samples each, DC | 31.09 | 32.75 | 35.94 | mV | lw_iref, lw_div and lw_comp schematics |
+| Falling threshold untrimmed (code 1000) | 3 corners, 10 mismatch samples each | 0.8519 | 0.9476 | 1.042 | V | schematics, extracted core |
 | Trim step, mean over the 16 codes | 3 corners | 15.42 | 17.46 | 19.43 | mV | model, from block runs (schematics) |
-| Trim step, largest | 3 corners | 19.34 | 20.1 | 22.76 | mV | model, from block runs (schematics) |
-| Trim range, code 0000 against 1000 | 3 corners | 11.72 | 14.71 | 17.78 | % | model, from block runs (schematics) |
+| Trim step, largest | 3 corners | 19.32 | 20.09 | 22.76 | mV | model, from block runs (schematics) |
+| Trim range, code 0000 against 1000 | 3 corners | 11.72 | 14.7 | 17.78 | % | model, from block runs (schematics) |
 | Trim range, code 1111 against 1000 | 3 corners | -15.54 | -12.54 | -10.12 | % | model, from block runs (schematics) |
-| Reset delay after the rising crossing | 3 corners | 1.506 | 1.838 | 2.109 | ms | schematics, extracted core |
-| Reset delay after a 200 us dropout to 0.8 V | 3 corners | 1.518 | 1.851 | 2.093 | ms | schematics, extracted core |
-| Reset delay with mismatch | typical, 10 samples | 1.771 | 1.857 | 1.943 | ms | schematics, extracted core |
+| Reset delay after the rising crossing | 3 corners | 1.506 | 1.839 | 2.119 | ms | schematics, extracted core |
+| Reset delay after a 200 us dropout to 0.8 V | 3 corners | 1.518 | 1.852 | 2.094 | ms | schematics, extracted core |
+| Reset delay with mismatch | typical, 10 samples | 1.772 | 1.858 | 1.944 | ms | schematics, extracted core |
 | Reset delay, model | 3 corners | 1.555 | 1.867 | 2.103 | ms | model, from block runs (schematics, extracted core) |
-| Model against transistors, delay | 3 corners | 0.3019 | 1.606 | 3.249 | % | model, from block runs (schematics, extracted core) |
-| Start of the delay after GOOD rises | 3 corners | 21.87 | 28.69 | 35.52 | us | schematics, extracted core |
-| RESET_N assertion after a 50 mV step below the falling threshold | 3 corners | 2.133 | 3.003 | 3.329 | us | schematics, extracted core |
-| RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold | 3 corners | 5.962e-06 | 5.962e-06 | 8.608e-06 | of VDD | schematics, extracted core |
-| RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold | 3 corners | 3.362e-07 | 4.675e-07 | 3.054e-06 | of VDD | schematics, extracted core |
+| Model against transistors, delay | 3 corners | 0.7657 | 1.562 | 3.246 | % | model, from block runs (schematics, extracted core) |
+| Start of the delay after GOOD rises | 3 corners | 22.03 | 28.68 | 35.52 | us | schematics, extracted core |
+| RESET_N assertion after a 50 mV step below the falling threshold | 3 corners | 2.182 | 3.207 | 3.336 | us | schematics, extracted core |
+| RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold | 3 corners | 5.894e-06 | 5.894e-06 | 8.617e-06 | of VDD | schematics, extracted core |
+| RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold | 3 corners | 3.409e-07 | 4.744e-07 | 3.053e-06 | of VDD | schematics, extracted core |
 | Supply current while the delay runs | typical | | 562.8 | | nA | schematics, extracted core |
 | Supply current while monitoring | typical | | 282.9 | | nA | schematics, extracted core |
 | Supply current while the delay runs | fast_hot (stretch row) | | 947.2 | | nA | schematics, extracted core |
@@ -115,16 +117,23 @@ tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` f
 | C_eq at TMR (C_TMR + K C_m) | 3 corners, 3 TMR levels | 293.8 | 328.3 | 363 | pF | extracted core |
 | Conveyor loop phase margin, lowest | 3 corners, 3 TMR levels | 53.2 | 64.97 | 76.87 | deg | schematics, extracted core |
 | V0 hold loop phase margin | 3 corners | 56.71 | 58.28 | 60.49 | deg | schematics, extracted core |
-| Threshold noise at VDD, rms | 3 corners | 0.639 | 0.8293 | 0.8293 | mV | model, .noise estimate (schematics) |
-| False trips 15 mV above the falling threshold, log10 per second | 3 corners | -115.2 | -66.71 | -66.71 |  | model, .noise estimate (schematics) |
+| Threshold noise at VDD, rms | 3 corners | 0.6389 | 0.8296 | 0.8296 | mV | model, .noise estimate (schematics) |
+| False trips 15 mV above the falling threshold, log10 per second | 3 corners | -115.3 | -66.66 | -66.66 |  | model, .noise estimate (schematics) |
 
 The thresholds are taken after the trim code has been found at 27 C for each corner and sample and
-then held at the corner's temperature. RESET_N's level during the ramps is its highest value as a
+then held. The first three rows are read on a 0.3 mV/us supply triangle at the corner's own
+temperature, against which the divider stack settles slowly, so the falling threshold reads low,
+the rising one high and the hysteresis wide. The static rows come from DC sweeps of lw_iref,
+lw_div and lw_comp at 0 C and 70 C with tt, ss and ff transistors and their corners' passives, at
+the code found at 27 C, with each threshold taken where VDIV comes down to VREF. They leave out the
+comparator's offset, which is the same at both thresholds, and they give the hysteresis that a
+slowly drifting rail sees. RESET_N's level during the ramps is its highest value as a
 fraction of VDD while VDD climbs from 0.6 V to the rising threshold, so RESET_N stays within about
 10 uV of VSS. The specification's limits that these rows meet, and the margins, are in the README's
 results table. Longer mismatch runs and the crossings of process, supply, temperature and passives
 are recorded in doc/verification.md. With 100 samples at fast_hot (commit a77d73b, whose circuit
-differs from this design only by a 13.5 fF capacitor on VDIV, which does not time the delay) the delay lies
+differs from this design only by a 13.5 fF capacitor on VDIV and a HYS ratio of 2.0, neither of
+which times the delay) the delay lies
 within 1.366 to 1.719 ms with a sigma of 5.2%, 6.4 sigma above 1 ms, and the pedestal stays under
 4.6 mV. The 100-sample run at typical was made on an earlier design (commit edcc270, with the
 four-element divider and smaller output mirrors in the conveyors) and has not been repeated.
@@ -149,11 +158,11 @@ with the whole circuit's power-up at the same corner (model bench, same run as t
 | V0 / trip point, V | 0.2072 / 0.5189 | 0.1874 / 0.4696 | 0.2431 / 0.6032 |
 | C_eq / C_TMR / C_m, pF | 328.3 / 40.06 / 23.69 | 362.6 / 44.05 / 26.13 | 295.8 / 36.10 / 21.32 |
 | K from C_eq | 12.17 | 12.19 | 12.18 |
-| start wait, model / transistors, us | 28.9 / 28.7 | 35.5 / 35.5 | 22.0 / 21.9 |
+| start wait, model / transistors, us | 28.9 / 28.7 | 35.5 / 35.5 | 22.0 / 22.0 |
 | ramp, ms | 2.004 | 2.427 | 1.611 |
 | lag, us | -166 | -360 | -78 |
-| delay, model / transistors, ms | 1.867 / 1.838 | 2.103 / 2.109 | 1.555 / 1.506 |
-| error, % (row model_delay, at most 10) | 1.61 | 0.30 | 3.25 |
+| delay, model / transistors, ms | 1.867 / 1.839 | 2.103 / 2.119 | 1.555 / 1.506 |
+| error, % (row model_delay, at most 10) | 1.56 | 0.77 | 3.25 |
 
 The start wait of the model comes from lw_out alone with GOOD stepped at full VDD and agrees with
 the power-up within 0.3 us. At fast_hot the whole circuit starts TMR about 9 mV above the settled V0
@@ -191,37 +200,37 @@ run) gives a mean step of 17.5, 15.4 and 19.4 mV at typical, slow_cold and fast_
 0.96 V, and every step lies within 0.74 to 1.25 times its corner's mean, so the code is monotonic at
 every corner. The range from code 1000 is +11.7 to +17.8% (code 0000) and -10.1 to -15.5% (code
 1111), from the model at the three corners. Untrimmed, the falling threshold at code 1000 spreads
-from 0.852 to 1.043 V over the three corners with mismatch. The search puts every sample at codes
+from 0.852 to 1.042 V over the three corners with mismatch. The search puts every sample at codes
 2 to 13, at least 1.27 codes inside the range (code position 1.77 to 12.77, the code at which the
 threshold would lie at 0.96 V), and brings every sample to 0.955 to 0.982 V.
 
-At typical the model and the transistors agree code by code within 12 mV on the falling threshold
-and 4.1 mV on the rising one (`make trim_codes`, 2026-12-26, on commit ec7403a, whose lw_iref,
-lw_div and lw_comp are those of 1c59b67 but for 13.5 fF on VDIV: the trim bench at each forced code on the whole circuit
-with the extracted core, and the threshold model from schematic blocks). The model's falling
-threshold sits 6.0 to 7.1 mV above the transistors' at codes 0000 to 0111 and 9.8 to 11.7 mV above
-at codes 1000 to 1111. The transistors read the thresholds on a 0.3 mV/us supply ramp while the
-model solves for them at DC. Whether the stack's lag against that ramp accounts for the difference,
-and why it grows once TRIM3 is set, has not been found.
+At typical the model and the transistors agree code by code within 11.5 mV on the falling
+threshold and 4.0 mV on the rising one (`make trim_codes`, 2026-12-26, on commit f553afa: the trim
+bench at each forced code on the whole circuit with the extracted core, and the threshold model
+from schematic blocks). The model's falling threshold sits 5.9 to 6.9 mV above the transistors' at
+codes 0000 to 0111 and 9.6 to 11.4 mV above at codes 1000 to 1111, and its rising threshold 0.5 to
+1.1 mV and 3.0 to 4.0 mV above on the same split. The transistors read the thresholds on a
+0.3 mV/us supply ramp while the model solves for them at DC. Whether the stack's lag against that
+ramp accounts for the difference, and why it grows once TRIM3 is set, has not been found.
 
 | code | falling, model / transistors, V | rising, model / transistors, V |
 |---|---|---|
-| 0000 | 1.1030 / 1.0967 | 1.1245 / 1.1239 |
-| 0001 | 1.0861 / 1.0790 | 1.1074 / 1.1064 |
-| 0010 | 1.0682 / 1.0620 | 1.0897 / 1.0891 |
-| 0011 | 1.0512 / 1.0442 | 1.0725 / 1.0715 |
-| 0100 | 1.0336 / 1.0276 | 1.0551 / 1.0545 |
-| 0101 | 1.0166 / 1.0097 | 1.0379 / 1.0368 |
-| 0110 | 0.9988 / 0.9928 | 1.0203 / 1.0196 |
-| 0111 | 0.9817 / 0.9749 | 1.0030 / 1.0019 |
-| 1000 | 0.9616 / 0.9514 | 0.9820 / 0.9790 |
-| 1001 | 0.9456 / 0.9339 | 0.9657 / 0.9618 |
-| 1010 | 0.9267 / 0.9166 | 0.9471 / 0.9440 |
-| 1011 | 0.9106 / 0.8990 | 0.9307 / 0.9268 |
-| 1100 | 0.8921 / 0.8822 | 0.9125 / 0.9094 |
-| 1101 | 0.8761 / 0.8647 | 0.8961 / 0.8921 |
-| 1110 | 0.8571 / 0.8473 | 0.8775 / 0.8743 |
-| 1111 | 0.8410 / 0.8298 | 0.8611 / 0.8570 |
+| 0000 | 1.1030 / 1.0968 | 1.1307 / 1.1301 |
+| 0001 | 1.0861 / 1.0792 | 1.1135 / 1.1126 |
+| 0010 | 1.0682 / 1.0621 | 1.0959 / 1.0953 |
+| 0011 | 1.0512 / 1.0444 | 1.0787 / 1.0777 |
+| 0100 | 1.0337 / 1.0277 | 1.0613 / 1.0607 |
+| 0101 | 1.0166 / 1.0099 | 1.0441 / 1.0430 |
+| 0110 | 0.9988 / 0.9929 | 1.0265 / 1.0258 |
+| 0111 | 0.9817 / 0.9751 | 1.0092 / 1.0081 |
+| 1000 | 0.9616 / 0.9517 | 0.9880 / 0.9850 |
+| 1001 | 0.9456 / 0.9342 | 0.9715 / 0.9677 |
+| 1010 | 0.9267 / 0.9169 | 0.9531 / 0.9500 |
+| 1011 | 0.9106 / 0.8993 | 0.9365 / 0.9327 |
+| 1100 | 0.8921 / 0.8825 | 0.9185 / 0.9154 |
+| 1101 | 0.8761 / 0.8650 | 0.9019 / 0.8980 |
+| 1110 | 0.8571 / 0.8476 | 0.8835 / 0.8803 |
+| 1111 | 0.8411 / 0.8299 | 0.8669 / 0.8629 |
 
 ![thresholds against trim code](threshold_code.png)
 
@@ -239,11 +248,12 @@ first run checks that rppd gives its thermal noise (4kTR within 0.05%).
 | of which the comparator alone, uV rms | 66 | 66 | 70 |
 | threshold noise at VDD, mV rms | 0.83 | 0.67 | 0.64 |
 | rms frequency of the noise, kHz | 21.3 | 20.5 | 27.2 |
-| false trips with VDD 15 mV above the falling threshold, log10 per second | -66.7 | -104.8 | -115.2 |
+| false trips with VDD 15 mV above the falling threshold, log10 per second | -66.7 | -104.4 | -115.3 |
 
-VREF's own noise is over 95% of the total. The threshold moves by under 1 mV rms, far inside the 26 to 35
-mV hysteresis, and Rice's formula gives no false trip in any product's life with the rail 15 mV
-above the threshold. lw_div's own noise and mismatch samples were not included.
+VREF's own noise is over 95% of the total. The threshold moves by under 1 mV rms, far inside the
+static hysteresis of 24.2 to 35.9 mV (0 C and 70 C, with mismatch), and Rice's formula gives no
+false trip in any product's life with the rail 15 mV above the threshold. lw_div's own noise and
+mismatch samples were not included.
 
 ## Layout
 

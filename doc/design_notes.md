@@ -37,7 +37,7 @@ its run.
   threshold is 2 VREF + n U_T ln(S_B1 S_B2 S_B3 / (S_T1 S_T2 S_T3)), so a width switched on a
   bottom element raises it by the same step that the same ratio on a top element lowers it. TRIM3
   widens T1 and, while low, B1, TRIM2 widens T2, TRIM1 widens T3, B2 is widened while TRIM0 is low,
-  and HYS widens B3 by 2.0 while GOOD is low. Six elements keep each V_SG near 0.15 V, so even at
+  and HYS widens B3 by 2.5 while GOOD is low. Six elements keep each V_SG near 0.15 V, so even at
   fast_hot and 70 C no element leaves weak inversion and the steps stay even.
 - **lw_div had a compensation capacitor, and has none now.** The gate capacitance of the wide top
   devices made the four-element stack's capacitive ratio about 0.73 against a DC ratio near 0.5, so
@@ -235,7 +235,7 @@ at the corner's temperature, and takes the threshold where VDIV crosses VREF.
 
 lw_div now has six elements, three on each side of VDIV, so each V_SG sits near 0.15 V instead of
 0.25 V. Each element has one control: TRIM3 widens T1 and, while low, B1 (10.5 each), TRIM2 widens
-T2 (9.1), TRIM1 widens T3 (3.02), B2 is widened 1.74 while TRIM0 is low, and HYS widens B3 by 2.0
+T2 (9.1), TRIM1 widens T3 (3.02), B2 is widened 1.74 while TRIM0 is low, and HYS widens B3
 while GOOD is low. The attempts below ran in a scratch copy of the step bench's deck (outside
 signoff, 2026-12-25, schematic lw_iref with a scratch lw_div), at each corner's temperature unless
 27 C is named.
@@ -263,8 +263,9 @@ signoff, 2026-12-25, schematic lw_iref with a scratch lw_div), at each corner's 
   stack carries 60 pA at the slow_cold threshold (final sizes, code 1100 at 0.971 V, against 90 pA for the old
   stack at code 1011, operating points of lw_div alone), and it lags the 0.3 mV/us triangle by
   about 10 mV each way. Shorter elements (L = 2.5 um at the same W/L, a third less gate area) with
-  HYS at 2.3 still read 44.8 mV at slow_cold (commit 77092ce). HYS is now 2.0, which gives 27.6,
-  37.4 and 29.8 mV (commit 419362e).
+  HYS at 2.3 still read 44.8 mV at slow_cold (commit 77092ce). HYS went to 2.0, which gave 27.6,
+  37.4 and 29.8 mV (commit 419362e) but left the static hysteresis under 20 mV at 0 C ("The
+  hysteresis at 0 C" below).
 - **The compensation capacitor is smaller.** The small-signal ratio of VDIV to a fast supply step
   was checked against the DC slope dVDIV/dVDD at 0.96 V (AC at 1 MHz of lw_iref, lw_div and lw_comp
   at typical, scratch deck). The old stack read 0.485 to 0.495 against a slope of 0.50 to 0.53 at
@@ -352,6 +353,54 @@ comes from the difference between the ramps and the model's DC sweeps, not from 
 The model bench still meets model_delay (1.3, 2.8 and 3.8%) and mirror_ratio at the three corners
 (`signoff sim signoff/lode_warden.toml model --corner typical,slow_cold,fast_hot --samples 0`,
 2026-12-26, commit dfc54de, whose design equals ec7403a).
+
+#### The hysteresis at 0 C
+
+The HYS element widens B3 while GOOD is low. In weak inversion that step is n U_T ln(ratio), which
+is proportional to absolute temperature, so a ratio of 2.0 gives about 20 mV at 0 C. The trim bench
+did not show it. Its 0.3 mV/us triangle reads both thresholds late by the stack's settling and read
+27.0, 32.5 and 29.7 mV at typical, slow_cold and fast_hot, each at the corner's own temperature,
+and no corner puts tt or ff transistors at 0 C. The ratio had been cut to 2.0 against that triangle
+(attempt 4 under "The six-element stack").
+
+The trim bench now also sweeps the threshold path at DC at 0 C and at 70 C, at the code that it
+found at 27 C (lwmeas/trim.py, rows hysteresis_static_0c and hysteresis_static_70c, and the same
+on the ten samples). lw_iref, lw_div and lw_comp carry the top level's wire loads, lw_div's GOOD
+input is held high and then low, and the supply falls from 1.32 V to 0.70 V in 2 mV steps. Each
+threshold is the supply at which VDIV comes down to VREF while GOOD is still high.
+
+- **GOOD's own edge cannot be read at DC.** Where the comparator turns, ngspice cannot follow it
+  from the point before and solves the point afresh, and lw_iref lands there in a false state with
+  VREF 50 to 97 mV high (tt and ss at 0 C). At ss and 0 C that state lasted to the end of the
+  sweep. Sweeping in 20 uV steps through the edge stopped with 'timestep too small'. The bench
+  therefore reads only the points before GOOD falls, and checks that VREF agrees within 1 mV
+  between the two sweeps wherever GOOD is high in both. The comparator's offset is left out, and it
+  is the same at both thresholds, because both of its inputs sit at VREF there.
+- **The rows failed at 0 C.** On c51d24f (`signoff sim signoff/lode_warden.toml trim --corner
+  typical,slow_cold,fast_hot --samples 0`, 2026-12-26, schematic blocks with the extracted core)
+  the static hysteresis at 0 C was 19.76, 19.95 and 19.87 mV with tt, ss and ff, and at 70 C 24.58,
+  24.98 and 26.39 mV.
+- **The first sweep stopped at 0.88 V.** It covered every trimmed code, and the attempts below and
+  the CI run of fb2a950 used it. The forced codes of `make trim_codes` fall below 0.88 V from code
+  1100 on (code 1111 at 0.83 V at typical), where the bench would stop because GOOD does not fall
+  within the sweep. The sweep now runs to 0.70 V, below code 1111 at fast_hot (0.74 V at 27 C),
+  and its points above 0.88 V are the same as before. A sweep in 2 mV steps, tried to keep the
+  time down (f553afa), moved the falling threshold at ss and 0 C by up to 0.11 mV and every other
+  figure by 0.01 mV or less (trim bench, 23 of the 33 runs at the three corners, against the CI
+  run of fb2a950). The cause was not traced, and the steps stay at 1 mV.
+- **Attempt 1: a ratio of 2.4.** HYS at 3.12 um gave 23.2 to 26.4 mV at 0 C and 29.7 to 34.5 mV at
+  70 C over the three corners with and without mismatch, and the triangle read up to 40.2 mV.
+- **Attempt 2 (kept): a ratio of 2.5.** HYS at 3.35 um (1.5 units) gives 24.2 to 27.6 mV at 0 C and
+  31.1 to 35.9 mV at 70 C with and without mismatch, so the lowest sample keeps 4.2 mV above 20 mV against 3.2 mV for 2.4. The
+  triangle reads 32.3 to 41.3 mV and the rising threshold is 1.021 V at most. The codes, code
+  positions and falling thresholds did not move. The CI run of fb2a950 gives the same figures.
+
+Both attempts ran as `signoff sim signoff/lode_warden.toml trim --corner typical,slow_cold,fast_hot
+--samples 10 -j 4`, nominal and ten samples at each corner, in scratch copies of c51d24f
+(2026-12-26, schematic blocks with the extracted core). por at slow_cold with the ratio at 2.5 still
+meets its rows (delay 2.119 ms, start 35.5 us, same day). `make trim_codes` on f553afa puts the
+transistors' rising threshold 5.9 to 6.2 mV above that of ec7403a at every code, and the falling
+one 0.1 to 0.3 mV above (ec7403a also had 13.5 fF on VDIV).
 
 ### lw_mult
 
