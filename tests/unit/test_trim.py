@@ -189,6 +189,8 @@ class StaticThresholds(unittest.TestCase):
         rise = write_static(0.985, vref=lambda vdd: 0.58 if 1.0 < vdd < 1.01 else 0.53)
         with self.assertRaisesRegex(MeasureError, "false state"):
             trim.static_thresholds(fall, rise)
+        with self.assertRaisesRegex(MeasureError, "VREF differs by 50.0 mV"):
+            trim.static_thresholds(rise, fall)
 
     def test_good_early_low_at_top_or_never_low_fails(self):
         with self.assertRaisesRegex(MeasureError, "before VDIV reaches VREF"):
