@@ -63,6 +63,8 @@ time on 8 cores with the machine to itself, unit tests and both configurations i
 configurations had taken 12.6 minutes on commit 1c59b67 (2026-12-26). The trim bench's DC sweeps,
 new in this run, account for about 650 s of the 12,160 s that the bench runs of lode_warden took in
 all, each run counted from its first file to its last. The rest of the difference was not traced.
+The CI run of commit e858ef6, whose trim bench sweeps down to 0.70 V instead of 0.88 V, ended
+SIGNOFF PASS with the same values in every row, in 26.2 minutes.
 The datasheet, doc/datasheet.md, takes its figures from the same run.
 
 The trim bench reads vth_fall, vth_rise and the rows hysteresis and hysteresis_mismatch on a
