@@ -163,8 +163,8 @@ def static_points():
 
 
 def static_deck(header, netlist, code, temp):
-    """DC sweeps of the threshold path at one code and temperature, lw_div's GOOD input held high
-    (falling threshold) and then low (rising threshold, the HYS element on)."""
+    """DC sweeps of the threshold path at one code and temperature, lw_div's GOOD input tied high
+    (falling threshold) and then low (rising threshold, the HYS element on), as the TRIM pins are."""
     sweep = f"{STATIC_TOP_V} {STATIC_BOTTOM_V} {-STATIC_STEP_V}"
     return f"""Lode-Warden static thresholds, code {code:04b}, {temp:g} C
 .include {header}
@@ -174,8 +174,8 @@ def static_deck(header, netlist, code, temp):
 .param hys_on=0
 Vsup vdd 0 {STATIC_TOP_V}
 {trim_pins(code)}
-Eg good_level 0 vdd 0 {{1 - hys_on}}
-Rg hys good_level 1k
+Rgh hys vdd {{hys_on > 0.5 ? 1e12 : 1k}}
+Rgl hys 0 {{hys_on > 0.5 ? 1k : 1e12}}
 {STATIC_PATH}.control
 set wr_singlescale
 set wr_vecnames

@@ -39,7 +39,7 @@ XS3A ST3A B1N N4 N4 sg13_lv_pmos w=0.15u l=0.5u ; as XS1A
 
 * bottom element B3, VDIV to N2: widened 2.5 while GOOD is low
 XB3 N2 N2 VDIV VDIV sg13_lv_pmos w=2.23u l=2.5u ; unit bottom element, L = 2.5 um for settling at slow_cold, where the stack carries 60 pA at the threshold
-XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=3.35u l=2.5u ; hysteresis n U_T ln 2.5: 24 to 28 mV at 0 C and 31 to 36 mV at 70 C at DC, 32 to 41 mV on the trim bench's 0.3 mV/us triangle; a ratio of 2.0 gave under 20 mV at 0 C
+XB3H DB3H N2 VDIV VDIV sg13_lv_pmos w=3.35u l=2.5u ; hysteresis n U_T ln 2.5: 24 to 28 mV at 0 C and 31 to 36 mV at 70 C at DC, 32 to 41 mV on the trim bench's 0.3 mV/us triangle (CI run of fb2a950); a ratio of 2.0 gave under 20 mV at 0 C
 XS6H DB3H GOODN N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size: its gate charge lands on N2 at every GOOD edge
 XS6X N2 GOOD N2 VSS sg13_lv_nmos w=0.15u l=0.13u ; dummy in antiphase: takes back the charge the HYS switch puts on N2
 

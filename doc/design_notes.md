@@ -359,48 +359,62 @@ The model bench still meets model_delay (1.3, 2.8 and 3.8%) and mirror_ratio at 
 The HYS element widens B3 while GOOD is low. In weak inversion that step is n U_T ln(ratio), which
 is proportional to absolute temperature, so a ratio of 2.0 gives about 20 mV at 0 C. The trim bench
 did not show it. Its 0.3 mV/us triangle reads both thresholds late by the stack's settling and read
-27.0, 32.5 and 29.7 mV at typical, slow_cold and fast_hot, each at the corner's own temperature,
-and no corner puts tt or ff transistors at 0 C. The ratio had been cut to 2.0 against that triangle
-(attempt 4 under "The six-element stack").
+27.0, 32.5 and 29.7 mV at typical, slow_cold and fast_hot, each at the corner's own temperature (CI
+run of 1c59b67), and no corner puts tt or ff transistors at 0 C. The ratio had been cut to 2.0
+against that triangle (attempt 4 under "The six-element stack").
 
 The trim bench now also sweeps the threshold path at DC at 0 C and at 70 C, at the code that it
-found at 27 C (lwmeas/trim.py, rows hysteresis_static_0c and hysteresis_static_70c, and the same
-on the ten samples). lw_iref, lw_div and lw_comp carry the top level's wire loads, lw_div's GOOD
-input is held high and then low, and the supply falls from 1.32 V to 0.70 V in 2 mV steps. Each
-threshold is the supply at which VDIV comes down to VREF while GOOD is still high.
+found at 27 C (lwmeas/trim.py, rows hysteresis_static_0c and hysteresis_static_70c, and the same on
+the ten samples). lw_iref, lw_div and lw_comp carry the top level's wire loads, lw_div's GOOD input
+is tied high and then low through 1 kohm, and the supply falls from 1.32 V to 0.70 V in 1 mV steps.
+Each threshold is the supply at which VDIV comes down to VREF while GOOD is still high.
 
 - **GOOD's own edge cannot be read at DC.** Where the comparator turns, ngspice cannot follow it
   from the point before and solves the point afresh, and lw_iref lands there in a false state with
-  VREF 50 to 97 mV high (tt and ss at 0 C). At ss and 0 C that state lasted to the end of the
-  sweep. Sweeping in 20 uV steps through the edge stopped with 'timestep too small'. The bench
-  therefore reads only the points before GOOD falls, and checks that VREF agrees within 1 mV
-  between the two sweeps wherever GOOD is high in both. The comparator's offset is left out, and it
-  is the same at both thresholds, because both of its inputs sit at VREF there.
+  VREF 50 to 97 mV high (tt and ss at 0 C). At ss and 0 C that state lasted to the end of the sweep.
+  The bench therefore reads only the points before GOOD falls, and checks that VREF agrees within 1
+  mV between the two sweeps wherever GOOD is high in both. The comparator's offset is left out, and
+  it is the same at both thresholds, because both of its inputs sit at VREF there.
+- **Gate loads in place of lw_comp read the hysteresis 1.5 to 3 mV low.** The first form of the
+  sweep loaded VREF and VDIV with one grounded sg13_lv_nmos gate each (4/2 um, as the step bench
+  does) and read 16.76, 16.62 and 18.36 mV at 0 C with tt, ss and ff (scratch run of the trim bench,
+  2026-12-26). VDIV sat 5 mV lower at 1.2 V than with lw_comp in place. We take it to be gate
+  tunnelling, larger for a gate over a grounded channel than for the comparator's input, whose
+  source sits at its tail, but this was not separated out. lw_comp itself is now in the path. The
+  step bench still uses such gate loads; how far they move its step figures was not checked.
+- **Finer steps through the edge did not help.** A supply mapped from the sweep variable, coarse
+  down to near the edge and fine through it, aborted with 'timestep too small' where ngspice fell
+  back to a transient operating point, as long as the map started at 1.32 V (20 uV and 0.25 mV fine
+  steps). Once the map rose from 0 V it ran in 0.25 mV steps, but still landed in the false state
+  after GOOD's fall and read GOOD's edge only to within a step (scratch decks, typical, 2026-12-26).
 - **The rows failed at 0 C.** On c51d24f (`signoff sim signoff/lode_warden.toml trim --corner
-  typical,slow_cold,fast_hot --samples 0`, 2026-12-26, schematic blocks with the extracted core)
-  the static hysteresis at 0 C was 19.76, 19.95 and 19.87 mV with tt, ss and ff, and at 70 C 24.58,
+  typical,slow_cold,fast_hot --samples 0`, 2026-12-26, schematic blocks with the extracted core) the
+  static hysteresis at 0 C was 19.76, 19.95 and 19.87 mV with tt, ss and ff, and at 70 C 24.58,
   24.98 and 26.39 mV.
 - **The first sweep stopped at 0.88 V.** It covered every trimmed code, and the attempts below and
-  the CI run of fb2a950 used it. The forced codes of `make trim_codes` fall below 0.88 V from code
-  1100 on (code 1111 at 0.83 V at typical), where the bench would stop because GOOD does not fall
-  within the sweep. The sweep now runs to 0.70 V, below code 1111 at fast_hot (0.74 V at 27 C),
-  and its points above 0.88 V are the same as before. A sweep in 2 mV steps, tried to keep the
-  time down (f553afa), moved the falling threshold at ss and 0 C by up to 0.11 mV and every other
-  figure by 0.01 mV or less (trim bench, 23 of the 33 runs at the three corners, against the CI
-  run of fb2a950). The cause was not traced, and the steps stay at 1 mV.
+  the CI run of fb2a950 used it, with lw_div's GOOD input driven through 1 kohm from a controlled
+  source at VDD or 0 V (now a plain tie to either rail, as the TRIM pins are). The forced codes of
+  `make trim_codes` fall below 0.88 V from code 1100 on (code 1111 at 0.83 V at typical), where the
+  bench would stop because GOOD does not fall within the sweep. The sweep now runs to 0.70 V, below
+  code 1111 at fast_hot (0.74 V at 27 C), and its points above 0.88 V are the same as before. A
+  sweep in 2 mV steps, tried to keep the time down (f553afa), moved the falling threshold at ss and
+  0 C by up to 0.11 mV and every other figure by 0.01 mV or less (trim bench, 23 of the 33 runs at
+  the three corners, against the CI run of fb2a950). The cause was not traced, and the steps stay at
+  1 mV.
 - **Attempt 1: a ratio of 2.4.** HYS at 3.12 um gave 23.2 to 26.4 mV at 0 C and 29.7 to 34.5 mV at
   70 C over the three corners with and without mismatch, and the triangle read up to 40.2 mV.
 - **Attempt 2 (kept): a ratio of 2.5.** HYS at 3.35 um (1.5 units) gives 24.2 to 27.6 mV at 0 C and
-  31.1 to 35.9 mV at 70 C with and without mismatch, so the lowest sample keeps 4.2 mV above 20 mV against 3.2 mV for 2.4. The
-  triangle reads 32.3 to 41.3 mV and the rising threshold is 1.021 V at most. The codes, code
-  positions and falling thresholds did not move. The CI run of fb2a950 gives the same figures.
+  31.1 to 35.9 mV at 70 C with and without mismatch, so the lowest sample keeps 4.2 mV above 20 mV
+  against 3.2 mV for 2.4. The triangle reads 32.3 to 41.3 mV and the rising threshold is 1.021 V at
+  most. The codes, code positions and falling thresholds did not move. The CI run of fb2a950 gives
+  the same figures.
 
 Both attempts ran as `signoff sim signoff/lode_warden.toml trim --corner typical,slow_cold,fast_hot
 --samples 10 -j 4`, nominal and ten samples at each corner, in scratch copies of c51d24f
 (2026-12-26, schematic blocks with the extracted core). por at slow_cold with the ratio at 2.5 still
 meets its rows (delay 2.119 ms, start 35.5 us, same day). `make trim_codes` on f553afa puts the
-transistors' rising threshold 5.9 to 6.2 mV above that of ec7403a at every code, and the falling
-one 0.1 to 0.3 mV above (ec7403a also had 13.5 fF on VDIV).
+transistors' rising threshold 5.9 to 6.2 mV above that of ec7403a at every code, and the falling one
+0.1 to 0.3 mV above (ec7403a also had 13.5 fF on VDIV).
 
 ### lw_mult
 

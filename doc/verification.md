@@ -12,14 +12,15 @@ schematic blocks with the extracted lw_mult_core, as in CI, except in the last t
 compare the schematic of the core as well and say so.
 
 Every run below predates the HYS element's ratio of 2.5 in the design of the CI run named in the
-README (design notes, "The hysteresis at 0 C"). On the trim bench that change raised the rising
-threshold by 6.0 to 7.2 mV at the three corners and left the falling one where it was. None of
-these runs has been repeated since.
+README (design notes, "The hysteresis at 0 C"). On the trim bench without mismatch that change
+raised the rising threshold by 6.0 to 7.2 mV at the three corners and left the falling one where it
+was (c51d24f against the CI run of fb2a950). None of these runs has been repeated since.
 
 ## Crossings
 
 `make crossings` (`signoff run verify/crossings.toml`, then the op bench at each crossing), run on
-2026-12-26 on a clean clone of commit 1c59b67. The run ended SIGNOFF PASS and took 6.6 minutes on eight cores.
+2026-12-26 on a clean clone of commit 1c59b67. The run ended SIGNOFF PASS and took 6.6 minutes on
+eight cores.
 
 | corner | transistors | supply | temperature | res and cap |
 |---|---|---|---|---|
