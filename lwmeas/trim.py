@@ -42,6 +42,8 @@ STATIC_TOP_V = 1.32
 STATIC_BOTTOM_V = 0.70
 STATIC_STEP_V = 0.001
 STATIC_REACH_V = 0.01
+STATIC_FIT_SKIP = 2
+STATIC_FIT_POINTS = 9
 VREF_AGREE_V = 0.001
 
 # the threshold path as lode_warden instances it, lw_comp's GOOD apart from lw_div's GOOD input
@@ -213,20 +215,28 @@ def static_sweep(path):
 
 
 def static_threshold(vdd, vdiv, vref):
-    """Supply at which VDIV comes down to VREF with GOOD still high: interpolated where the sweep
-    crosses it, or else from a line through its last two points, at most STATIC_REACH_V on."""
-    if len(vdd) < 2:
-        raise MeasureError("fewer than two points with GOOD high")
-    excess = [d - r for d, r in zip(vdiv, vref)]
-    for k in range(1, len(vdd)):
-        if excess[k - 1] >= 0 > excess[k]:
-            return vdd[k - 1] + (vdd[k] - vdd[k - 1]) * excess[k - 1] / (excess[k - 1] - excess[k])
-    slope = (excess[-2] - excess[-1]) / (vdd[-2] - vdd[-1])
+    """Supply at which VDIV comes down to VREF, from a least-squares line through VDIV - VREF.
+
+    The line leaves out the last STATIC_FIT_SKIP points before GOOD falls, where the comparator's
+    first stage is already turning and shifts VREF by tens of microvolts, and fits the
+    STATIC_FIT_POINTS above them, which also averages the solver's few-microvolt scatter at ss and
+    0 C. The threshold must lie within STATIC_REACH_V of the last point with GOOD high.
+    """
+    used = STATIC_FIT_SKIP + STATIC_FIT_POINTS
+    if len(vdd) < used:
+        raise MeasureError(f"{len(vdd)} points with GOOD high, fewer than {used}")
+    xs = vdd[-used:len(vdd) - STATIC_FIT_SKIP]
+    ys = [d - r for d, r in zip(vdiv[-used:len(vdd) - STATIC_FIT_SKIP], vref[-used:len(vdd) - STATIC_FIT_SKIP])]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
+             / sum((x - mean_x) ** 2 for x in xs))
     if slope <= 0:
         raise MeasureError(f"VDIV does not fall towards VREF near {vdd[-1]:.4f} V")
-    threshold = vdd[-1] - excess[-1] / slope
+    threshold = mean_x - mean_y / slope
     if vdd[-1] - threshold > STATIC_REACH_V:
-        raise MeasureError(f"GOOD falls {excess[-1] * 1e3:.1f} mV before VDIV reaches VREF, near {vdd[-1]:.4f} V")
+        raise MeasureError(f"GOOD falls at {vdd[-1]:.4f} V, {(vdd[-1] - threshold) * 1e3:.1f} mV before VDIV reaches VREF")
+    if threshold - vdd[-1] > STATIC_REACH_V:
+        raise MeasureError(f"GOOD stays high down to {vdd[-1]:.4f} V, {(threshold - vdd[-1]) * 1e3:.1f} mV after VDIV passes VREF")
     return threshold
 
 

@@ -184,6 +184,22 @@ class StaticThresholds(unittest.TestCase):
             self.assertAlmostEqual(low, 0.96023, places=6)
             self.assertAlmostEqual(high, 0.98548, places=6)
 
+    def test_turning_comparator_next_to_the_edge_is_left_out(self):
+        vdd = [1.0 - 0.001 * k for k in range(20)]
+        vdiv = [0.5 * v for v in vdd]
+        vref = [0.4906] * 18 + [0.4907, 0.4908]
+        self.assertAlmostEqual(trim.static_threshold(vdd, vdiv, vref), 0.9812, places=7)
+
+    def test_far_from_the_edge_or_short_fails(self):
+        vdd = [1.0 - 0.001 * k for k in range(20)]
+        vdiv = [0.5 * v for v in vdd]
+        with self.assertRaisesRegex(MeasureError, "after VDIV passes VREF"):
+            trim.static_threshold(vdd, vdiv, [0.5] * 20)
+        with self.assertRaisesRegex(MeasureError, "before VDIV reaches VREF"):
+            trim.static_threshold(vdd, vdiv, [0.47] * 20)
+        with self.assertRaisesRegex(MeasureError, "fewer than 11"):
+            trim.static_threshold(vdd[:10], vdiv[:10], [0.4906] * 10)
+
     def test_false_state_while_good_is_high_fails(self):
         fall = write_static(0.96)
         rise = write_static(0.985, vref=lambda vdd: 0.58 if 1.0 < vdd < 1.01 else 0.53)
