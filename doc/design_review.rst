@@ -239,4 +239,4 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - serious
      - HYS ratio 2.0 became 2.5.
      - trim's DC sweeps (rows hysteresis_static_*)
-     - exists; passes (24.2 to 27.6 mV at 0 C, CI run of fb2a950)
+     - exists; passes (24.2 to 27.6 mV at 0 C, CI run of e26f351)

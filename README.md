@@ -45,7 +45,7 @@ C_eq (VTRIP - V0) / ICHG = C_eq R_t, independent of ICHG and of VDD.
 
 ## Results
 
-Every figure below comes from the CI run of commit fb2a950 (`.ci/run` on a clean clone with an
+Every figure below comes from the CI run of commit e26f351 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-26), which runs `make test`: the unit tests, then `signoff run` of both
 configurations. It judges signoff/lode_warden.toml at the three corners
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
@@ -58,13 +58,13 @@ other blocks are, so the column was rewritten from the run's notes, which list l
 the extracted cells and every other block as simulated from its SPICE netlist.
 The margin is the distance to the nearer limit, at the corner or sample where it is smallest.
 The run ended SIGNOFF PASS on both configurations: every row below passes, and the planted faults
-are caught (two circuit faults and the core's layout fault). It took 28.2 minutes (1694 s) of wall
+are caught (two circuit faults and the core's layout fault). It took 28.6 minutes (1718 s) of wall
 time on 8 cores with the machine to itself, unit tests and both configurations included. The same
 configurations had taken 12.6 minutes on commit 1c59b67 (2026-12-26). The trim bench's DC sweeps,
-new in this run, account for about 650 s of the 12,160 s that the bench runs of lode_warden took in
+new since then, account for about 730 s of the 12,220 s that the bench runs of lode_warden took in
 all, each run counted from its first file to its last. The rest of the difference was not traced.
-The CI run of commit e858ef6, whose trim bench sweeps down to 0.70 V instead of 0.88 V, ended
-SIGNOFF PASS with the same values in every row, in 26.2 minutes.
+The CI runs of fb2a950, e858ef6 and f020838, with earlier forms of those sweeps (design notes, "The
+hysteresis at 0 C"), ended SIGNOFF PASS in 28.2, 26.2 and 29.0 minutes.
 The datasheet, doc/datasheet.md, takes its figures from the same run.
 
 The trim bench reads vth_fall, vth_rise and the rows hysteresis and hysteresis_mismatch on a
@@ -73,8 +73,8 @@ ramp, so both thresholds are read late and the hysteresis reads high. The rows
 hysteresis_static_0c and hysteresis_static_70c take both thresholds from DC sweeps of the threshold
 path at 0 C and 70 C instead, with each corner's transistors and passives, at the code found at
 27 C. They give the hysteresis that a rail drifting slowly through the threshold sees. At
-slow_cold the triangle reads 38.6 mV where the static figure at 0 C is 26.0 mV, and at fast_hot
-37.0 mV against 33.9 mV at 70 C.
+slow_cold the triangle reads 38.6 mV where the static figure at 0 C is 25.9 mV, and at fast_hot
+37.0 mV against 33.6 mV at 70 C.
 
 | row | limit | least to greatest | smallest margin, where | verdict | netlists |
 |---|---|---|---|---|---|
@@ -109,9 +109,9 @@ slow_cold the triangle reads 38.6 mV where the static figure at 0 C is 26.0 mV, 
 | vref_step | ≤ 2 mV | 0.5653 to 1.322 (3 values) | 0.678 mV at fast_hot | pass | schematics, extracted core |
 | hysteresis_mismatch | ≥ 20 and ≤ 50 mV | 32.28 to 41.3 (30 values) | 8.7 mV at slow_cold sample 7 | pass | schematics, extracted core |
 | vth_rise_mismatch | ≤ 1.06 V | 0.9877 to 1.021 (30 values) | 0.0388 V at fast_hot sample 8 | pass | schematics, extracted core |
-| hysteresis_static_0c | ≥ 20 and ≤ 50 mV | 25.18 to 25.98 (3 values) | 5.18 mV at fast_hot | pass | lw_iref, lw_div and lw_comp schematics |
-| hysteresis_static_70c | ≥ 20 and ≤ 50 mV | 31.78 to 33.88 (3 values) | 11.8 mV at typical | pass | lw_iref, lw_div and lw_comp schematics |
-| hysteresis_static_0c_mismatch | ≥ 20 and ≤ 50 mV | 24.2 to 27.62 (30 values) | 4.2 mV at fast_hot sample 10 | pass | lw_iref, lw_div and lw_comp schematics |
+| hysteresis_static_0c | ≥ 20 and ≤ 50 mV | 25.18 to 25.95 (3 values) | 5.18 mV at fast_hot | pass | lw_iref, lw_div and lw_comp schematics |
+| hysteresis_static_70c | ≥ 20 and ≤ 50 mV | 31.78 to 33.64 (3 values) | 11.8 mV at typical | pass | lw_iref, lw_div and lw_comp schematics |
+| hysteresis_static_0c_mismatch | ≥ 20 and ≤ 50 mV | 24.2 to 27.61 (30 values) | 4.2 mV at fast_hot sample 10 | pass | lw_iref, lw_div and lw_comp schematics |
 | hysteresis_static_70c_mismatch | ≥ 20 and ≤ 50 mV | 31.09 to 35.94 (30 values) | 11.1 mV at typical sample 10 | pass | lw_iref, lw_div and lw_comp schematics |
 | trim_code_position | ≥ 0.5 and ≤ 14.5  | 1.768 to 12.77 (30 values) | 1.27  at fast_hot sample 7 | pass | lw_iref, lw_div and lw_comp schematics |
 | trim_step_min | ≥ 0.5  | 0.7399 to 0.9149 (3 values) | 0.24  at fast_hot | pass | lw_iref and lw_div schematics |

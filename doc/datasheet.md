@@ -75,7 +75,7 @@ The whole run, with both ramps of TMR from V0 to the trip point:
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit fb2a950 (2026-12-26), one `signoff run` of
+Every figure below comes from the CI run of commit e26f351 (2026-12-26), one `signoff run` of
 each configuration: signoff/lode_warden.toml for the whole circuit, its blocks and the model, and
 signoff/lw_mult_core.toml for C_eq. The corners are typical (tt, 1.2 V, 27 C, typical passives),
 slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows marked
@@ -91,7 +91,7 @@ tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` f
 | Falling threshold after trim | 3 corners, 10 mismatch samples each, 0.3 mV/us triangle | 0.9546 | 0.9595 | 0.9823 | V | schematics, extracted core |
 | Rising threshold after trim | 3 corners, 10 mismatch samples each, 0.3 mV/us triangle | 0.9877 | 0.9929 | 1.021 | V | schematics, extracted core |
 | Hysteresis after trim | 3 corners, 10 mismatch samples each, 0.3 mV/us triangle | 32.28 | 33.5 | 41.3 | mV | schematics, extracted core |
-| Hysteresis after trim, static | 0 C, tt, ss and ff, 10 mismatch samples each, DC | 24.2 | 25.94 | 27.62 | mV | lw_iref, lw_div and lw_comp schematics |
+| Hysteresis after trim, static | 0 C, tt, ss and ff, 10 mismatch samples each, DC | 24.2 | 25.95 | 27.61 | mV | lw_iref, lw_div and lw_comp schematics |
 | Hysteresis after trim, static | 70 C, tt, ss and ff, 10 mismatch samples each, DC | 31.09 | 32.75 | 35.94 | mV | lw_iref, lw_div and lw_comp schematics |
 | Falling threshold untrimmed (code 1000) | 3 corners, 10 mismatch samples each | 0.8519 | 0.9476 | 1.042 | V | schematics, extracted core |
 | Trim step, mean over the 16 codes | 3 corners | 15.42 | 17.46 | 19.43 | mV | model, from block runs (schematics) |

@@ -367,7 +367,8 @@ The trim bench now also sweeps the threshold path at DC at 0 C and at 70 C, at t
 found at 27 C (lwmeas/trim.py, rows hysteresis_static_0c and hysteresis_static_70c, and the same on
 the ten samples). lw_iref, lw_div and lw_comp carry the top level's wire loads, lw_div's GOOD input
 is tied high and then low through 1 kohm, and the supply falls from 1.32 V to 0.70 V in 1 mV steps.
-Each threshold is the supply at which VDIV comes down to VREF while GOOD is still high.
+Each threshold is the supply at which VDIV comes down to VREF, from a least-squares line through
+nine points of the sweep that end two points before GOOD falls.
 
 - **GOOD's own edge cannot be read at DC.** Where the comparator turns, ngspice cannot follow it
   from the point before and solves the point afresh, and lw_iref lands there in a false state with
@@ -375,6 +376,15 @@ Each threshold is the supply at which VDIV comes down to VREF while GOOD is stil
   The bench therefore reads only the points before GOOD falls, and checks that VREF agrees within 1
   mV between the two sweeps wherever GOOD is high in both. The comparator's offset is left out, and
   it is the same at both thresholds, because both of its inputs sit at VREF there.
+- **The points next to GOOD's fall moved the threshold by 0.24 mV.** At first the line ran through
+  the last two points with GOOD high, or the threshold was interpolated between points where VDIV
+  crossed VREF. In the CI run of f020838 the rising threshold at ff and 70 C came out 0.24 mV below
+  that of fb2a950, whose deck differed only in how lw_div's GOOD input was held. In the older deck
+  the last point with GOOD high caught the comparator's first stage turning (GOOD at 0.997 V of
+  1.001 V), where VREF stood 74 uV above its trend and VDIV - VREF 0.1 mV below, while in the newer
+  one that point was still clean (scratch copies of both decks, fast_hot, 70 C, code 0011). The line
+  now leaves out the two points next to the turn and fits the nine above them, which also averages
+  the 4 to 8 uV scatter that the DC solutions show at ss and 0 C. Both decks then give 1.00060 V.
 - **Gate loads in place of lw_comp read the hysteresis 1.5 to 3 mV low.** The first form of the
   sweep loaded VREF and VDIV with one grounded sg13_lv_nmos gate each (4/2 um, as the step bench
   does) and read 16.76, 16.62 and 18.36 mV at 0 C with tt, ss and ff (scratch run of the trim bench,
@@ -407,7 +417,8 @@ Each threshold is the supply at which VDIV comes down to VREF while GOOD is stil
   31.1 to 35.9 mV at 70 C with and without mismatch, so the lowest sample keeps 4.2 mV above 20 mV
   against 3.2 mV for 2.4. The triangle reads 32.3 to 41.3 mV and the rising threshold is 1.021 V at
   most. The codes, code positions and falling thresholds did not move. The CI run of fb2a950 gives
-  the same figures.
+  the same figures, and that of e26f351, with the line through nine points, moves no static figure
+  by more than 0.24 mV (the rising threshold at ff and 70 C).
 
 Both attempts ran as `signoff sim signoff/lode_warden.toml trim --corner typical,slow_cold,fast_hot
 --samples 10 -j 4`, nominal and ten samples at each corner, in scratch copies of c51d24f
