@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn (cases R1 to R10), and a second reading of the
 plan against the specification added C1 to C3. A review of the plan's top level before the
 multiplier core was drawn added D1 to D4, a reading of the first whole-circuit waveforms added
-P1 to P5, a reading of the design that first met every row added T1 to T4, and static sweeps of
-the thresholds added T5. Each line names the failing case, how bad it is, what
+P1 to P5, a reading of the design that first met every row added T1 to T4, static sweeps of
+the thresholds added T5, and a reading of the supply current's window added T6. Each line names the failing case, how bad it is, what
 the design does about it and the run that shows it. "Run exists" means the bench is in
 signoff/lode_warden.toml; "passes" refers to the CI run named in the README, whose whole-circuit
 benches simulate the extracted multiplier core. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
@@ -240,3 +240,9 @@ benches simulate the extracted multiplier core. Corners are typical (tt), slow_c
      - HYS ratio 2.0 became 2.5.
      - trim's DC sweeps (rows hysteresis_static_*)
      - exists; passes (24.2 to 27.6 mV at 0 C, CI run of e26f351)
+   * - T6
+     - iq averages after the delay's first 0.3 ms; over the whole delay fast_hot draws 1.06 uA.
+     - minor
+     - None; the stretch row gates nothing. The documents name the window.
+     - iq at fast_hot, commit 9fefb56
+     - stretch goal unmet at fast_hot

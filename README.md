@@ -2,8 +2,8 @@
 
 Lode-Warden is a power-on reset and brown-out monitor for the 1.2 V core rail of a battery-powered
 wearable patch, in IHP SG13G2 with sg13_lv devices. It holds RESET_N low while the rail is below its
-threshold and for 1 to 4 ms after the rail rises above it, and it draws under 1 uA from the rail it
-watches. The millisecond delay comes from a reference current charging a multiplied capacitor: two
+threshold and for 1 to 4 ms after the rail rises above it, and it draws under 1 uA at 1.2 V and
+27 C. The millisecond delay comes from a reference current charging a multiplied capacitor: two
 second-generation current conveyors form a metamutator terminated in one cap_cmim and two rhigh
 resistors, so the timing node sees C_eq = C_TMR + C_m R_k / R_n (the CCII+/CCII- realization of the
 Sedra-Smith gyrator in *Metamutator: Its Realizations and Its Applications*, section 3.1.1).
@@ -117,6 +117,12 @@ slow_cold the triangle reads 38.6 mV where the static figure at 0 C is 25.9 mV, 
 | trim_step_min | ≥ 0.5  | 0.7399 to 0.9149 (3 values) | 0.24  at fast_hot | pass | lw_iref and lw_div schematics |
 | trim_step_max | ≤ 1.5  | 1.151 to 1.254 (3 values) | 0.246  at slow_cold | pass | lw_iref and lw_div schematics |
 | mirror_ratio | ≥ 0.98 and ≤ 1.02  | 0.9979 to 0.9986 (3 values) | 0.0179  at fast_hot | pass | model against schematics, extracted core |
+
+The iq bench behind supply_current and supply_current_hot averages the supply current from 0.3 ms
+after GOOD rises to 0.1 ms before the release. The conveyors' start in the delay's first 0.3 ms
+draws more, and at fast_hot the average over the whole delay, from the rising crossing to the
+release, is above 1 uA (the datasheet's electrical characteristics give the figure and its run), so
+the stretch goal is not met there, although the supply_current_hot row shows a margin.
 
 The multiplier core's own configuration, `signoff run signoff/lw_mult_core.toml` in the same
 run, ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and

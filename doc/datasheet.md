@@ -2,10 +2,10 @@
 
 Lode-Warden is a power-on reset and brown-out monitor for a 1.2 V core rail in IHP SG13G2, built
 from sg13_lv devices, rppd, rhigh and cap_cmim only. It runs from the rail that it watches and draws
-0.56 uA at 1.2 V and 27 C while the delay runs and 0.28 uA while it monitors. RESET_N stays low
-while the rail is below its threshold, and for 1.5 to 2.2 ms after the rail rises above it. A fall
-of the rail below the falling threshold pulls RESET_N low within microseconds. The threshold is
-trimmed at 27 C through four static pins.
+0.56 uA at 1.2 V and 27 C while the delay runs, averaged after the delay's first 0.3 ms, and
+0.28 uA while it monitors. RESET_N stays low while the rail is below its threshold, and for 1.5 to
+2.2 ms after the rail rises above it. A fall of the rail below the falling threshold pulls RESET_N
+low within microseconds. The threshold is trimmed at 27 C through four static pins.
 
 The delay comes from a reference current charging a capacitor that is mostly synthesised. Two
 second-generation current conveyors form a metamutator terminated in one cap_cmim (C_m, 24 pF) and
@@ -107,9 +107,9 @@ tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` f
 | RESET_N assertion after a 50 mV step below the falling threshold | 3 corners | 2.182 | 3.207 | 3.336 | us | schematics, extracted core |
 | RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold | 3 corners | 5.894e-06 | 5.894e-06 | 8.617e-06 | of VDD | schematics, extracted core |
 | RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold | 3 corners | 3.409e-07 | 4.744e-07 | 3.053e-06 | of VDD | schematics, extracted core |
-| Supply current while the delay runs | typical | | 562.8 | | nA | schematics, extracted core |
+| Supply current while the delay runs | typical, from 0.3 ms after GOOD rises to 0.1 ms before the release | | 562.8 | | nA | schematics, extracted core |
 | Supply current while monitoring | typical | | 282.9 | | nA | schematics, extracted core |
-| Supply current while the delay runs | fast_hot (stretch row) | | 947.2 | | nA | schematics, extracted core |
+| Supply current while the delay runs | fast_hot (stretch row), from 0.3 ms after GOOD rises to 0.1 ms before the release | | 947.2 | | nA | schematics, extracted core |
 | Supply current while monitoring | fast_hot (stretch row) | | 559.6 | | nA | schematics, extracted core |
 | ICHG | 3 corners | 42.16 | 51.06 | 66.09 | nA | model, from block runs (schematics) |
 | V0 | 3 corners | 0.1874 | 0.2072 | 0.2431 | V | model, from block runs (schematics) |
@@ -119,6 +119,11 @@ tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` f
 | V0 hold loop phase margin | 3 corners | 56.71 | 58.28 | 60.49 | deg | schematics, extracted core |
 | Threshold noise at VDD, rms | 3 corners | 0.6389 | 0.8296 | 0.8296 | mV | model, .noise estimate (schematics) |
 | False trips 15 mV above the falling threshold, log10 per second | 3 corners | -115.3 | -66.66 | -66.66 |  | model, .noise estimate (schematics) |
+
+The conveyors' start in the delay's first 0.3 ms draws more than the two rows of supply current
+while the delay runs, and at fast_hot the average over the whole delay is above 1 uA (1.06 uA from
+GOOD's rise to the release, averaged from the iq bench's waveform at fast_hot on commit 9fefb56),
+so the stretch goal is not met there.
 
 The thresholds are taken after the trim code has been found at 27 C for each corner and sample and
 then held. The first three rows are read on a 0.3 mV/us supply triangle at the corner's own
