@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn (cases R1 to R10), and a seco
 plan against the specification added C1 to C3. A review of the plan's top level before the
 multiplier core was drawn added D1 to D4, a reading of the first whole-circuit waveforms added
 P1 to P5, a reading of the design that first met every row added T1 to T4, static sweeps of
-the thresholds added T5, and a reading of the supply current's window added T6. Each line names the failing case, how bad it is, what
-the design does about it and the run that shows it. "Run exists" means the bench is in
+the thresholds added T5, and a reading of the supply current's window added T6. Each line names
+the failing case, how bad it is, what the design does about it and the run that shows it. "Run exists" means the bench is in
 signoff/lode_warden.toml; "passes" refers to the CI run named in the README, whose whole-circuit
 benches simulate the extracted multiplier core. Corners are typical (tt), slow_cold (ss) and fast_hot (ff).
 

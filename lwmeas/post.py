@@ -171,6 +171,13 @@ def ramp(folder):
     return figures
 
 
+# The delay's current is averaged from IQ_AFTER_GOOD after GOOD rises to IQ_BEFORE_RELEASE before the
+# release, so it leaves out the conveyors' start; the monitoring current from IQ_AFTER_GOOD after the
+# release to the end.
+IQ_AFTER_GOOD = 0.3e-3
+IQ_BEFORE_RELEASE = 0.1e-3
+
+
 def iq(folder):
     table = read_table(os.path.join(folder, "iq.txt"), ["time", "v(vdd)", "v(rstn)", "v(xdut.good)", "isup"])
     time, current = table["time"], table["isup"]
@@ -178,8 +185,8 @@ def iq(folder):
     if not good:
         raise MeasureError("GOOD never rises")
     release = _after(_rises(_edges_of(table, "v(rstn)")), good[0], "RESET_N release")
-    timing = average(time, current, good[0] + 0.3e-3, release - 0.1e-3)
-    monitoring = average(time, current, release + 0.3e-3, time[-1])
+    timing = average(time, current, good[0] + IQ_AFTER_GOOD, release - IQ_BEFORE_RELEASE)
+    monitoring = average(time, current, release + IQ_AFTER_GOOD, time[-1])
     return {"i_delay_ua": abs(timing) * 1e6, "i_monitor_ua": abs(monitoring) * 1e6,
             "i_ua": max(abs(timing), abs(monitoring)) * 1e6}
 

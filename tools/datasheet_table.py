@@ -12,6 +12,7 @@ import statistics
 import sys
 
 sys.path.insert(0, ".")
+from lwmeas.post import IQ_AFTER_GOOD, IQ_BEFORE_RELEASE  # noqa: E402
 from model.spice import PRINTED  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
@@ -22,6 +23,8 @@ MODEL = "model, from block runs (schematics, extracted core)"
 MODEL_SCHEMATIC = "model, from block runs (schematics)"
 NOISE = "model, .noise estimate (schematics)"
 THRESHOLD_PATH = "lw_iref, lw_div and lw_comp schematics"
+DELAY_WINDOW = (f"from {IQ_AFTER_GOOD * 1e3:g} ms after GOOD rises to {IQ_BEFORE_RELEASE * 1e3:g} ms "
+                "before the release")
 
 # parameter, condition, bench, figure, which runs, scale, unit, source
 LINES = [
@@ -44,9 +47,9 @@ LINES = [
     ("RESET_N assertion after a 50 mV step below the falling threshold", "3 corners", "brownout", "assert_us", "corners", 1, "us", EXTRACTED),
     ("RESET_N during a 10 us ramp, highest, from 0.6 V to the threshold", "3 corners", "ramp_10us", "rst_peak", "corners", 1, "of VDD", EXTRACTED),
     ("RESET_N during a 10 ms ramp, highest, from 0.6 V to the threshold", "3 corners", "ramp_10ms", "rst_peak", "corners", 1, "of VDD", EXTRACTED),
-    ("Supply current while the delay runs", "typical, from 0.3 ms after GOOD rises to 0.1 ms before the release", "iq", "i_delay_ua", "at:typical", 1000, "nA", EXTRACTED),
+    ("Supply current while the delay runs", f"typical, {DELAY_WINDOW}", "iq", "i_delay_ua", "at:typical", 1000, "nA", EXTRACTED),
     ("Supply current while monitoring", "typical", "iq", "i_monitor_ua", "at:typical", 1000, "nA", EXTRACTED),
-    ("Supply current while the delay runs", "fast_hot (stretch row), from 0.3 ms after GOOD rises to 0.1 ms before the release", "iq", "i_delay_ua", "at:fast_hot", 1000, "nA", EXTRACTED),
+    ("Supply current while the delay runs", f"fast_hot (stretch row), {DELAY_WINDOW}", "iq", "i_delay_ua", "at:fast_hot", 1000, "nA", EXTRACTED),
     ("Supply current while monitoring", "fast_hot (stretch row)", "iq", "i_monitor_ua", "at:fast_hot", 1000, "nA", EXTRACTED),
     ("ICHG", "3 corners", "model", "ichg_na", "corners", 1, "nA", MODEL_SCHEMATIC),
     ("V0", "3 corners", "model", "v0_v", "corners", 1, "V", MODEL_SCHEMATIC),

@@ -122,8 +122,8 @@ tools/datasheet_table.py build/signoff/lode_warden build/signoff/lw_mult_core` f
 
 The conveyors' start in the delay's first 0.3 ms draws more than the two rows of supply current
 while the delay runs, and at fast_hot the average over the whole delay is above 1 uA (1.06 uA from
-GOOD's rise to the release, averaged from the iq bench's waveform at fast_hot on commit 9fefb56),
-so the stretch goal is not met there.
+GOOD's rise to the release, averaged from the iq bench's waveform at fast_hot on commit 9fefb56,
+schematics with the extracted core), so the stretch goal is not met there.
 
 The thresholds are taken after the trim code has been found at 27 C for each corner and sample and
 then held. The first three rows are read on a 0.3 mV/us supply triangle at the corner's own
